@@ -38,6 +38,7 @@ let c1 = fb1 gt vh
 let c0 = fb0 gt vh
 let fcode = 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
 echo "code = $&fcode"
+set fused = "$&fcode"
 let vd = v(tp) - v(tn)
 meas tran s1max max vd from=650n to=675n
 meas tran s1min min vd from=650n to=675n
@@ -64,28 +65,27 @@ alter vfc1 dc=$&lv
 let lv = c0 * 1.8
 alter vfc0 dc=$&lv
 
-* Held runs: (supply, temperature) at the cold and the hot extreme.
-let hv = vector(2)
-let ht = vector(2)
-let hv[0] = 1.7
-let ht[0] = -40
-let hv[1] = 1.9
-let ht[1] = 105
-let k = 0
-while k lt 2
-  let sv = hv[k]
-  let st = ht[k]
-  option temp=$&st
-  alter vdd dc=$&sv
+* Held runs at the cold extreme (1.7 V, -40 C) and the hot one (1.9 V, 105 C). Each tran
+* makes a new plot, so what must outlive it is a shell variable ($fused, $sv, $st, $nm).
+foreach sv 1.7 1.9
+  if $sv lt 1.8
+    set st = -40
+    set nm = amp_cold_mv
+  else
+    set st = 105
+    set nm = amp_hot_mv
+  end
+  option temp=$st
+  alter vdd dc=$sv
   tran 5p 300n 0 5p
   meas tran hb4 find v(b4) at=299n
   meas tran hb3 find v(b3) at=299n
   meas tran hb2 find v(b2) at=299n
   meas tran hb1 find v(b1) at=299n
   meas tran hb0 find v(b0) at=299n
-  let hcode = 16*(hb4 gt vh) + 8*(hb3 gt vh) + 4*(hb2 gt vh) + 2*(hb1 gt vh) + (hb0 gt vh)
-  if hcode ne fcode
-    echo "Error: the held code $&hcode is not the fused code $&fcode"
+  let hcode = 16*(hb4 gt 0.9) + 8*(hb3 gt 0.9) + 4*(hb2 gt 0.9) + 2*(hb1 gt 0.9) + (hb0 gt 0.9)
+  if hcode ne $fused
+    echo "Error: the held code $&hcode is not the fused code $fused"
   end
   let vd = v(tp) - v(tn)
   meas tran h1max max vd from=200n to=250n
@@ -94,23 +94,16 @@ while k lt 2
   meas tran h2min min vd from=250n to=300n
   let ha1 = (h1max - h1min) / 2
   let ha2 = (h2max - h2min) / 2
-  let hdrift = abs(ha2 - ha1) / ha2
   if ha2 lt 0.1
-    echo "Error: the oscillator did not start at $&sv V, $&st C"
+    echo "Error: the oscillator did not start at $sv V, $st C"
   end
-  if hdrift gt 0.02
-    echo "Error: the amplitude did not settle at $&sv V, $&st C ($&hdrift)"
+  if abs(ha2 - ha1) / ha2 gt 0.02
+    echo "Error: the amplitude did not settle at $sv V, $st C"
   end
   let amp_mv = ha2 * 1000
-  echo "held_vdd = $&sv"
-  echo "held_temp = $&st"
+  echo "held_code = $&hcode"
   echo "amp_mv = $&amp_mv"
-  if k eq 0
-    echo "amp_cold_mv = $&amp_mv"
-  else
-    echo "amp_hot_mv = $&amp_mv"
-  end
-  let k = k + 1
+  echo "$nm = $&amp_mv"
 end
 .endc
 .end

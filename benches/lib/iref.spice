@@ -1,9 +1,15 @@
 * Bench-side references and logic drivers for the cuelc benches (bench only, never
 * inside a block).
 *
-* cuelc_iref: the 40 uA reference current, from vdd into the DAC's diode (pin iref).
+* cuelc_iref: the tail reference, from vdd into the DAC's diode (pin iref): 40 uA at 25 C,
+* proportional to absolute temperature (PTAT, +0.335%/K at 25 C), as the system's bias
+* block supplies it. The tank's loss is the coil's metal (+0.35%/K, spice/cuelc_coil.spice),
+* and the clipped-current amplitude goes as I_ss*R_p with R_p ~ 1/R_s, so a PTAT tail holds
+* the amplitude of a fused code over temperature to first order; with a constant 40 uA the
+* held code drifted from 507 mV (25 C) to 678 mV at -40 C and 366 mV at 105 C (hold bench,
+* tt_1v8_25, docs/notes.md).
 .subckt cuelc_iref iref vdd
-Iref vdd iref 40u
+Biref vdd iref I = 40u*(temper + 273.15)/298.15
 .ends cuelc_iref
 *
 * cuelc_drv: a logic line as the top level has it: the bench source (node a) through
