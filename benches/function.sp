@@ -8,7 +8,9 @@ cuelc function: the whole circuit with the trim logic in the loop, enable to don
 * power_mw (the vdd source's average current, which holds the three reference
 * currents, times vdd), and each block's supply
 * current (i_core_ma through the coil's centre tap, i_det_ma, i_cmp_ma, i_buf_ma,
-* i_dig_ma for the kit cells), all averaged over 650 to 700 ns.
+* i_dig_ma for the kit cells), averaged over one whole clock period at the final code
+* (601 to 701 ns: one comparator evaluation and one precharge); the amplitude and
+* frequency are read over 650 to 700 ns.
 * Started-and-settled check: the differential peak in 650-675 ns and in 675-700 ns agree
 * within 2% and exceed 100 mV, and done is high; otherwise the run is voided.
 
@@ -19,7 +21,7 @@ save v(tp) v(tn) v(cmp) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fuse_wr)
 + v(fd4) v(fd3) v(fd2) v(fd1) v(fd0) v(vdd) v(iref) v(idet) v(ibuf) i(vdd)
 + v(xdut.vdd_tank) v(xdut.vdd_det) v(xdut.vdd_cmp) v(xdut.vdd_buf) v(xdut.vdd_dig)
 + v(xdut.det) v(xdut.thr) v(xdut.rep)
-tran 5p 700n 0 5p
+tran 5p 702n 0 5p
 let vd = v(tp) - v(tn)
 let vh = 0.5 * v(vdd)
 
@@ -93,18 +95,18 @@ let f_ghz = 100 / tper / 1e9
 echo "f_ghz = $&f_ghz"
 
 * Power and each block's supply current (through the top's supply straps, 1 and 2 ohm).
-meas tran ivdd avg i(vdd) from=650n to=700n
-meas tran vsup avg v(vdd) from=650n to=700n
+meas tran ivdd avg i(vdd) from=601n to=701n
+meas tran vsup avg v(vdd) from=601n to=701n
 let s_tank = v(vdd) - v(xdut.vdd_tank)
-meas tran dtank avg s_tank from=650n to=700n
+meas tran dtank avg s_tank from=601n to=701n
 let s_det = v(vdd) - v(xdut.vdd_det)
-meas tran ddet avg s_det from=650n to=700n
+meas tran ddet avg s_det from=601n to=701n
 let s_cmp = v(vdd) - v(xdut.vdd_cmp)
-meas tran dcmp avg s_cmp from=650n to=700n
+meas tran dcmp avg s_cmp from=601n to=701n
 let s_buf = v(vdd) - v(xdut.vdd_buf)
-meas tran dbuf avg s_buf from=650n to=700n
+meas tran dbuf avg s_buf from=601n to=701n
 let s_dig = v(vdd) - v(xdut.vdd_dig)
-meas tran ddig avg s_dig from=650n to=700n
+meas tran ddig avg s_dig from=601n to=701n
 * The reference sources (iref, idet, ibuf) draw from the same vdd node, so i(vdd) holds them.
 let power_mw = -ivdd * vsup * 1000
 echo "power_mw = $&power_mw"
@@ -120,5 +122,9 @@ echo "i_cmp_ma = $&i_cmp_ma"
 echo "i_buf_ma = $&i_buf_ma"
 echo "i_dig_ma = $&i_dig_ma"
 echo "i_total_ma = $&i_total_ma"
+* The blocks' currents and the three references (40 + 10 + 20 uA at 25 C) should add up to
+* the total; the difference shows the strap readings' accuracy.
+let i_sum_ma = i_core_ma + i_det_ma + i_cmp_ma + i_buf_ma + i_dig_ma
+echo "i_blocks_ma = $&i_sum_ma"
 .endc
 .end

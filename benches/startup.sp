@@ -18,7 +18,9 @@ Xb3 b3 vdd 0 cuelc_bit lvl=0
 Xb2 b2 vdd 0 cuelc_bit lvl=0
 Xb1 b1 vdd 0 cuelc_bit lvl=0
 Xb0 b0 vdd 0 cuelc_bit lvl=0
-Xkick tp tn cuelc_kick
+* the kick's deviation, a parameter so that the last run can show the circuit without it (R9)
+.param ksig=2.78u
+Xkick tp tn cuelc_kick sigma={ksig}
 * next stages on each tank side: the detector's AC-coupling MIM (about 0.2 pF) in series
 * with its follower gate and bias resistor, about 25 fF; the buffer's AC-coupling cap in
 * series with its common-source input (W = 20 um, Miller gain about 2), about 50 fF
@@ -78,5 +80,22 @@ else
     end
   end
 end
+* Why the kick is there (design review R9): the differential peak 18 to 20 ns after the
+* enable edge with the kick, then in a second run with the kick's deviation at zero, where
+* only the solver's round-off seeds the symmetric circuit.
+let p20 = -1
+let avd = abs(vd)
+meas tran p20 max avd from=20n to=22n
+let p20_mv = p20*1000
+echo "peak_20ns_kick_mv = $&p20_mv"
+alterparam ksig=0
+reset
+tran 5p 30n 0 5p
+let vd = v(tp) - v(tn)
+let p20 = -1
+let avd = abs(vd)
+meas tran p20 max avd from=20n to=22n
+let p20_mv = p20*1000
+echo "peak_20ns_nokick_mv = $&p20_mv"
 .endc
 .end

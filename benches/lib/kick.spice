@@ -10,6 +10,7 @@
 * 2*sigma^2*TS below 1/TS, so sigma = 12.4p/sqrt(2*10p) = 2.78 uA with TS = 10 ps
 * (flat within 0.1% at 2.45 GHz). trrandom draws from ngspice's seeded generator
 * (.option seed, set per run), so every run repeats; trnoise cannot be seeded.
-.subckt cuelc_kick tp tn
-Ikick tn tp dc 0 trrandom(2 10p 0 2.78u 0)
+* sigma is a parameter only so that the startup bench can show a run without the kick.
+.subckt cuelc_kick tp tn sigma=2.78u
+Ikick tn tp dc 0 trrandom(2 10p 0 {sigma} 0)
 .ends cuelc_kick
