@@ -21,3 +21,79 @@ them; all are schematic (no layout exists yet).
   "failures = 0". Fix: match `^FAIL`, case-sensitive.
 - **vlnggen returns 0 when Verilator or g++ fails.** Fix: the make rule tests that the
   library exists.
+
+## Oscillator core (cuelc_osc, cuelc_coil)
+
+- **Pair too small at slow-cold.** Symptom: W = 96 um gave gm*R_L/2 = 1.85 at code 0.
+  Cause: R_L is 297 ohm at 2.32 GHz (the coil's loss with the pair's output conductance)
+  and gm/Id saturates. Fix: W = 160 um (40 fingers of 4 um) gives 2.03; the MIM halves
+  cut to 21.7 um to recentre. Two attempts.
+- **Amplitude above the architecture's law.** Symptom: 368 mV at code 0 and 21 mV/LSB at
+  tt, against 300 mV and 17 mV/LSB budgeted; 500 mV falls near code 6, not 12. Cause: the
+  coil's parallel loss is 373 ohm at 2.45 GHz rather than 330 ohm, plus about 5% from the
+  tail's capacitance. Not changed: the coil and the 1.5 mA base are the specification's.
+  The search still lands within the code range at every corner (codes 4 to 7, function
+  bench), but at ss the cold corner leaves few codes below target under mismatch.
+- **No kick, no start.** Symptom: with the kick's deviation at zero the differential peak
+  20 ns after enable is 1.6e-8 V (tt), against 361 mV with it. Cause: the circuit is
+  symmetric and enabled in common mode; ngspice's devices are silent in transient. Fix:
+  the seeded trrandom kick in every deck that runs the oscillator (startup bench, tt).
+
+## Tail DAC (cuelc_dac)
+
+- **Kit model bin fails at ss.** Symptom: W = 4, nf = 2, L = 1 gave "Fatal: Dsub is
+  negative". Cause: ngspice bins on total W and that bin is broken at ss. Fix: L = 1.5 um
+  and every mirror leg >= 8 um, so all legs share one bin.
+- **Larger step into the MSB.** Symptom: the code 15 -> 16 step was 36% larger than the
+  others. Cause: with the bit switch on the tail side, the tail capacitance changed with
+  the code. Fix: the en switch on the tail side.
+- **Tail capacitance raised the amplitude** by 15% over an ideal tail at code 16. Cause:
+  the closed switches' channel capacitance let the pair draw current peaks at twice the
+  oscillation frequency. Fix: switches four times narrower; about +5% remains.
+- **Tail overshoot on enable and on each code step.** Symptom: settle_mv 28.6 / 25.5 /
+  32.4 mV (tt / ss / ff), tail +26% on enable, the tank 50 ns after a step far from its
+  settled value, against the 50 ns the search allows. Cause: an off leg's mirror sits in
+  deep triode at 0 V drain; closing its switches returns part of its channel charge to
+  the 10 pF mirror gate, which only the 40 uA diode restores (tau about 25 ns); a
+  decoupling capacitor would need about 300 pF. Fix: per leg, a dummy NMOS capacitor on
+  the gate driven by NOT(en AND b) from a small CMOS NAND, which takes back the same
+  charge; settle_mv 0.71 / 2.49 / 1.15 mV. Four attempts (dummy L 1.5 to 2.5 um at W/4,
+  then W/8 at 3.4 um; NAND rail behind 1.4 kohm with 1, 2 and 4 pF of reservoir).
+- **First dummies raised the tank peak 7% at code 0.** Cause: the NANDs ran straight from
+  the tail and loaded it. Fix: their rail vn behind about 1.4 kohm of res_high_po with a
+  4 pF MIM reservoir; +0.7% left. Cost: the reservoir is about 2000 um2, twice the tank.
+
+## Detector and comparator (cuelc_det, cuelc_cmp)
+
+- **Replica, det and thr too low at slow-cold** (rep 0.54 V, det under 0.7 V). Cause: a
+  1 um replica at 10 uA, V_GS about 0.9 V. Fix: 5 uA a path, det followers 8 um, replica
+  and thr 4 um at L = 0.3 um, from a sweep over the three corners.
+- **Comparator systematic offset 0.4 to 3.4 mV.** Cause: the StrongARM outputs drove the
+  NAND SR latch directly, and a NAND input's capacitance depends on the latch state. Fix:
+  a kit inverter on each output.
+- **Decision time 2.4 to 3.0 ns at 0.7 V, slow-cold** (limit 2 ns). Cause: the input pair
+  near threshold, and the pair-drain precharge stage. Fix: no pair-drain precharge, pair
+  112/0.35 um, tail 16 um; 1.81 ns.
+- **Comparator output dropped at the reset edge.** Cause: the output that stayed high
+  charge-shared onto the discharged pair drain and reset the SR latch. Fix: the latch
+  inputs gated by clk (nand2).
+- **Detector not settled between evaluations** (det - rep moved 5 to 9 mV). Cause: a 60 to
+  100 mV common-mode kick onto the hold capacitors through the pair's C_gs. Fix: 50 fF
+  MIM from clk to each comparator input (68 -> 19 mV at tt), hold capacitors 1.35 pF, and
+  the reading taken at the third clock period.
+- **Gain G = 0.336, not about 0.38.** Cause: the coupling capacitor, the follower's gate
+  capacitance and body effect. Not changed: the detector-side terms grow by about 13%
+  when referred to the tank.
+
+## Fused code over supply and temperature (hold bench; doc/design_review.rst S1)
+
+- **Attempt 1, constant 40 uA reference.** Symptom: code 5 searched at 1.8 V, 25 C gave
+  507 mV; held, 678 mV at 1.7 V, -40 C and 366 mV at 1.9 V, 105 C (hold, tt_1v8_25).
+  Cause: the tank's loss is the coil's metal (+0.35%/K), so R_p falls 22% from 25 to
+  105 C and rises 29% at -40 C, and the clipped-current amplitude follows I_ss*R_p; a
+  search at each corner's own temperature hides it. Fix: the tail reference is PTAT
+  (40 uA at 25 C, +0.335%/K), which tracks the metal's coefficient to first order.
+- **Attempt 2, PTAT reference.** Held amplitudes 470 to 520 mV over the three processes
+  (tt 478 / 520, ss 481 / 520, ff 470 / 516 mV hot / cold; searched 492 to 498 mV): met.
+  The remaining drift, about +-24 mV, is the pair's device term and second-order terms;
+  it is now a line of the trim-error budget (README).
