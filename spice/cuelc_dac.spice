@@ -32,12 +32,14 @@
 * NOT(en AND b), from a small CMOS NAND (NOT(en) for the base). When the leg turns on, n
 * falls to 0 V and the dummy's channel forms, taking from the gate the charge the leg
 * gives back; when the leg turns off it is the other way round. Both charges scale with
-* C_ox and the gate overdrive, so the balance holds across corners (tail held at
-* 1.05 V: within 0.8 uA 50 ns after each step at typical, 4.8 uA at slow-cold and 4.2 uA
-* at fast-hot, where the dummy is a few % strong and weak). Dummy area 0.57 of the leg's
-* (W = 1/8 of the leg's in 2 um fingers, L = 3.4 um, inside the kit's 2 to 4 um bin), set
-* by simulation: the dummy gives up its whole channel and both overlaps, the leg part of
-* its channel and its drain overlap. A dummy of W/4 at L = 1.7 balanced as well but
+* C_ox and the gate overdrive, so the balance holds across corners to a few %. Dummy
+* area about 0.27 of the leg's (W = 1/8 of the leg's in 2 um fingers, L = 3.2 um against
+* the leg's 1.5, inside the kit's 2 to 4 um bin), set by simulation: the dummy gives up
+* its whole channel and both overlaps, the leg part of its channel and its drain overlap.
+* L is set at slow-cold, where the PTAT reference runs the mirror at about 31 uA and its
+* gate recovers slowest (settle bench, settle_mv at ss_1v7_m40 / ff_1v9_105: L = 3.4 um
+* 3.88 / 1.15 mV, 3.2 um 2.61 / 1.96 mV, 3.0 um 3.43 / 4.05 mV; the dummy is strong at
+* slow-cold and weak at fast-hot). A dummy of W/4 at L = 1.7 balanced as well but
 * coupled the tail's DC moves into the gate twice as much (n sits at the tail when high,
 * and the overlap is per um of W): 0.28 mV of gate for a 50 mV tail step at typical,
 * 0.12 mV here (0.06 mV with no dummies).
@@ -49,9 +51,10 @@
 * against the DAC without dummies). The b-input PMOS has 1 um for each unit of its leg,
 * so n rises fast enough at slow-cold from a 1 V rail (half that PMOS left 7.4 uA after
 * the 16 -> 8 step there, tail held). The reservoir sets how far vn dips when the b4
-* dummy's channel charge leaves through its PMOS: with 1 pF the tank peak was still
-* 5.3 mV high 50 ns after the 16 -> 8 step at slow-cold, with 2 pF on about 1 kohm
-* 3.4 mV, with 4 pF 2.5 mV (10.7 mV without the dummies). The en-input PMOS and the NMOS
+* dummy's channel charge leaves through its PMOS: with a constant reference and L = 3.4
+* um dummies, the tank peak 50 ns after the 16 -> 8 step at slow-cold was still 5.3 mV
+* high with 1 pF, 3.4 mV with 2 pF on about 1 kohm, 2.5 mV with 4 pF (10.7 mV without
+* the dummies). The en-input PMOS and the NMOS
 * stacks are smaller, since en moves only once. No gate draws static current, so the
 * code law is unchanged; the PMOS n-well is on vn.
 * Pins are active high at 1.8 V logic levels, driven by kit buffers at the top level.
@@ -69,8 +72,8 @@ XSA tail en da vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 * with a dip of under 0.1 V (RC about 6 ns, fast against the tail's DC moves by code)
 Xrn tail vn vss sky130_fd_pr__res_high_po w=0.69 l=2
 Xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-* base dummy: 19 fingers of 2 um at L = 3.4 (38 um, 1/8 of the leg), on na = NOT(en)
-XCA na iref na vss sky130_fd_pr__nfet_01v8 w=38 l=3.4 nf=19
+* base dummy: 19 fingers of 2 um at L = 3.2 (38 um, 1/8 of the leg), on na = NOT(en)
+XCA na iref na vss sky130_fd_pr__nfet_01v8 w=38 l=3.2 nf=19
 + ad=5.8 as=5.8 pd=45.8 ps=45.8
 * inverter on vn: PMOS pulls na up when en is low, NMOS pulls it down within about 1 ns
 * when en rises (the leg's drain rises about as fast)
@@ -85,8 +88,8 @@ XB0 s0 b0 d0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XE0 tail en s0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 0 dummy (2 um at L = 3.4) on n0 = NOT(en AND b0); NAND: PMOS 4 / 0.5 um, NMOS 0.42 um
-XC0 n0 iref n0 vss sky130_fd_pr__nfet_01v8 w=2 l=3.4 nf=1
+* bit 0 dummy (2 um at L = 3.2) on n0 = NOT(en AND b0); NAND: PMOS 4 / 0.5 um, NMOS 0.42 um
+XC0 n0 iref n0 vss sky130_fd_pr__nfet_01v8 w=2 l=3.2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP0b n0 b0 vn vn sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,7 +107,7 @@ XB1 s1 b1 d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 XE1 tail en s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit 1 dummy (4 um) on n1; NAND: PMOS 8 / 1 um, NMOS 0.5 um
-XC1 n1 iref n1 vss sky130_fd_pr__nfet_01v8 w=4 l=3.4 nf=2
+XC1 n1 iref n1 vss sky130_fd_pr__nfet_01v8 w=4 l=3.2 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 XP1b n1 b1 vn vn sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -122,7 +125,7 @@ XB2 s2 b2 d2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 XE2 tail en s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 * bit 2 dummy (8 um) on n2; NAND: PMOS 16 / 2 um, NMOS 1 um
-XC2 n2 iref n2 vss sky130_fd_pr__nfet_01v8 w=8 l=3.4 nf=4
+XC2 n2 iref n2 vss sky130_fd_pr__nfet_01v8 w=8 l=3.2 nf=4
 + ad=1.16 as=1.74 pd=9.16 ps=13.74
 XP2b n2 b2 vn vn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -140,7 +143,7 @@ XB3 s3 b3 d3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 XE3 tail en s3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 * bit 3 dummy (16 um) on n3; NAND: PMOS 32 / 4 um, NMOS 2 um
-XC3 n3 iref n3 vss sky130_fd_pr__nfet_01v8 w=16 l=3.4 nf=8
+XC3 n3 iref n3 vss sky130_fd_pr__nfet_01v8 w=16 l=3.2 nf=8
 + ad=2.32 as=2.9 pd=18.32 ps=22.9
 XP3b n3 b3 vn vn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
 + ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -159,7 +162,7 @@ XE4 tail en s4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
 + ad=4.64 as=5.8 pd=34.32 ps=42.9
 * bit 4 dummy (32 um) on n4; NAND: PMOS 64 / 8 um, NMOS 4 um (4 um in series pull n4
 * and the dummy's channel down in about 1 ns)
-XC4 n4 iref n4 vss sky130_fd_pr__nfet_01v8 w=32 l=3.4 nf=16
+XC4 n4 iref n4 vss sky130_fd_pr__nfet_01v8 w=32 l=3.2 nf=16
 + ad=4.64 as=5.22 pd=36.64 ps=41.22
 XP4b n4 b4 vn vn sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22

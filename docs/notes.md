@@ -59,6 +59,14 @@ them; all are schematic (no layout exists yet).
   the gate driven by NOT(en AND b) from a small CMOS NAND, which takes back the same
   charge; settle_mv 0.71 / 2.49 / 1.15 mV. Four attempts (dummy L 1.5 to 2.5 um at W/4,
   then W/8 at 3.4 um; NAND rail behind 1.4 kohm with 1, 2 and 4 pF of reservoir).
+- **Settling missed at slow-cold after the PTAT reference.** Symptom: settle_mv 3.88 mV at
+  ss_1v7_m40 (limit 3; tt 0.71, ff 1.15), the 16 -> 8 step 3.9 mV high 50 ns after it
+  (signoff run in CI). Cause: the PTAT reference runs the mirror at about 31 uA at -40 C,
+  so its gate recovers more slowly (tau about 20 ns against 17), and the dummies, a few %
+  strong at slow-cold, leave more of their excess charge after 50 ns. Fix: dummy L 3.4 ->
+  3.2 um, which balances at slow-cold and leaves fast-hot a little weak. Attempts (settle
+  bench, ss_1v7_m40 / ff_1v9_105): L = 3.2 um 2.61 / 1.96 mV (tt 1.62), L = 3.0 um 3.43 /
+  4.05 mV (past the balance at slow-cold); kept 3.2 um.
 - **First dummies raised the tank peak 7% at code 0.** Cause: the NANDs ran straight from
   the tail and loaded it. Fix: their rail vn behind about 1.4 kohm of res_high_po with a
   4 pF MIM reservoir; +0.7% left. Cost: the reservoir is about 2000 um2, twice the tank.
