@@ -23,7 +23,7 @@ signoff: logic-lib
 typ: logic-lib
 	signoff sim signoff/cuelc.toml function --corner tt_1v8_25
 
-# The whole oscillator at every corner (a longer sweep; results go in docs/results.md).
+# The whole oscillator at every corner (the same runs as signoff's function row; README).
 corners: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml function --corner $$k; done
 
