@@ -28,31 +28,32 @@ bench and flow are not built yet (see "Open items").
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) and was made by
-`signoff run signoff/cuelc.toml` in CI (`.ci/run` on a clean clone, 8 cores) at the
-corners the row names; tt_1v8_25, ss_1v7_m40 and ff_1v9_105 where it names none.
+`signoff run signoff/cuelc.toml` in CI (`.ci/run` on a clean clone, 8 cores; the run in
+docs/ci-time.md) at the corners the row names; tt_1v8_25, ss_1v7_m40 and ff_1v9_105 where it names none.
 `signoff sim signoff/cuelc.toml BENCH --corner CORNER` reruns one bench at one corner.
 
 | row | figure | limit | result (worst first) | corners | state |
 |---|---|---|---|---|---|
 | freq | freq.f_ghz, every code 0..31 | 2.2 to 2.7 GHz | 2.5926 (ff), 2.3239 (ss) | all three | met (schematic; judged after extraction once drawn) |
-| startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 17.916 | ss_1v7_m40 | met (schematic) |
-| amp_mid | freq.amp_mid_mv, code 16 (stretch, no limit) | - | 716.1 tt; 666.5 to 779.0 | all three | printed |
-| det_err | detector.err_mv, 300 to 700 mV | <= 25 mV | 16.497 (ff); 4.136 (tt) | all three | met |
+| startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 17.48 | ss_1v7_m40 | met (schematic) |
+| amp_mid | freq.amp_mid_mv, code 16 (stretch, no limit) | - | 716.1 tt; 666.5 (ss) to 779.0 (ff) | all three | printed |
+| det_err | detector.err_mv, 300 to 700 mV | <= 25 mV | 16.497 (ff); 11.399 (ss), 4.136 (tt) | all three | met |
 | pushing | pushing.mhz_per_v | <= 50 MHz/V | 4.5699 | tt_1v8_25 | met (schematic) |
-| power | function.power_mw, trimmed code | <= 16 mW | 5.467 | tt_1v8_25 | met |
+| power | function.power_mw, trimmed code | <= 16 mW | 5.466 | tt_1v8_25 | met |
 | function_typ | function.amp_mv, search on transistors, logic in the loop | 450 to 550 mV | 497.03 (code 6) | tt_1v8_25 | met |
-| function | function.amp_mv | 450 to 550 mV | 480.26 (ss); 497.03 (tt) | all three | met |
+| function | function.amp_mv | 450 to 550 mV | 480.23 (ss, code 7); 494.15 (ff, code 4), 497.03 (tt) | all three | met |
 | cmp_tdec (own) | comparator.tdec_ns at 0.7 V | <= 2 ns | 1.8087 | ss_1v7_m40 | met |
-| buf_swing (own) | buf.swing_mv into the mixer-input model | >= 400 mV | 576.57 (ff); 757.29 | all three | met |
-| settle (own) | settle.settle_mv, 50 ns after each code step | <= 3 mV | 2.61 (ss); 1.96 (ff), 1.62 (tt) | all three | met |
-| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C and held | 450 to 550 mV | 470.17 (ff, 1.9 V, 105 C); 519.84 | all three | met |
+| buf_swing (own) | buf.swing_mv into the mixer-input model | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | met |
+| settle (own) | settle.settle_mv, 50 ns after each code step | <= 3 mV | 2.609 (ss); 1.959 (ff), 1.619 (tt) | all three | met |
+| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C and held | 450 to 550 mV | 470.19 (ff, 1.9 V, 105 C); 519.84 (tt, 1.7 V, -40 C) | all three | met |
 | amp_trim, amp_trim_mc, amp_trim_tight | trim.amp_mv | 450 to 550 (470 to 530) mV | - | - | not built (needs the model) |
 | model_err | model_check.err_pct | <= 5 % | - | - | not built |
 | logic_bench, logic_reset | logic.* | 0 | - | - | not built |
 | flow_violations, flow_setup, flow_hold | flow.* | 0, >= 0 ns | - | - | not built |
 
-The planted detector fault (tests/faults/det_replica.patch: the replica follower's gate
-tied to the threshold input) is caught by the det_err row. `signoff run` ends SIGNOFF
+The planted detector fault (tests/faults/det_replica.patch: the replica follower pasted
+from a det follower line, 8 um instead of 4 um, so it no longer copies the det path at
+its peak) is caught by the det_err row at every corner. `signoff run` ends SIGNOFF
 OPEN: every row that fails is on signoff/pending.
 
 ## Sign-off
@@ -108,18 +109,18 @@ are over the three corners (tt_1v8_25, ss_1v7_m40, ff_1v9_105).
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
 | oscillation frequency, codes 0..31 | 2.3239 | - | 2.5926 | GHz | freq, all corners |
-| frequency at the trimmed code | 2.337 (ss) | 2.463 | 2.599 (ff) | GHz | function, all corners |
-| differential peak after the search | 480.26 (ss) | 497.03 | 497.03 (tt) | mV | function, all corners |
-| differential peak, code held over 1.7 to 1.9 V and -40 to 105 C | 470.17 (ff) | - | 519.84 (tt) | mV | hold, all corners |
-| power at the trimmed code (reference currents included) | 4.54 (ss) | 5.467 | 6.40 (ff) | mW | function, all corners |
+| frequency at the trimmed code | 2.3367 (ss) | 2.4628 | 2.5994 (ff) | GHz | function, all corners |
+| differential peak after the search | 480.23 (ss) | 497.03 | 497.03 (tt) | mV | function, all corners |
+| differential peak, code held over 1.7 to 1.9 V and -40 to 105 C | 470.19 (ff) | - | 519.84 (tt) | mV | hold, all corners |
+| power at the trimmed code (reference currents included) | 4.542 (ss) | 5.466 | 6.396 (ff) | mW | function, all corners |
 | tail current, code 0 to 31 (design law, 40 uA reference at 25 C) | 1.5 | - | 3.98 | mA | cuelc_dac |
-| start-up to 90%, code 0 | - | 15.8 | 17.916 (ss) | ns | startup, tt and ss_1v7_m40 |
+| start-up to 90%, code 0 | - | 15.43 | 17.48 (ss) | ns | startup, ss_1v7_m40 in CI; tt by `signoff sim ... startup --corner tt_1v8_25` |
 | frequency pushing | - | 4.5699 | - | MHz/V | pushing, tt_1v8_25 |
 | detector error, 300 to 700 mV | 4.136 (tt) | - | 16.497 (ff) | mV | detector, all corners |
-| comparator decision time at 0.7 V | 0.69 (ff) | 1.00 | 1.8087 (ss) | ns | comparator, all corners |
-| buffer swing at the mixer input | 576.57 (ff) | - | 757.29 | mV | buf, all corners |
-| settling 50 ns after a code step | - | 1.62 | 2.61 (ss) | mV | settle, all corners |
-| search time (5 trials, 10 MHz clock) | - | 600 | - | ns | function (done at the 6th rise) |
+| comparator decision time at 0.7 V | 0.69 (ff) | 1.00 | 1.8087 (ss) | ns | comparator, ss_1v7_m40 in CI; tt and ff by `signoff sim` |
+| buffer swing at the mixer input | 576.57 (ff) | 669.27 | 757.29 (ss) | mV | buf, all corners |
+| settling 50 ns after a code step | - | 1.619 | 2.609 (ss) | mV | settle, all corners |
+| search time: 5 trials and the result, 6 cycles of the 10 MHz clock | - | 600 | - | ns | cuelc_trim; `make logic-test` checks each trial cycle |
 
 ## Trim-error budget
 
@@ -134,10 +135,10 @@ through the detector gain G, 0.336 at typical (detector bench; the plan assumed 
 | det/thr follower offset, 3 sigma | 27 (estimate) | kit matching figure, no mismatch run yet (open) |
 | hold ripple and kickback at the decision | 0.9 | detector, kick 0.09 to 0.30 mV at det |
 | model error at the picked code | 12.5 | design allowance; the model is not built yet |
-| drift after fusing (code searched at 1.8 V, 25 C, held) | 27 / +23 | hold, all corners: held 470.17 to 519.84 mV from searches at 492 to 498 mV |
+| drift after fusing (code searched at 1.8 V, 25 C, held) | -22 / +24 | hold, all corners: ff 492.2 -> 470.2 / 516.5 mV, tt 497.0 -> 478.6 / 519.8, ss 498.0 -> 480.7 / 519.6 (1.9 V, 105 C / 1.7 V, -40 C) |
 
-The linear sum, about 89 mV with the follower estimate (69 mV with the plan's 0.7 mV
-follower sigma), exceeds +-50 mV; the root-sum-square is about 42 mV (33 mV). The rows that
+The linear sum, about 86 mV with the follower estimate (66 mV with the plan's 0.7 mV
+follower sigma), exceeds +-50 mV; the root-sum-square is about 41 mV (31 mV). The rows that
 judge the trim (amp_trim, amp_trim_mc, amp_hold) are simulated, not taken from this
 table; the follower offset and the drift after fusing are the large terms, and the first
 is not yet run under mismatch.
