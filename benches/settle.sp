@@ -115,7 +115,6 @@ reset
 tran 5p 660n 0 5p
 let vd = v(tp) - v(tn)
 let worst = -1
-let ton = -1
 * started and settled at code 0 before the first step
 let e1max = -1
 let e1min = 1
