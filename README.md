@@ -113,7 +113,7 @@ are over the three corners (tt_1v8_25, ss_1v7_m40, ff_1v9_105).
 | differential peak after the search | 480.23 (ss) | 497.03 | 497.03 (tt) | mV | function, all corners |
 | differential peak, code held over 1.7 to 1.9 V and -40 to 105 C | 470.19 (ff) | - | 519.84 (tt) | mV | hold, all corners |
 | power at the trimmed code (reference currents included) | 4.542 (ss) | 5.466 | 6.396 (ff) | mW | function, all corners |
-| tail current, code 0 to 31 (design law, 40 uA reference at 25 C) | 1.5 | - | 3.98 | mA | cuelc_dac |
+| tail current, code 0 to 31 (design law, 40 uA reference at 25 C) | 1.5 | - | 3.98 | mA | cuelc_dac's sizing law, not a simulation |
 | start-up to 90%, code 0 | - | 15.43 | 17.48 (ss) | ns | startup, ss_1v7_m40 in CI; tt by `signoff sim ... startup --corner tt_1v8_25` |
 | frequency pushing | - | 4.5699 | - | MHz/V | pushing, tt_1v8_25 |
 | detector error, 300 to 700 mV | 4.136 (tt) | - | 16.497 (ff) | mV | detector, all corners |
@@ -131,7 +131,7 @@ through the detector gain G, 0.336 at typical (detector bench; the plan assumed 
 |---|---|---|
 | quantisation: half an LSB, threshold set half a typical LSB up | 10.5 | design (fast-corner LSB about 21 mV) |
 | detector drift over corner and temperature at 500 mV | 3.7 (12 budgeted) | detector, all corners: -3.7 / -0.9 / -2.1 mV |
-| comparator offset, 3 sigma | 7.8 | 8-sample mismatch run by hand (sigma 0.87 mV at det), not in CI |
+| comparator offset, 3 sigma | 7.8 | an 8-sample mismatch run of the comparator made during design, schematic (sigma 0.87 mV at det); outside CI, no make target repeats it yet |
 | det/thr follower offset, 3 sigma | 27 (estimate) | kit matching figure, no mismatch run yet (open) |
 | hold ripple and kickback at the decision | 0.9 | detector, kick 0.09 to 0.30 mV at det |
 | model error at the picked code | 12.5 | design allowance; the model is not built yet |

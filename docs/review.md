@@ -10,7 +10,7 @@ are in doc/design_review.rst.
 | # | finding | test or run | result | run |
 |---|---|---|---|---|
 | R1 | the search read the previous decision (one clock edge for comparator and logic) | function bench: prints each trial code, the decision the logic samples at the next rise, and det - thr 1 ns before that rise | tt: trials 16, 8, 4, 6, 7 with decisions 1, 1, 0, 0, 1 and det - thr +69.8, +10.5, -18.5, -4.3, +2.9 mV: every decision matches the sign of det - thr for its own code; final code 6, 497 mV. The logic's own order is also checked by `make logic-test` (trials 16, 8, 12, 14, 13 -> 12 against a scripted comparator) | function, tt_1v8_25; `make logic-test` |
-| R2 | comparator and follower offsets budgeted as if the detector gain were 1 | not run yet as a row: the mismatch runs of comparator offset and det - thr at the trip belong to the corner and mismatch issue | G is printed at every corner by the detector bench (0.336 tt, 0.347 ss, 0.321 ff). An 8-sample comparator mismatch run during design gave sigma 0.87 / 0.80 mV at 0.7 / 1.2 V (too few samples to call the 0.8 mV target met); the det/thr follower sigma is only estimated (about 3 mV at det, 9 mV at the tank, against 0.7 mV budgeted): open, listed in signoff/pending | detector, all corners; comparator mismatch run by hand, not in CI |
+| R2 | comparator and follower offsets budgeted as if the detector gain were 1 | not run yet as a row: the mismatch runs of comparator offset and det - thr at the trip belong to the corner and mismatch issue | G is printed at every corner by the detector bench (0.336 tt, 0.347 ss, 0.321 ff). An 8-sample comparator mismatch run during design gave sigma 0.87 / 0.80 mV at 0.7 / 1.2 V (too few samples to call the 0.8 mV target met); the det/thr follower sigma is only estimated (about 3 mV at det, 9 mV at the tank, against 0.7 mV budgeted): open, listed in signoff/pending | detector, all corners; the comparator mismatch run was made during design outside CI (schematic), and no make target repeats it yet |
 | R3 | kickback on a bare follower output; det_err measured unloaded | detector bench with a cuelc_cmp clocked at 10 MHz through the kit inverter as its load; prints kick_mv (det - thr step at evaluation) | kick at evaluation 0.09 / 0.08 / 0.30 mV at 500 mV (tt / ss / ff); det_err 4.1 / 11.4 / 16.5 mV, limit 25 | detector, tt_1v8_25 (and ss, ff) |
 | R4 | peak-detection offset's temperature term not carried by a DC replica | det_err at all three corners, error at 500 mV printed at each | error at 500 mV: -3.7 / -0.9 / -2.1 mV (tt / ss / ff) | detector, all corners (not required by this first cut; run) |
 | R5 | one bias pin fed two blocks | separate idet and ibuf; the function bench prints each block's supply current beside its block bench | tt, averaged over one clock period at the final code: core 1.965 mA, detector 13.7 uA (its bench 13.8 uA into vdd), comparator 4.9 uA, buffer 0.980 mA (its bench 1.001 mA with ibuf), kit cells 2.6 uA; blocks 2.966 mA of the 3.037 mA total (the rest is the three reference currents) | function, tt_1v8_25; detector, buf |
