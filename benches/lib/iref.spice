@@ -7,7 +7,7 @@
 * and the clipped-current amplitude goes as I_ss*R_p with R_p ~ 1/R_s, so a PTAT tail holds
 * the amplitude of a fused code over temperature to first order; with a constant 40 uA the
 * held code drifted from 507 mV (25 C) to 678 mV at -40 C and 366 mV at 105 C (hold bench,
-* tt_1v8_25, docs/notes.md).
+* tt_1v8_25, doc/notes.md).
 .subckt cuelc_iref iref vdd
 Biref vdd iref I = 40u*(temper + 273.15)/298.15
 .ends cuelc_iref

@@ -29,7 +29,7 @@ bench and flow are not built yet (see "Open items").
 
 Every figure below comes from the schematic (no layout is drawn yet) and was made by
 `signoff run signoff/cuelc.toml` in CI (`.ci/run` on a clean clone, 8 cores; the run in
-docs/ci-time.md) at the corners the row names; tt_1v8_25, ss_1v7_m40 and ff_1v9_105 where it names none.
+doc/ci-time.md) at the corners the row names; tt_1v8_25, ss_1v7_m40 and ff_1v9_105 where it names none.
 `signoff sim signoff/cuelc.toml BENCH --corner CORNER` reruns one bench at one corner.
 
 | row | figure | limit | result (worst first) | corners | state |
@@ -154,7 +154,7 @@ is not yet run under mismatch.
 | mk/logic.mk | the Verilator library and the logic's tests |
 | tests/cases/ | the d_cosim bit-order deck and its planted wiring slips |
 | tests/faults/ | planted circuit faults for signoff's fault check |
-| docs/ | review.md (R1..R11), notes.md (design failures), ci-time.md |
+| doc/ | review.md (R1..R11), notes.md (design failures), ci-time.md |
 | doc/design_review.rst | the second review's cases and where they stand |
 
 ## Open items
