@@ -1,17 +1,4 @@
-// cuelc_trim: successive-approximation search of the 5-bit tail code, MSB first.
-//
-// Timing (clk 10 MHz; the comparator is clocked by clkb and its SR latch holds cmp):
-//   rise 0   start seen high while idle: code = 10000 (trial of b4), busy = 1, done = 0
-//   fall     the comparator evaluates the amplitude at the trial code; cmp is latched
-//   rise k   cmp sampled: cmp = 1 (amplitude above target) clears the trial bit,
-//            cmp = 0 keeps it; the next lower bit is set as the new trial (k = 1..4)
-//   rise 5   b0 decided: result on code and fuse_data, fuse_wr high for one cycle,
-//            done = 1, busy = 0; the code is held until the next search.
-// The search takes 6 clk rises from the one that sees start (600 ns at 10 MHz), and each
-// trial code has half a period (50 ns) to settle before the comparator evaluates.
-// start is edge-detected (a held start runs one search); it is ignored while busy.
-// fuse_valid = 1 bypasses the search: code follows fuse_code, done = 1, no fuse_wr.
-// rst_n is asynchronous, active low, and sets every output to 0.
+// Successive-approximation search of the oscillator's 5-bit tail code, MSB first.
 `timescale 1ns / 1ps
 
 module cuelc_trim (
@@ -28,10 +15,10 @@ module cuelc_trim (
     output logic       fuse_wr
 );
 
-  logic [4:0] trial;     // one-hot: the bit under test, 0 when idle
-  logic       start_q;   // start at the previous rise, for the edge detect
-  logic [4:0] decided;   // code with the bit under test resolved by cmp
-  logic [4:0] next_code; // decided code plus the next lower trial bit
+  logic [4:0] trial;      // one-hot bit under test
+  logic       start_q;    // start edge detect
+  logic [4:0] decided;    // trial bit resolved by cmp
+  logic [4:0] next_code;  // decided plus next trial bit
 
   always_comb begin
     decided   = cmp ? (code & ~trial) : code;

@@ -1,9 +1,66 @@
-# Design notes: failures met, with cause and fix
+# Design notes
 
-Each entry: symptom, cause, fix, and the attempts it took. Figures name the run that made
-them; all are schematic (no layout exists yet).
+The first part gives the reasons behind each block's sizes. The second keeps every design
+failure met, with its symptom, cause, fix and the attempts it took. Figures name the run
+that made them; all are from the schematic unless a line says extracted.
 
-## Output buffer (cuelc_buf)
+## Sizing
+
+### Top level (cuelc)
+
+- Kit buffers (buf_2, non-inverting) sit between the trim logic and the DAC, so the DAC sees
+  the code and the enable as the logic drives them (review R6). buf_2 drives a few um of
+  switch gate with an edge well under 1 ns, so the tail settles inside the 50 ns the search
+  allows.
+- A kit inverter makes clkb for the comparator. The comparator evaluates in the low half of
+  clk, after the logic has changed the code on the rise and before it samples cmp on the
+  next rise (review R1).
+- Each block has its own supply strap (1 ohm for the tank's centre tap, 2 ohm for the
+  others, a few hundred um of met3/met4), so the benches read every block's current.
+- Top-level wire loads are estimates: about 100 um of met2 a logic line at 0.1 fF/um, and
+  200 um for det and thr to the comparator.
+
+### Output buffer (cuelc_buf)
+
+- With 500 mV differential at the tank the pair switches almost fully, so the output is
+  set by I_tail x R_L (1.0 mA x 0.73 kohm), not by gm. The buf bench gives 577 / 669 /
+  757 mV at ff_1v9_105 / tt_1v8_25 / ss_1v7_m40 into the mixer-input model (per side two
+  nfet_01v8 10/0.15 gates plus 20 fF); small-signal gain 2.1.
+- Tank load: the 133 fF coupling MIM in series with the pair's gate gives 32 fF and
+  12.6 kohm a side at 2.45 GHz (.ac, tt), under 1% of the tank's 4.2 pF a side and 25 kohm
+  differential against the tank's 360 ohm. MIM bottom plates face the tank.
+- Bias from ibuf alone, with no self-biased loop: ibuf flows through Rbg into the diode
+  Mbd, so vbn = V_GS(Mbd) (0.83 V) biases the tail and the ibuf pin, vbn + 20 uA x Rbg
+  (1.28 V), biases the gates; the pair's source sits at 0.40 V. Supply current 1.0 mA
+  with ibuf, 1.8 mW.
+
+### Coil (cuelc_coil)
+
+- A lumped model, not a kit device, outside the drawn core. Two halves of 0.667 nH
+  coupled with k = 0.5 give 2 x 0.667 nH x 1.5 = 2.0 nH differential, resonant with
+  2.11 pF at 2.45 GHz. Each half has 1.28 ohm of series loss: Q = 30.8 / 2.56 = 12, so the
+  parallel loss Q^2 R_diff is about 370 ohm and grows as f^2 across the capacitor corners.
+- The loss is the coil's metal, so it carries the top metal's temperature coefficient
+  (the kit's res_generic_m5: tc1 = 3.5e-3/K, tc2 = -7.5e-7/K^2): -22% at -40 C and +29% at
+  105 C. This is why the tail reference is PTAT (see the fused-code notes below).
+
+### Trim logic (cuelc_trim)
+
+- clk runs at 10 MHz. The rise that sees start (edge-detected, ignored while busy) sets
+  code = 10000. At each following rise cmp is sampled: cmp = 1 (amplitude above target)
+  clears the trial bit, cmp = 0 keeps it, and the next lower bit becomes the trial. At
+  the fifth rise b0 is decided, the result goes to code and fuse_data, fuse_wr is high for
+  one cycle and done rises. The search takes 6 rises (600 ns), and each trial code has
+  half a period (50 ns) to settle before the comparator evaluates on clkb.
+- fuse_valid = 1 bypasses the search: code follows fuse_code, done = 1, no fuse_wr.
+  rst_n is asynchronous, active low, and clears every output.
+- The d_cosim wrapper gives Verilator one input vector {clk, rst_n, start, cmp,
+  fuse_valid, fuse_code} and one output vector {code, busy, done, fuse_wr, fuse_data}.
+  A d_cosim bracket list starts at each vector's most significant bit.
+
+## Design failures
+
+### Output buffer (cuelc_buf)
 
 - **Tail current 13% high** (1.13 mA against a 50x mirror of 20 uA). Cause: the diode had
   2 um fingers and the tail 5 um, so their narrow-width threshold differed. Fix: the same
@@ -13,7 +70,7 @@ them; all are schematic (no layout exists yet).
   500 mV input, so the swing is I_tail x R_L. Fix: tail cut to 1.0 mA, load raised to
   0.73 kohm; 577 mV worst (ff_1v9_105). Two attempts.
 
-## Trim logic and its d_cosim test
+### Trim logic and its d_cosim test
 
 - **`let dec = vp > 0.9` wrote a file named "0.9"** and five trial checks failed. Cause: `>`
   is output redirection in the ngspice shell. Fix: use `gt`.
@@ -22,7 +79,7 @@ them; all are schematic (no layout exists yet).
 - **vlnggen returns 0 when Verilator or g++ fails.** Fix: the make rule tests that the
   library exists.
 
-## Oscillator core (cuelc_osc, cuelc_coil)
+### Oscillator core (cuelc_osc, cuelc_coil)
 
 - **Pair too small at slow-cold.** Symptom: W = 96 um gave gm*R_L/2 = 1.85 at code 0.
   Cause: R_L is 297 ohm at 2.32 GHz (the coil's loss with the pair's output conductance)
@@ -39,7 +96,7 @@ them; all are schematic (no layout exists yet).
   symmetric and enabled in common mode; ngspice's devices are silent in transient. Fix:
   the seeded trrandom kick in every deck that runs the oscillator (startup bench, tt).
 
-## Tail DAC (cuelc_dac)
+### Tail DAC (cuelc_dac)
 
 - **Kit model bin fails at ss.** Symptom: W = 4, nf = 2, L = 1 gave "Fatal: Dsub is
   negative". Cause: ngspice bins on total W and that bin is broken at ss. Fix: L = 1.5 um
@@ -71,7 +128,7 @@ them; all are schematic (no layout exists yet).
   the tail and loaded it. Fix: their rail vn behind about 1.4 kohm of res_high_po with a
   4 pF MIM reservoir; +0.7% left. Cost: the reservoir is about 2000 um2, twice the tank.
 
-## Detector and comparator (cuelc_det, cuelc_cmp)
+### Detector and comparator (cuelc_det, cuelc_cmp)
 
 - **Replica, det and thr too low at slow-cold** (rep 0.54 V, det under 0.7 V). Cause: a
   1 um replica at 10 uA, V_GS about 0.9 V. Fix: 5 uA a path, det followers 8 um, replica
@@ -93,7 +150,7 @@ them; all are schematic (no layout exists yet).
   capacitance and body effect. Not changed: the detector-side terms grow by about 13%
   when referred to the tank.
 
-## Fused code over supply and temperature (hold bench; doc/design_review.rst S1)
+### Fused code over supply and temperature (hold bench; doc/design_review.rst S1)
 
 - **Attempt 1, constant 40 uA reference.** Symptom: code 5 searched at 1.8 V, 25 C gave
   507 mV; held, 678 mV at 1.7 V, -40 C and 366 mV at 1.9 V, 105 C (hold, tt_1v8_25).
