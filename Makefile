@@ -11,9 +11,11 @@ SIGNOFF_CORNERS := tt_1v8_25 ss_1v7_m40 ff_1v9_105
 all: logic-lib
 
 include mk/logic.mk
+include mk/extract.mk
+include mk/mc.mk
 
 # The project's own tests, then every configuration's whole sign-off run.
-test: logic-lib logic-test signoff
+test: logic-lib logic-test tools-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -31,10 +33,9 @@ corners: logic-lib
 hold: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold --corner $$k; done
 
-mc trim layout model-check datasheet:
+trim layout model-check datasheet:
 	@echo "make $@: not built yet: $(NOT_BUILT_$@)" >&2; exit 1
 
-NOT_BUILT_mc := the fixed-seed mismatch run needs the trim bench on the model (model/cuelc_model.sv), which does not exist yet
 NOT_BUILT_trim := the trim search on the model needs model/cuelc_model.sv and benches/trim, which do not exist yet
 NOT_BUILT_layout := the core's layout script layout/core.py and signoff/core.toml do not exist yet
 NOT_BUILT_model-check := the real-number model model/cuelc_model.sv and its model_check bench do not exist yet

@@ -13,6 +13,7 @@ $(MERGED_CORE): build/layout/cuelc_core.gds tools/merge_fingers.py signoff/core.
 
 # TOOL TESTS
 tools-test:
+	mkdir -p build
 	python3 -m unittest -v tests.test_merge_fingers 2>&1 | tee build/tools-test.log
 	@grep -q '^OK$$' build/tools-test.log || { echo "tools-test: failed"; exit 1; }
 	@echo "$$(grep -c ' ... ok$$' build/tools-test.log) passed, $$(grep -cE ' \.\.\. (FAIL|ERROR)$$' build/tools-test.log) failed"
