@@ -1,6 +1,3 @@
-# cuelc: build, test and sign-off targets. `make test` is what CI runs.
-# Needs on PATH: ngspice 45 (with XSPICE d_cosim and vlnggen), verilator, yosys, signoff.
-
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,22 +11,18 @@ include mk/logic.mk
 include mk/extract.mk
 include mk/mc.mk
 
-# The project's own tests, then every configuration's whole sign-off run.
 test: logic-lib logic-test tools-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# The whole oscillator at typical, trim logic in the loop: prints each trial code and
-# decision, the final code, amp_mv, f_ghz, power_mw and each block's supply current.
+# WHOLE OSCILLATOR
 typ: logic-lib
 	signoff sim signoff/cuelc.toml function --corner tt_1v8_25
 
-# The whole oscillator at every corner (the same runs as signoff's function row; README).
 corners: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml function --corner $$k; done
 
-# Code searched at 1.8 V and 25 C, held at the supply and temperature extremes.
 hold: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold --corner $$k; done
 

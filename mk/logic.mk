@@ -1,15 +1,3 @@
-# cuelc trim logic: the Verilator library that d_cosim loads, and the logic's own tests.
-# Included by the top Makefile (run from the project root).
-#
-#   make logic-lib    build/vlng/cuelc_trim_wrap.so from rtl/cuelc_trim_wrap.v and rtl/cuelc_trim.sv
-#   make logic-test   Verilator lint, Yosys synthesis (read_slang), the d_cosim bit-order deck,
-#                     and the planted wiring slips, which must fail
-#
-# vlnggen names the library after the first *.v argument, so the wrapper goes first and the
-# SystemVerilog core follows as a second source (Verilator takes several files in one run).
-# It is built from source in build/vlng/ with vlnggen's own flags (-fpic, no -march).
-# vlnggen exits 0 even when Verilator or g++ fails, so the rule checks for the library.
-
 .PHONY: logic-lib logic-test logic-lint logic-synth logic-cosim
 
 VLNG_DIR  := build/vlng
@@ -20,6 +8,9 @@ TRIM_SLIPS := trim_bitorder_reversed trim_clkrst_swapped
 
 logic-lib: $(VLNG_LIB)
 
+# VERILATOR LIBRARY FOR D_COSIM
+# vlnggen names the library after the first .v file, so the wrapper goes first, and it
+# exits 0 even when Verilator or g++ fails, so the rule checks for the library.
 $(VLNG_LIB): $(TRIM_SRC) mk/logic.mk
 	rm -rf $(VLNG_DIR)/cuelc_trim_wrap_obj_dir $@
 	mkdir -p $(VLNG_DIR)
@@ -35,15 +26,16 @@ logic-lint:
 	verilator --lint-only -Wall rtl/cuelc_trim.sv
 	verilator --lint-only -Wall --top-module cuelc_trim_wrap $(TRIM_SRC)
 
-# Synthesis with Yosys's built-in slang front end: no latches, no check warnings.
+# SYNTHESIS
+# no latches, no check warnings
 logic-synth:
 	mkdir -p $(VLNG_DIR)
 	yosys -q -l $(VLNG_DIR)/yosys.log -p "read_slang rtl/cuelc_trim.sv; synth -top cuelc_trim; \
 	  check -assert; select -assert-none t:\$$_DLATCH*; tee -o $(VLNG_DIR)/yosys_stat.txt stat"
 	@grep -E '^ +[0-9]+ +(cells|\$$_)' $(VLNG_DIR)/yosys_stat.txt
 
-# The bit-order deck must print its PASS line and no FAIL or error; each planted slip,
-# applied to a copy, must run to its end and print FAIL.
+# D_COSIM BIT ORDER
+# Each planted slip, applied to a copy, must run to its end and print FAIL.
 logic-cosim: $(VLNG_LIB)
 	ngspice -b $(TRIM_DECK) > $(VLNG_DIR)/trim_bitorder.log 2>&1 \
 	  || { cat $(VLNG_DIR)/trim_bitorder.log; echo "Error: ngspice failed on $(TRIM_DECK)"; exit 1; }

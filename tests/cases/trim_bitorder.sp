@@ -1,13 +1,10 @@
 cuelc_trim through d_cosim: bit order, trial sequence, fuse write, bypass and reset
-* Plain ngspice deck, no kit models: run from the project root after
-* build/vlng/cuelc_trim_wrap.so is built (make logic-test does both).
-* The comparator is scripted: cmp = (code > thr), with thr = 12.5 for the first search
-* (ends at 12) and 19.5 for the second (ends at 19, which reads 25 if the bits were
-* reversed). It is latched on the clk fall, as the StrongARM with its SR latch on clkb,
-* so the logic sees the decision on the trial code at the next clk rise.
-* Digital delays are set explicitly (the XSPICE default is 1 ns).
 
-* ---- bench sources (10 MHz clk, 100 ps edges; rises at 50 ns + k * 100 ns) ----
+* The comparator is scripted as cmp = (code > thr), latched on the clk fall like the
+* StrongARM on clkb. thr = 12.5 ends the first search at 12, thr = 19.5 the second at 19,
+* which reads 25 if the bits were reversed.
+
+* BENCH SOURCES
 Vclk   clk   0 PULSE(0 1.8 50n 100p 100p 49.9n 100n)
 * rst_n: low to 120 ns; low again at 2420 ns (asynchronous reset in mid-search)
 Vrst   rst_n 0 PWL(0 0 120n 0 120.1n 1.8 2420n 1.8 2420.1n 0)
@@ -26,23 +23,24 @@ Vfc0   fc0   0 1.8
 * comparator threshold in code units
 Vthr   thr   0 PWL(0 12.5 1000n 12.5 1000.1n 19.5)
 
-* ---- analog to digital (thresholds around vdd/2) ----
+* ANALOG TO DIGITAL
 .model a2d adc_bridge(in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p)
 Aa2d [clk rst_n start cmpa fv fc4 fc3 fc2 fc1 fc0]
 +    [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] a2d
 
-* ---- the logic: din = {clk, rst_n, start, cmp, fuse_valid, fuse_code[4:0]},
-*      dout = {code[4:0], busy, done, fuse_wr, fuse_data[4:0]}, MSB first ----
+* THE LOGIC
+* d_cosim lists each vector MSB first: din {clk rst_n start cmp fuse_valid fuse_code},
+* dout {code busy done fuse_wr fuse_data}.
 .model trim d_cosim simulation="build/vlng/cuelc_trim_wrap.so" delay=100p
 Atrim [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
 +     [d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_done d_fwr d_fd4 d_fd3 d_fd2 d_fd1 d_fd0] trim
 
-* ---- digital to analog, 0 / 1.8 V; an unknown output reads 0.9 V and fails the checks ----
+* DIGITAL TO ANALOG, 0 / 1.8 V
 .model d2a dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p)
 Ad2a [d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_done d_fwr d_fd4 d_fd3 d_fd2 d_fd1 d_fd0]
 +    [c4 c3 c2 c1 c0 busy done fwr fd4 fd3 fd2 fd1 fd0] d2a
 
-* ---- scripted comparator: decision on the code, latched on the clk fall ----
+* SCRIPTED COMPARATOR
 Bcode codev 0 V = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / 1.8
 Bfd   fdv   0 V = (16*v(fd4) + 8*v(fd3) + 4*v(fd2) + 2*v(fd1) + v(fd0)) / 1.8
 Bcmp  cmpraw 0 V = v(codev) > v(thr) ? 1.8 : 0
@@ -61,7 +59,7 @@ tran 0.5n 2500n
 let fails = 0
 let nchk = 0
 
-* ---- known outputs during and after reset, before any start ----
+* KNOWN OUTPUTS DURING AND AFTER RESET, BEFORE ANY START
 foreach tt 100n 200n
   let vc = -1
   let vb = -1
@@ -82,7 +80,7 @@ foreach tt 100n 200n
   end
 end
 
-* ---- two searches: trial code and decision just before each deciding rise ----
+* TWO SEARCHES
 * search 1 (thr 12.5): rises 350..750 decide b4..b0; expected trials 16 8 12 14 13 -> 12
 * search 2 (thr 19.5): rises 1150..1550 decide b4..b0; expected trials 16 24 20 18 19 -> 19
 compose ts values 340n 440n 540n 640n 740n 1140n 1240n 1340n 1440n 1540n
@@ -109,7 +107,7 @@ while k < 10
   let k = k + 1
 end
 
-* ---- results: code, fuse_data, done, busy after the last decision; fuse_wr one cycle ----
+* RESULTS
 compose tr values 840n 1640n
 compose tw values 800n 1600n
 compose eres values 12 19
@@ -164,7 +162,7 @@ else
   let fails = fails + 1
 end
 
-* ---- fuse_valid bypass: code = fuse_code = 3, done, no search, no fuse write ----
+* FUSE_VALID BYPASS
 let vc = -1
 let vd = -1
 let vb = -1
@@ -187,7 +185,7 @@ else
   let fails = fails + 1
 end
 
-* ---- asynchronous reset in mid-search (rst_n falls at 2420 ns, clk low, no rise until 2450) ----
+* ASYNCHRONOUS RESET IN MID-SEARCH
 let vc0 = -1
 let vb0 = -1
 let vc = -1
