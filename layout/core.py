@@ -88,7 +88,7 @@ def via_stack(canvas, bottom, top, x1, y1, x2, y2):
 # ---- DEVICES ------------------------------------------------------------------------
 
 STRIPE = 330          # source or drain stripe between gates: licon and 80 nm to each gate
-BAR_GAP = 150         # diffusion edge to gate contact bar
+BAR_GAP = 160         # diffusion edge to gate contact bar (licon.9 + psdm.5a)
 BAR = 330             # gate contact bar height
 ENDCAP = 130
 IMPLANT = 125
@@ -219,7 +219,7 @@ def mim(canvas, x1, y1, side):
     canvas.rect("met3", x1 - 200, y1 - 200, x2 + 200, y2 + 200)
     canvas.rect("met4", x1 + 200, y1 + 200, x2 - 200, y2 - 200)
     pitch = 800
-    inner = side - 700
+    inner = side - 900
     count = inner // pitch + 1
     start = x1 + (side - (count - 1) * pitch - 200) // 2
     for i in range(count):
@@ -297,17 +297,276 @@ def tank(canvas, row):
     return upper, lower
 
 
+# ---- TAIL DAC -----------------------------------------------------------------------
+
+DAC_X = 23000
+TRACK = 330
+TRACK_PITCH = 500
+
+# lower channel, top to bottom; tail sits on the pair's axis
+CHANNEL = (["vn", "na"] + [f"n{k}" for k in range(5)] + [f"x{k}" for k in range(5)]
+           + [f"s{k}" for k in range(5)] + ["da"] + [f"d{k}" for k in range(5)]
+           + ["tail", "vss"])
+UPPER = ["iref", "en"] + [f"b{k}" for k in range(5)]
+MIRROR_NETS = ["iref", "da"] + [f"d{k}" for k in range(5)]
+
+UNIT_W = 4000
+UNIT_L = 1500
+ARRAY_ROWS = 4
+ARRAY_COLUMNS = 25
+ROW_PITCH = 5680
+
+# legs of the mirror: drain net and fingers of 20 uA
+LEGS = {"da": 75, "d4": 64, "d3": 32, "d2": 16, "d1": 8, "d0": 4}
+
+# Switches and dummies take fingers of up to 10 um: at L = 0.15 um a finger contacted at
+# one end is about 48 ohm/sq x 10 / 0.15 / 3 = 1.1 kohm, which with its 15 fF of gate
+# settles in about 20 ps, against code steps of nanoseconds.
+# name, kind, finger width, L, fingers, gate, first stripe, second stripe
+ROW = [
+    ("XSA", "n", 10000, 150, 2, "en", "da", "tail"),
+] + [(f"XE{k}", "n", w, 150, nf, "en", f"s{k}", "tail")
+     for k, (w, nf) in enumerate([(2000, 1), (4000, 1), (8000, 1), (8000, 2), (8000, 4)])] + [
+] + [(f"XB{k}", "n", w, 150, nf, f"b{k}", f"d{k}", f"s{k}")
+     for k, (w, nf) in enumerate([(2000, 1), (4000, 1), (8000, 1), (8000, 2), (8000, 4)])] + [
+    ("XCA", "n", 9500, 3200, 4, "iref", "na", "na"),
+] + [(f"XC{k}", "n", w, 3200, nf, "iref", f"n{k}", f"n{k}")
+     for k, (w, nf) in enumerate([(2000, 1), (4000, 1), (8000, 1), (8000, 2), (8000, 4)])] + [
+    ("XNA", "n", 4000, 150, 1, "en", "na", "vss"),
+] + [device for k, w in enumerate([420, 500, 1000, 2000, 4000])
+     for device in ((f"XN{k}b", "n", w, 150, 1, f"b{k}", f"n{k}", f"x{k}"),
+                    (f"XN{k}e", "n", w, 150, 1, "en", f"x{k}", "vss"))] + [
+    ("XPA", "p", 8000, 150, 2, "en", "na", "vn"),
+] + [device for k, (wb, nb, we) in enumerate([(4000, 1, 500), (8000, 1, 1000), (8000, 2, 2000),
+                                              (8000, 4, 4000), (8000, 8, 8000)])
+     for device in ((f"XP{k}b", "p", wb, 150, nb, f"b{k}", f"n{k}", "vn"),
+                    (f"XP{k}e", "p", we, 150, 1, "en", f"n{k}", "vn"))] + [
+    ("resistor",),
+]
+
+
+def track_y(nets, top, net):
+    """Bottom edge of a net's track in a channel whose first track's top is at top."""
+    return top - TRACK - nets.index(net) * TRACK_PITCH
+
+
+def drop(canvas, x, y_from, y_track, via=True):
+    """A met1 line from a device down (or up) to a met2 track, with via1 on the track."""
+    canvas.rect("met1", x - 130, y_from, x + 130, y_track + (TRACK if y_track > y_from else 0))
+    if via:
+        canvas.cuts("via1", x - 75, y_track + 85, x + 75, y_track + TRACK - 85)
+
+
+def common_centroid():
+    """Leg of each slot (two fingers about one drain) of the unit array. Slots pair off
+    through the array's centre; pairs go, nearest the centre first, to the leg with the
+    largest share still to place. The diode and one base slot share the central pair,
+    and the base leg's odd finger ends row 2."""
+    centre_r, centre_c = (ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2
+    grid = {}
+    diode = (ARRAY_ROWS // 2 - 1, ARRAY_COLUMNS // 2)
+    grid[diode] = "iref"
+    grid[(ARRAY_ROWS - 1 - diode[0], ARRAY_COLUMNS - 1 - diode[1])] = "da"
+    left = {net: (units - (2 if net == "da" else 0)) // 4 for net, units in LEGS.items()}
+    total = dict(left)
+    pairs = [(r, c) for r in range(ARRAY_ROWS // 2) for c in range(ARRAY_COLUMNS)
+             if (r, c) != diode]
+    pairs.sort(key=lambda s: ((s[0] - centre_r) ** 2 + (s[1] - centre_c) ** 2, s))
+    for r, c in pairs:
+        net = max(left, key=lambda n: (left[n] / total[n], total[n]))
+        left[net] -= 1
+        grid[(r, c)] = grid[(ARRAY_ROWS - 1 - r, ARRAY_COLUMNS - 1 - c)] = net
+    assert not any(left.values())
+    return grid
+
+
+def array_row(canvas, y0, nets, gate, tracks, single=None):
+    """One row of the unit array over its substrate tap: slots of two fingers about a
+    drain stripe, vss between slots; floating poly beyond both ends."""
+    stripes, gates = ["vss"], []
+    for net in nets:
+        stripes += [net, "vss"]
+        gates += [(gate, "top"), (gate, "top")]
+    if single:
+        stripes.append(single)
+        gates.append((gate, "top"))
+    y1 = y0 + 800
+    row = mosfet(canvas, DAC_X, y1, UNIT_W, UNIT_L, stripes, gates)
+    x_end = row["x"][1]
+    tap(canvas, DAC_X - 1500, y0, x_end + 600, y0 + 300)
+    for x in (DAC_X - 180 - UNIT_L, x_end + 180):
+        canvas.rect("poly", x, y1 - 130, x + UNIT_L, y1 + UNIT_W + 130)
+    for sx, net in zip(row["stripes"], stripes):
+        if net == "vss":
+            canvas.rect("met1", sx - 130, y0 + 150, sx + 130, y1 + 400)
+        elif net in tracks:
+            ty = tracks[net]
+            canvas.cuts("via1", sx - 75, ty + 85, sx + 75, ty + TRACK - 85)
+    return row
+
+
+def unit_array(canvas, top, columns):
+    """Rows of the mirror under a dummy row each side; every row's drain tracks run to
+    their met3 columns."""
+    grid = common_centroid()
+    rows = ARRAY_ROWS + 2
+    base = top - rows * ROW_PITCH
+    ends = []
+    lines = []
+    for index in range(rows):
+        y0 = base + index * ROW_PITCH
+        r = index - 1
+        y1 = y0 + 800
+        tracks = {net: y1 + 200 + k * 530 for k, net in enumerate(MIRROR_NETS)}
+        if 0 <= r < ARRAY_ROWS:
+            nets = [grid[(r, c)] for c in range(ARRAY_COLUMNS)]
+            single = "da" if r == ARRAY_ROWS // 2 else None
+            row = array_row(canvas, y0, nets, "iref", tracks, single)
+            for net, ty in tracks.items():
+                x2 = columns[net] + 600
+                canvas.rect("met2", DAC_X, ty, x2, ty + TRACK)
+                canvas.cuts("via2", columns[net] + 65, ty + 65, columns[net] + 435, ty + TRACK - 65)
+            line = row["lines"][0]
+            canvas.rect("met1", line[2], line[3], columns["iref"] + 500, line[5])
+            via_stack(canvas, "met1", "met3", columns["iref"], line[3], columns["iref"] + 500, line[5])
+        else:
+            row = array_row(canvas, y0, ["vss"] * ARRAY_COLUMNS, "vss", {})
+            line = row["lines"][0]
+            canvas.rect("met1", DAC_X - 1500, line[3], line[4], line[5])
+        ends.append(row["x"][1])
+        lines.append(row)
+    canvas.rect("met1", DAC_X - 1500, base, DAC_X - 1200, top)
+    return base, max(ends)
+
+
+def row_tap(canvas, x, y_row, device_kind, lower):
+    kind, net = ("p", "vss") if device_kind == "n" else ("n", "vn")
+    tap(canvas, x, y_row, x + 400, y_row + 2000, kind)
+    drop(canvas, x + 200, y_row + 200, lower[net])
+
+
+def resistor(canvas, x, y, ends, tracks):
+    """res_high_po 0.69 x 2 um along x, with Magic's own head geometry: a 2.08 um head
+    at each end whose 0.19 x 2 um contact starts at the body."""
+    head, body, width = 2080, 2000, 690
+    x_end = x + 2 * head + body
+    canvas.rect("poly", x, y, x_end, y + width)
+    canvas.rect("polyres", x + head, y, x + head + body, y + width)
+    canvas.rect("rpm", x - 200, y - 290, x_end + 200, y + width + 290)
+    canvas.rect("psdm", x - 110, y - 110, x_end + 110, y + width + 110)
+    canvas.rect("npc", x - 95, y - 95, x_end + 95, y + width + 95)
+    for hx, net in ((x, ends[0]), (x_end - head, ends[1])):
+        contact = hx + head - 2000 if hx == x else hx
+        canvas.rect("licon", contact, y + 250, contact + 2000, y + 440)
+        canvas.rect("li", hx, y, hx + head, y + width)
+        canvas.cuts("mcon", hx + 80, y + 80, hx + head - 80, y + width - 80)
+        canvas.rect("met1", hx + 30, y + 50, hx + head - 30, y + width - 50)
+        drop(canvas, hx + head // 2, y + 50, tracks[net])
+    return x_end
+
+
+def device_row(canvas, y_row, lower_top, upper_bottom):
+    """Switches, charge-balancing dummies, NANDs and the rail resistor in one row. Each
+    stripe drops to its net's track in the lower channel; each gate line rises to the
+    upper one. A tap (p on vss, n on vn) opens each 8 um of devices, for latch-up."""
+    lower = {net: track_y(CHANNEL, lower_top, net) for net in CHANNEL}
+    upper = {net: upper_bottom + (len(UPPER) - 1 - k) * TRACK_PITCH for k, net in enumerate(UPPER)}
+    x = DAC_X
+    last_tap = None
+    well = None
+    for item in ROW:
+        if item[0] == "resistor":
+            canvas.rect("nwell", well, y_row - 400, x - 1000 + 180, y_row + 8000 + 900)
+            x = resistor(canvas, x + 2000, y_row, ("tail", "vn"), lower) + 1000
+            continue
+        name, kind, width, length, fingers, gate, first, second = item
+        if kind == "p" and well is None:
+            x += 1000
+            well = x - 400
+            last_tap = None
+        if last_tap is None or x - last_tap > 8000:
+            row_tap(canvas, x, y_row, kind, lower)
+            last_tap = x
+            x += 1400
+        stripes = [first if i % 2 == 0 else second for i in range(fingers + 1)]
+        device = mosfet(canvas, x, y_row, width, length, stripes, [(gate, "top")] * fingers, kind)
+        for sx, net in zip(device["stripes"], stripes):
+            drop(canvas, sx, y_row + 300, lower[net])
+        line = device["lines"][0]
+        gx = device["stripes"][0] + STRIPE // 2 + length // 2
+        drop(canvas, gx, line[5] - 100, upper[gate])
+        x = device["x"][1] + 1000
+    return x, lower, upper
+
+
+def dac(canvas, pair_row):
+    lower_top = 165 + (len(CHANNEL) - 2) * TRACK_PITCH
+    y_row = lower_top + 1000
+    upper_bottom = y_row + 9500 + 480 + 1200
+    x_row_end, lower, upper = device_row(canvas, y_row, lower_top, upper_bottom)
+    columns = {}
+    base_x = DAC_X + 2 * ARRAY_COLUMNS * (STRIPE + UNIT_L) + 3000
+    for k, net in enumerate(MIRROR_NETS):
+        columns[net] = base_x + k * 1000
+    array_top = track_y(CHANNEL, lower_top, "vss") - 1000
+    array_base, array_end = unit_array(canvas, array_top, columns)
+    channel_end = max(x_row_end, columns[MIRROR_NETS[-1]] + 1500)
+
+    # channel tracks
+    for net, ty in lower.items():
+        canvas.rect("met2", DAC_X - 2000, ty, channel_end, ty + TRACK)
+    for net, ty in upper.items():
+        canvas.rect("met2", DAC_X - 2000, ty, channel_end, ty + TRACK)
+
+    # array columns up to their tracks
+    for net, cx in columns.items():
+        ty = upper[net] if net == "iref" else lower[net]
+        canvas.rect("met3", cx, array_base, cx + 500, ty + TRACK)
+        canvas.cuts("via2", cx + 65, ty + 65, cx + 435, ty + TRACK - 65)
+
+    # vss: array bus to its track, track to the pair's ring
+    canvas.rect("met1", DAC_X - 1500, array_top - 100, DAC_X - 1200, lower["vss"] + TRACK)
+    canvas.cuts("via1", DAC_X - 1425, lower["vss"] + 85, DAC_X - 1275, lower["vss"] + TRACK - 85)
+    ring_x = pair_row["x"][1] + 700
+    canvas.rect("met2", ring_x - 300, lower["vss"], DAC_X - 2000, lower["vss"] + TRACK)
+    canvas.cuts("via1", ring_x - 300, lower["vss"] + 85, ring_x, lower["vss"] + TRACK - 85)
+
+    # tail to the pair
+    canvas.rect("met2", pair_row["x"][1] - 500, lower["tail"], DAC_X - 2000, lower["tail"] + TRACK)
+
+    # reservoir: bottom plate on the vss track, top plate strapped to vn
+    side = CN_SIDE
+    mim_x = channel_end + 4000
+    mim_y = lower["vss"] - side // 2
+    mim(canvas, mim_x, mim_y, side)
+    canvas.rect("met2", channel_end, lower["vss"], mim_x - 200, lower["vss"] + TRACK)
+    canvas.rect("met3", mim_x - 1500, lower["vss"] - 200, mim_x, lower["vss"] + TRACK + 200)
+    canvas.cuts("via2", mim_x - 1400, lower["vss"] + 65, mim_x - 400, lower["vss"] + TRACK - 65)
+    pad_y = mim_y + side + 1600
+    canvas.rect("met2", channel_end, lower["vn"], channel_end + 2000, lower["vn"] + TRACK)
+    canvas.rect("met2", channel_end + 1000, lower["vn"], channel_end + 2000, pad_y + 1000)
+    via_stack(canvas, "met2", "met4", channel_end + 1000, pad_y, channel_end + 2000, pad_y + 1000)
+    canvas.rect("met4", channel_end + 1000, pad_y, mim_x + 2000, pad_y + 1000)
+    canvas.rect("met4", mim_x + 1000, mim_y + side - 1000, mim_x + 2000, pad_y + 1000)
+    return upper
+
+
+CN_SIDE = nm(44.7)
+
+
 # ---- TOP ----------------------------------------------------------------------------
 
 def main(path):
     canvas = Canvas("cuelc_core")
     row = pair(canvas)
     tank(canvas, row)
+    upper = dac(canvas, row)
     x0, x_end = row["x"]
     canvas.label("met3", "tp", -2000, -2500, -1000, -800)
     canvas.label("met3", "tn", -2000, 800, -1000, 2500)
-    canvas.label("met3", "tail", x0 + 1000, -300, x0 + 2000, 300)
     canvas.label("met1", "vss", x0 - 700, -1000, x0 - 400, 1000)
+    for net, ty in upper.items():
+        canvas.label("met2", net, DAC_X - 2000, ty, DAC_X - 1000, ty + TRACK)
     canvas.write(path)
 
 

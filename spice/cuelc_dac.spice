@@ -33,7 +33,7 @@
 * falls to 0 V and the dummy's channel forms, taking from the gate the charge the leg
 * gives back; when the leg turns off it is the other way round. Both charges scale with
 * C_ox and the gate overdrive, so the balance holds across corners to a few %. Dummy
-* area about 0.27 of the leg's (W = 1/8 of the leg's in 2 um fingers, L = 3.2 um against
+* area about 0.27 of the leg's (W = 1/8 of the leg's, L = 3.2 um against
 * the leg's 1.5, inside the kit's 2 to 4 um bin), set by simulation: the dummy gives up
 * its whole channel and both overlaps, the leg part of its channel and its drain overlap.
 * L is set at slow-cold, where the PTAT reference runs the mirror at about 31 uA and its
@@ -65,20 +65,20 @@ XMD iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2
 * base leg, 75 units: 1.5 mA, switched by en
 XMA da iref vss vss sky130_fd_pr__nfet_01v8 w=300 l=1.5 nf=75
 + ad=44.08 as=44.08 pd=326 ps=326
-XSA tail en da vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
+XSA tail en da vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
 * rail of the complement gates: the tail's DC through a poly resistor (res_high_po
 * 0.69 x 2 um), held by a 4 pF MIM (44.7 x 44.7 um) that gives a b4 dummy's 0.3 pC
 * with a dip of under 0.1 V (RC about 6 ns, fast against the tail's DC moves by code)
 Xrn tail vn vss sky130_fd_pr__res_high_po w=0.69 l=2
 Xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-* base dummy: 19 fingers of 2 um at L = 3.2 (38 um, 1/8 of the leg), on na = NOT(en)
-XCA na iref na vss sky130_fd_pr__nfet_01v8 w=38 l=3.2 nf=19
-+ ad=5.8 as=5.8 pd=45.8 ps=45.8
+* base dummy: 38 um at L = 3.2 (1/8 of the leg), on na = NOT(en)
+XCA na iref na vss sky130_fd_pr__nfet_01v8 w=38 l=3.2 nf=4
++ ad=5.51 as=8.265 pd=39.16 ps=58.74
 * inverter on vn: PMOS pulls na up when en is low, NMOS pulls it down within about 1 ns
 * when en rises (the leg's drain rises about as fast)
-XPA na en vn vn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPA na en vn vn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 XNA na en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit 0, 4 units: 80 uA
@@ -107,10 +107,10 @@ XB1 s1 b1 d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 XE1 tail en s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit 1 dummy (4 um) on n1; NAND: PMOS 8 / 1 um, NMOS 0.5 um
-XC1 n1 iref n1 vss sky130_fd_pr__nfet_01v8 w=4 l=3.2 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
-XP1b n1 b1 vn vn sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XC1 n1 iref n1 vss sky130_fd_pr__nfet_01v8 w=4 l=3.2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1b n1 b1 vn vn sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XP1e n1 en vn vn sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1b n1 b1 x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
@@ -120,15 +120,15 @@ XN1e x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 * bit 2, 16 units: 320 uA
 XM2 d2 iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=1.5 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22
-XB2 s2 b2 d2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XE2 tail en s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XB2 s2 b2 d2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XE2 tail en s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * bit 2 dummy (8 um) on n2; NAND: PMOS 16 / 2 um, NMOS 1 um
-XC2 n2 iref n2 vss sky130_fd_pr__nfet_01v8 w=8 l=3.2 nf=4
-+ ad=1.16 as=1.74 pd=9.16 ps=13.74
-XP2b n2 b2 vn vn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
+XC2 n2 iref n2 vss sky130_fd_pr__nfet_01v8 w=8 l=3.2 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2b n2 b2 vn vn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 XP2e n2 en vn vn sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2b n2 b2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -138,15 +138,15 @@ XN2e x2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * bit 3, 32 units: 640 uA
 XM3 d3 iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=1.5 nf=32
 + ad=18.56 as=19.72 pd=137.3 ps=145.9
-XB3 s3 b3 d3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-XE3 tail en s3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
+XB3 s3 b3 d3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+XE3 tail en s3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 * bit 3 dummy (16 um) on n3; NAND: PMOS 32 / 4 um, NMOS 2 um
-XC3 n3 iref n3 vss sky130_fd_pr__nfet_01v8 w=16 l=3.2 nf=8
-+ ad=2.32 as=2.9 pd=18.32 ps=22.9
-XP3b n3 b3 vn vn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 as=5.8 pd=34.32 ps=42.9
+XC3 n3 iref n3 vss sky130_fd_pr__nfet_01v8 w=16 l=3.2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+XP3b n3 b3 vn vn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
 XP3e n3 en vn vn sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3b n3 b3 x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
@@ -156,56 +156,20 @@ XN3e x3 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 * bit 4, 64 units: 1.28 mA
 XM4 d4 iref vss vss sky130_fd_pr__nfet_01v8 w=256 l=1.5 nf=64
 + ad=37.12 as=38.28 pd=274.6 ps=283.1
-XB4 s4 b4 d4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 as=5.8 pd=34.32 ps=42.9
-XE4 tail en s4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 as=5.8 pd=34.32 ps=42.9
+XB4 s4 b4 d4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
+XE4 tail en s4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
 * bit 4 dummy (32 um) on n4; NAND: PMOS 64 / 8 um, NMOS 4 um (4 um in series pull n4
 * and the dummy's channel down in about 1 ns)
-XC4 n4 iref n4 vss sky130_fd_pr__nfet_01v8 w=32 l=3.2 nf=16
-+ ad=4.64 as=5.22 pd=36.64 ps=41.22
-XP4b n4 b4 vn vn sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
-XP4e n4 en vn vn sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XC4 n4 iref n4 vss sky130_fd_pr__nfet_01v8 w=32 l=3.2 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
+XP4b n4 b4 vn vn sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
+XP4e n4 en vn vn sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN4b n4 b4 x4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN4e x4 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire load: mirror gate line across the unit array and the dummies, about
-* 400 um of met1
-Cw_iref iref vss 50f
-* estimated wire load: tail bus over the switch row, about 150 um of met2
-Cw_tail tail vss 25f
-* estimated load on vn: its line along the NAND row (about 150 um of met1) and the
-* NAND PMOS n-well (about 300 um2 at about 0.1 fF/um2 to the substrate; the schematic
-* has no well junction, extraction replaces this)
-Cw_vn vn vss 55f
-* estimated wire load: en line to every leg's en switch and NAND, about 300 um of met1
-Cw_en en vss 35f
-* estimated wire load: each mirror drain to its switch (short, in the leg)
-Cw_da da vss 6f
-Cw_d0 d0 vss 1f
-Cw_d1 d1 vss 2f
-Cw_d2 d2 vss 3f
-Cw_d3 d3 vss 4f
-Cw_d4 d4 vss 5f
-* estimated wire load: node between the two series switches of each bit
-Cw_s0 s0 vss 1f
-Cw_s1 s1 vss 1f
-Cw_s2 s2 vss 1f
-Cw_s3 s3 vss 2f
-Cw_s4 s4 vss 2f
-* estimated wire load: each NAND output to its dummy, and the node in its NMOS stack
-Cw_na na vss 5f
-Cw_n0 n0 vss 1f
-Cw_n1 n1 vss 1f
-Cw_n2 n2 vss 2f
-Cw_n3 n3 vss 3f
-Cw_n4 n4 vss 5f
-Cw_x0 x0 vss 0.5f
-Cw_x1 x1 vss 0.5f
-Cw_x2 x2 vss 0.5f
-Cw_x3 x3 vss 1f
-Cw_x4 x4 vss 1f
 .ends cuelc_dac
