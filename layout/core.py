@@ -233,6 +233,10 @@ def mim(canvas, x1, y1, side):
 # ---- PAIR AND TANK ------------------------------------------------------------------
 
 PAIR_UNITS = "ABBA" * 10          # two fingers a unit, common centroid
+
+# The pair keeps 4 um fingers. Each is contacted at one end, about 48 ohm/sq x 4 / 0.15 / 3
+# = 430 ohm, 11 ohm for 40 in parallel. 8 um fingers would put 43 ohm in series with the
+# pair's 0.2 pF of gate, a Q of 8 at 2.45 GHz beside the tank's 12.
 FINGER_W = 4000
 PAIR_L = 150
 TANK_SIDE = nm(21.7)

@@ -58,6 +58,8 @@
 * stacks are smaller, since en moves only once. No gate draws static current, so the
 * code law is unchanged; the PMOS n-well is on vn.
 * Pins are active high at 1.8 V logic levels, driven by kit buffers at the top level.
+* The switches, dummies and NAND PMOS are drawn in fingers of up to 10 um, whose gate
+* RC (about 20 ps) is nothing against a code step, so their nf follows the layout.
 .subckt cuelc_dac tail iref en b4 b3 b2 b1 b0 vss
 * reference diode, 2 units: 40 uA
 XMD iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2
@@ -72,7 +74,7 @@ XSA tail en da vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
 * with a dip of under 0.1 V (RC about 6 ns, fast against the tail's DC moves by code)
 Xrn tail vn vss sky130_fd_pr__res_high_po w=0.69 l=2
 Xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-* base dummy: 38 um at L = 3.2 (1/8 of the leg), on na = NOT(en)
+* base dummy: 38 um at L = 3.2 (1/8 of the leg) in 9.5 um fingers, on na = NOT(en)
 XCA na iref na vss sky130_fd_pr__nfet_01v8 w=38 l=3.2 nf=4
 + ad=5.51 as=8.265 pd=39.16 ps=58.74
 * inverter on vn: PMOS pulls na up when en is low, NMOS pulls it down within about 1 ns
