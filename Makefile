@@ -10,6 +10,7 @@ all: logic-lib
 include mk/logic.mk
 include mk/extract.mk
 include mk/mc.mk
+include mk/layout.mk
 
 test: logic-lib logic-test tools-test signoff
 
@@ -26,11 +27,10 @@ corners: logic-lib
 hold: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold --corner $$k; done
 
-trim layout model-check datasheet:
+trim model-check datasheet:
 	@echo "make $@: not built yet: $(NOT_BUILT_$@)" >&2; exit 1
 
 NOT_BUILT_trim := the trim search on the model needs model/cuelc_model.sv and benches/trim, which do not exist yet
-NOT_BUILT_layout := the core's layout script layout/core.py and signoff/core.toml do not exist yet
 NOT_BUILT_model-check := the real-number model model/cuelc_model.sv and its model_check bench do not exist yet
 NOT_BUILT_datasheet := the datasheet generator does not exist yet; the README's results table stands in
 

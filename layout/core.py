@@ -239,7 +239,7 @@ PAIR_UNITS = "ABBA" * 10          # two fingers a unit, common centroid
 # pair's 0.2 pF of gate, a Q of 8 at 2.45 GHz beside the tank's 12.
 FINGER_W = 4000
 PAIR_L = 150
-TANK_SIDE = nm(21.7)
+TANK_SIDE = nm(21.0)
 
 
 def pair(canvas):
