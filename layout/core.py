@@ -36,6 +36,7 @@ class Canvas:
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
         self.label_index = {key: self.layout.layer(*spec) for key, spec in LABELS.items()}
         self.pin_index = {key: self.layout.layer(*spec) for key, spec in PINS.items()}
+        self.reach = {}
 
     def rect(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
@@ -61,6 +62,11 @@ class Canvas:
                 x = start_x + i * pitch
                 y = start_y + j * pitch
                 self.rect(layer, x, y, x + size, y + size)
+
+    def touch(self, net, x):
+        """Widen the span that the net's channel track must cover to x."""
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
 
     def write(self, path):
         self.layout.write(path)
@@ -328,6 +334,7 @@ LEGS = {"da": 75, "d4": 64, "d3": 32, "d2": 16, "d1": 8, "d0": 4}
 # settles in about 20 ps, against code steps of nanoseconds.
 # name, kind, finger width, L, fingers, gate, first stripe, second stripe
 ROW = [
+    ("resistor",),
     ("XSA", "n", 10000, 150, 2, "en", "da", "tail"),
 ] + [(f"XE{k}", "n", w, 150, nf, "en", f"s{k}", "tail")
      for k, (w, nf) in enumerate([(2000, 1), (4000, 1), (8000, 1), (8000, 2), (8000, 4)])] + [
@@ -344,9 +351,7 @@ ROW = [
 ] + [device for k, (wb, nb, we) in enumerate([(4000, 1, 500), (8000, 1, 1000), (8000, 2, 2000),
                                               (8000, 4, 4000), (8000, 8, 8000)])
      for device in ((f"XP{k}b", "p", wb, 150, nb, f"b{k}", f"n{k}", "vn"),
-                    (f"XP{k}e", "p", we, 150, 1, "en", f"n{k}", "vn"))] + [
-    ("resistor",),
-]
+                    (f"XP{k}e", "p", we, 150, 1, "en", f"n{k}", "vn"))]
 
 
 def track_y(nets, top, net):
@@ -354,11 +359,12 @@ def track_y(nets, top, net):
     return top - TRACK - nets.index(net) * TRACK_PITCH
 
 
-def drop(canvas, x, y_from, y_track, via=True):
-    """A met1 line from a device down (or up) to a met2 track, with via1 on the track."""
+def drop(canvas, x, y_from, tracks, net):
+    """A met1 line from a device down (or up) to its net's met2 track, with via1 there."""
+    y_track = tracks[net]
     canvas.rect("met1", x - 130, y_from, x + 130, y_track + (TRACK if y_track > y_from else 0))
-    if via:
-        canvas.cuts("via1", x - 75, y_track + 85, x + 75, y_track + TRACK - 85)
+    canvas.cuts("via1", x - 75, y_track + 85, x + 75, y_track + TRACK - 85)
+    canvas.touch(net, x)
 
 
 def common_centroid():
@@ -446,7 +452,7 @@ def unit_array(canvas, top, columns):
 def row_tap(canvas, x, y_row, device_kind, lower):
     kind, net = ("p", "vss") if device_kind == "n" else ("n", "vn")
     tap(canvas, x, y_row, x + 400, y_row + 2000, kind)
-    drop(canvas, x + 200, y_row + 200, lower[net])
+    drop(canvas, x + 200, y_row + 200, lower, net)
 
 
 def resistor(canvas, x, y, ends, tracks):
@@ -465,12 +471,12 @@ def resistor(canvas, x, y, ends, tracks):
         canvas.rect("li", hx, y, hx + head, y + width)
         canvas.cuts("mcon", hx + 80, y + 80, hx + head - 80, y + width - 80)
         canvas.rect("met1", hx + 30, y + 50, hx + head - 30, y + width - 50)
-        drop(canvas, hx + head // 2, y + 50, tracks[net])
+        drop(canvas, hx + head // 2, y + 50, tracks, net)
     return x_end
 
 
 def device_row(canvas, y_row, lower_top, upper_bottom):
-    """Switches, charge-balancing dummies, NANDs and the rail resistor in one row. Each
+    """The rail resistor, switches, charge-balancing dummies and NANDs in one row. Each
     stripe drops to its net's track in the lower channel; each gate line rises to the
     upper one. A tap (p on vss, n on vn) opens each 8 um of devices, for latch-up."""
     lower = {net: track_y(CHANNEL, lower_top, net) for net in CHANNEL}
@@ -480,8 +486,7 @@ def device_row(canvas, y_row, lower_top, upper_bottom):
     well = None
     for item in ROW:
         if item[0] == "resistor":
-            canvas.rect("nwell", well, y_row - 400, x - 1000 + 180, y_row + 8000 + 900)
-            x = resistor(canvas, x + 2000, y_row, ("tail", "vn"), lower) + 1000
+            x = resistor(canvas, x + 1000, y_row, ("tail", "vn"), lower) + 2000
             continue
         name, kind, width, length, fingers, gate, first, second = item
         if kind == "p" and well is None:
@@ -495,11 +500,12 @@ def device_row(canvas, y_row, lower_top, upper_bottom):
         stripes = [first if i % 2 == 0 else second for i in range(fingers + 1)]
         device = mosfet(canvas, x, y_row, width, length, stripes, [(gate, "top")] * fingers, kind)
         for sx, net in zip(device["stripes"], stripes):
-            drop(canvas, sx, y_row + 300, lower[net])
+            drop(canvas, sx, y_row + 300, lower, net)
         line = device["lines"][0]
         gx = device["stripes"][0] + STRIPE // 2 + length // 2
-        drop(canvas, gx, line[5] - 100, upper[gate])
+        drop(canvas, gx, line[5] - 100, upper, gate)
         x = device["x"][1] + 1000
+    canvas.rect("nwell", well, y_row - 400, x - 1000 + 180, y_row + 8000 + 900)
     return x, lower, upper
 
 
@@ -516,42 +522,46 @@ def dac(canvas, pair_row):
     array_base, array_end = unit_array(canvas, array_top, columns)
     channel_end = max(x_row_end, columns[MIRROR_NETS[-1]] + 1500)
 
-    # channel tracks
-    for net, ty in lower.items():
-        canvas.rect("met2", DAC_X - 2000, ty, channel_end, ty + TRACK)
-    for net, ty in upper.items():
-        canvas.rect("met2", DAC_X - 2000, ty, channel_end, ty + TRACK)
-
     # array columns up to their tracks
     for net, cx in columns.items():
         ty = upper[net] if net == "iref" else lower[net]
         canvas.rect("met3", cx, array_base, cx + 500, ty + TRACK)
         canvas.cuts("via2", cx + 65, ty + 65, cx + 435, ty + TRACK - 65)
+        canvas.touch(net, cx + 500)
 
     # vss: array bus to its track, track to the pair's ring
     canvas.rect("met1", DAC_X - 1500, array_top - 100, DAC_X - 1200, lower["vss"] + TRACK)
     canvas.cuts("via1", DAC_X - 1425, lower["vss"] + 85, DAC_X - 1275, lower["vss"] + TRACK - 85)
     ring_x = pair_row["x"][1] + 700
     canvas.rect("met2", ring_x - 300, lower["vss"], DAC_X - 2000, lower["vss"] + TRACK)
+    canvas.touch("vss", DAC_X - 2000)
     canvas.cuts("via1", ring_x - 300, lower["vss"] + 85, ring_x, lower["vss"] + TRACK - 85)
 
     # tail to the pair
     canvas.rect("met2", pair_row["x"][1] - 500, lower["tail"], DAC_X - 2000, lower["tail"] + TRACK)
+    canvas.touch("tail", DAC_X - 2000)
 
     # reservoir: bottom plate on the vss track, top plate strapped to vn
     side = CN_SIDE
     mim_x = channel_end + 4000
     mim_y = lower["vss"] - side // 2
     mim(canvas, mim_x, mim_y, side)
-    canvas.rect("met2", channel_end, lower["vss"], mim_x - 200, lower["vss"] + TRACK)
+    canvas.touch("vss", mim_x - 500)
     canvas.rect("met3", mim_x - 1500, lower["vss"] - 200, mim_x, lower["vss"] + TRACK + 200)
     canvas.cuts("via2", mim_x - 1400, lower["vss"] + 65, mim_x - 400, lower["vss"] + TRACK - 65)
     pad_y = mim_y + side + 1600
-    canvas.rect("met2", channel_end, lower["vn"], channel_end + 2000, lower["vn"] + TRACK)
+    canvas.touch("vn", channel_end + 1700)
     canvas.rect("met2", channel_end + 1000, lower["vn"], channel_end + 2000, pad_y + 1000)
     via_stack(canvas, "met2", "met4", channel_end + 1000, pad_y, channel_end + 2000, pad_y + 1000)
     canvas.rect("met4", channel_end + 1000, pad_y, mim_x + 2000, pad_y + 1000)
     canvas.rect("met4", mim_x + 1000, mim_y + side - 1000, mim_x + 2000, pad_y + 1000)
+
+    # channel tracks, each only as long as its net needs; ports start at the left edge
+    for net in UPPER:
+        canvas.touch(net, DAC_X - 2000)
+    for net, ty in list(lower.items()) + list(upper.items()):
+        low, high = canvas.reach[net]
+        canvas.rect("met2", low - 300, ty, high + 300, ty + TRACK)
     return upper
 
 
