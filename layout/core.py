@@ -325,6 +325,7 @@ UNIT_L = 1500
 ARRAY_ROWS = 4
 ARRAY_COLUMNS = 25
 ROW_PITCH = 5680
+CN_SIDE = nm(44.7)
 
 # legs of the mirror: drain net and fingers of 20 uA
 LEGS = {"da": 75, "d4": 64, "d3": 32, "d2": 16, "d1": 8, "d0": 4}
@@ -338,7 +339,7 @@ ROW = [
     ("XSA", "n", 10000, 150, 2, "en", "da", "tail"),
 ] + [(f"XE{k}", "n", w, 150, nf, "en", f"s{k}", "tail")
      for k, (w, nf) in enumerate([(2000, 1), (4000, 1), (8000, 1), (8000, 2), (8000, 4)])] + [
-] + [(f"XB{k}", "n", w, 150, nf, f"b{k}", f"d{k}", f"s{k}")
+    (f"XB{k}", "n", w, 150, nf, f"b{k}", f"d{k}", f"s{k}")
      for k, (w, nf) in enumerate([(2000, 1), (4000, 1), (8000, 1), (8000, 2), (8000, 4)])] + [
     ("XCA", "n", 9500, 3200, 4, "iref", "na", "na"),
 ] + [(f"XC{k}", "n", w, 3200, nf, "iref", f"n{k}", f"n{k}")
@@ -421,8 +422,6 @@ def unit_array(canvas, top, columns):
     grid = common_centroid()
     rows = ARRAY_ROWS + 2
     base = top - rows * ROW_PITCH
-    ends = []
-    lines = []
     for index in range(rows):
         y0 = base + index * ROW_PITCH
         r = index - 1
@@ -443,10 +442,8 @@ def unit_array(canvas, top, columns):
             row = array_row(canvas, y0, ["vss"] * ARRAY_COLUMNS, "vss", {})
             line = row["lines"][0]
             canvas.rect("met1", DAC_X - 1500, line[3], line[4], line[5])
-        ends.append(row["x"][1])
-        lines.append(row)
     canvas.rect("met1", DAC_X - 1500, base, DAC_X - 1200, top)
-    return base, max(ends)
+    return base
 
 
 def row_tap(canvas, x, y_row, device_kind, lower):
@@ -512,14 +509,15 @@ def device_row(canvas, y_row, lower_top, upper_bottom):
 def dac(canvas, pair_row):
     lower_top = 165 + (len(CHANNEL) - 2) * TRACK_PITCH
     y_row = lower_top + 1000
-    upper_bottom = y_row + 9500 + 480 + 1200
+    tallest = max(item[2] for item in ROW if len(item) > 1)
+    upper_bottom = y_row + tallest + 1180
     x_row_end, lower, upper = device_row(canvas, y_row, lower_top, upper_bottom)
     columns = {}
     base_x = DAC_X + 2 * ARRAY_COLUMNS * (STRIPE + UNIT_L) + 3000
     for k, net in enumerate(MIRROR_NETS):
         columns[net] = base_x + k * 1000
     array_top = track_y(CHANNEL, lower_top, "vss") - 1000
-    array_base, array_end = unit_array(canvas, array_top, columns)
+    array_base = unit_array(canvas, array_top, columns)
     channel_end = max(x_row_end, columns[MIRROR_NETS[-1]] + 1500)
 
     # array columns up to their tracks
@@ -534,8 +532,8 @@ def dac(canvas, pair_row):
     canvas.cuts("via1", DAC_X - 1425, lower["vss"] + 85, DAC_X - 1275, lower["vss"] + TRACK - 85)
     ring_x = pair_row["x"][1] + 700
     canvas.rect("met2", ring_x - 300, lower["vss"], DAC_X - 2000, lower["vss"] + TRACK)
-    canvas.touch("vss", DAC_X - 2000)
     canvas.cuts("via1", ring_x - 300, lower["vss"] + 85, ring_x, lower["vss"] + TRACK - 85)
+    canvas.touch("vss", DAC_X - 2000)
 
     # tail to the pair
     canvas.rect("met2", pair_row["x"][1] - 500, lower["tail"], DAC_X - 2000, lower["tail"] + TRACK)
@@ -563,9 +561,6 @@ def dac(canvas, pair_row):
         low, high = canvas.reach[net]
         canvas.rect("met2", low - 300, ty, high + 300, ty + TRACK)
     return upper
-
-
-CN_SIDE = nm(44.7)
 
 
 # ---- TOP ----------------------------------------------------------------------------
