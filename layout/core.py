@@ -320,6 +320,12 @@ CHANNEL = (["vn", "na"] + [f"n{k}" for k in range(5)] + [f"x{k}" for k in range(
 UPPER = ["iref", "en"] + [f"b{k}" for k in range(5)]
 MIRROR_NETS = ["iref", "da"] + [f"d{k}" for k in range(5)]
 
+# Drain tracks over each array row, bottom to top. The diode's drain rises to the gate
+# line instead of taking a track, and a vss track under the gate line shields it, since a
+# drain that jumps when its leg turns on kicks the mirror gate through the wiring (with an
+# iref track beside da and d4 under the gate line, settle at ss_1v7_m40 missed by 0.8 mV).
+ROW_TRACKS = ["da"] + [f"d{k}" for k in range(5)] + ["vss"]
+
 UNIT_W = 4000
 UNIT_L = 1500
 ARRAY_ROWS = 4
@@ -402,7 +408,7 @@ def array_row(canvas, y0, nets, gate, tracks, single=None):
         stripes.append(single)
         gates.append((gate, "top"))
     y1 = y0 + 800
-    row = mosfet(canvas, DAC_X, y1, UNIT_W, UNIT_L, stripes, gates)
+    row = mosfet(canvas, DAC_X, y1, UNIT_W, UNIT_L, stripes, gates, extend=("iref",))
     x_end = row["x"][1]
     tap(canvas, DAC_X - 1500, y0, x_end + 600, y0 + 300)
     for x in (DAC_X - 180 - UNIT_L, x_end + 180):
@@ -410,7 +416,7 @@ def array_row(canvas, y0, nets, gate, tracks, single=None):
     for sx, net in zip(row["stripes"], stripes):
         if net == "vss":
             canvas.rect("met1", sx - 130, y0 + 150, sx + 130, y1 + 400)
-        elif net in tracks:
+        if net in tracks:
             ty = tracks[net]
             canvas.cuts("via1", sx - 75, ty + 85, sx + 75, ty + TRACK - 85)
     return row
@@ -426,14 +432,16 @@ def unit_array(canvas, top, columns):
         y0 = base + index * ROW_PITCH
         r = index - 1
         y1 = y0 + 800
-        tracks = {net: y1 + 200 + k * 530 for k, net in enumerate(MIRROR_NETS)}
+        tracks = {net: y1 + 200 + k * 530 for k, net in enumerate(ROW_TRACKS)}
         if 0 <= r < ARRAY_ROWS:
             nets = [grid[(r, c)] for c in range(ARRAY_COLUMNS)]
             single = "da" if r == ARRAY_ROWS // 2 else None
             row = array_row(canvas, y0, nets, "iref", tracks, single)
             for net, ty in tracks.items():
-                x2 = columns[net] + 600
-                canvas.rect("met2", DAC_X, ty, x2, ty + TRACK)
+                if net == "vss":
+                    canvas.rect("met2", DAC_X, ty, row["x"][1], ty + TRACK)
+                    continue
+                canvas.rect("met2", DAC_X, ty, columns[net] + 600, ty + TRACK)
                 canvas.cuts("via2", columns[net] + 65, ty + 65, columns[net] + 435, ty + TRACK - 65)
             line = row["lines"][0]
             canvas.rect("met1", line[2], line[3], columns["iref"] + 500, line[5])
