@@ -76,9 +76,10 @@ The tank MIM was made smaller to recentre the extracted tank (see below).
 
 ## Checks
 
-`signoff run signoff/core.toml` passes: drc (the kit's KLayout deck on one thread and
-Magic's full rules, no errors), lvs (match), pex, the dac_law row at the three corners and
-the planted fault. The own row dac_law holds the tail current to I_ref x (37.5 + 2 x code)
+`signoff run signoff/core.toml` passes (SIGNOFF PASS, 12 s) with drc (the kit's KLayout
+deck on one thread and Magic's full rules, no errors), lvs (match), pex, the dac_law row
+at the three corners and the planted fault. The core's area is 15510 um2 and its wiring
+1570 fF (cuelc_core.area_um2, cuelc_core.wiring_fF). The own row dac_law holds the tail current to I_ref x (37.5 + 2 x code)
 within 5% at codes 0, 1, 15, 16 and 31 (benches/dac.sp, extracted core, tp and tn at vdd).
 
 | figure | tt_1v8_25 | ss_1v7_m40 | ff_1v9_105 |
@@ -104,3 +105,81 @@ against the schematic.
 
 The merged netlist has two MOSFETs more than the schematic's 48, the shorted dummies of
 the pair and of the array.
+
+## Figures on the extracted core
+
+Every figure below comes from the merged extraction of the layout as committed, one
+`signoff sim signoff/cuelc.toml BENCH --corner CORNER` run each (the other blocks are
+schematic, the coil is its lumped model).
+
+| figure | corner | value | limit |
+|---|---|---|---|
+| freq.f_ghz, codes 0..31 | tt_1v8_25 | 2.4507 to 2.4638 GHz | 2.2 to 2.7 GHz |
+| freq.f_ghz, codes 0..31 | ss_1v7_m40 | 2.3330 to 2.3471 GHz | 2.2 to 2.7 GHz |
+| freq.f_ghz, codes 0..31 | ff_1v9_105 | 2.5746 to 2.5876 GHz | 2.2 to 2.7 GHz |
+| freq.amp_mid_mv (code 16) | tt / ss / ff | 759.4 / 721.2 / 805.9 mV | none |
+| startup.t90_ns (code 0) | ss_1v7_m40 / tt_1v8_25 | 17.27 / 15.48 ns | at most 100 ns at ss |
+| pushing.mhz_per_v (code 12) | tt_1v8_25 | 5.25 MHz/V | at most 50 MHz/V |
+| function.amp_mv | tt_1v8_25 | 503.4 mV | 450 to 550 mV |
+| function.power_mw | tt_1v8_25 | 5.32 mW | at most 16 mW |
+| function.f_ghz | tt_1v8_25 | 2.4656 GHz | none |
+| function.code | tt_1v8_25 | 5 | none |
+| settle.settle_mv | ss_1v7_m40 / ff_1v9_105 | 2.88 / 2.61 mV | at most 3 mV |
+
+The trim search picks code 5 at typical on the extracted core, whose freq bench gives
+396 mV at code 0 and about 23 mV a code.
+
+### Tank centre
+
+With the tank MIM at 21.7 um the first extraction oscillated at 2.380 GHz at code 0
+(freq, tt_1v8_25), 70 MHz low: the layout adds 96 fF between tp and tn and 25 fF from
+each to vss. Both halves were cut to 21 um (0.882 pF each, 0.120 pF less across the tank),
+which gives 2.4507 GHz at code 0 and 2.4656 GHz at the trimmed code.
+
+## CI time
+
+CPU seconds are user time of one `signoff sim` run (`time`), one ngspice thread, on the
+shared 8-core machine while other simulations ran beside it, so they vary by about 20% (a
+function run at tt on the layout before its last change took 482 s). Schematic seconds
+are the wall time a corner in doc/ci-time.md.
+
+| bench | core netlist | runs x simulated ns | CPU-s, one corner | schematic |
+|---|---|---|---|---|
+| freq | merged, 54 devices | 32 x 20 ns | 223 (tt), 193 (ss), 213 (ff) | 141 to 147 |
+| startup | merged | 1 x 120 ns + 1 x 30 ns | 54 (ss), 48 (tt) | 32 |
+| pushing | merged | 2 x 30 ns | 22 (tt) | 15 |
+| pushing | Magic's, 454 devices | 2 x 30 ns | 100 (tt) | 15 |
+| settle | merged | 6 x 50 ns + 1 x 660 ns | 317 (ss), 300 (ff) | 224 to 228 |
+| function | merged | 1 x 702 ns | 391 (tt) | 313 to 317 |
+
+Magic's own netlist holds 450 MOSFET fingers, 3 MIM and a resistor; the merged one 50
+MOSFETs, 3 MIM and a resistor, with the same 358 capacitors. On Magic's netlist the pushing
+bench took 4.5 times as long and gave the same figure (5.2384 against 5.2377 MHz/V, both
+on the layout before its last change). The extracted core costs about 1.2 to 1.5 times the schematic's
+time a bench. Scaled from the schematic run's 4099 CPU-s in doc/ci-time.md with these
+ratios, a whole run is about 5500 to 6000 CPU-s, inside the 150 CPU-minute budget (an
+estimate; no whole run of signoff/cuelc.toml was made here).
+
+## Design failures
+
+- **Device row open on the first extraction.** Symptom: LVS found 56 nets against 34,
+  every stripe of the device row on its own net. Cause: the met1 drop to the channel
+  started 20 nm below the stripe's met1. Fix: drops start 0.3 um inside the diffusion.
+- **Rail resistor unconnected.** Symptom: both ends of the res_high_po on their own nets in
+  Magic. Cause: the heads were drawn with a gap between contact and body, and a polyres
+  marker wider than the poly. Fix: Magic's own head geometry (2.08 um heads, the
+  0.19 x 2 um contact from the body edge, the marker on the body alone).
+- **Latch-up rules.** Symptom: Magic's LU.2 and LU.3 (diffusion more than 15 um from a
+  tap) in the device row, with one tap a group. Fix: a tap every 8 um of devices, p on vss
+  for NMOS and n on vn inside the PMOS well.
+- **Tank 70 MHz low at typical** (see Tank centre). Fix: MIM sides 21.7 to 21 um.
+- **Tail wiring 159 fF.** Cause: every channel track ran the full 130 um of the channel,
+  and the rail resistor sat at the far end. Fix: each track only as long as its net needs,
+  the resistor beside the tail switches (121 fF, of which 42 fF to each of tp and tn
+  inside the pair).
+- **Settle missed at slow-cold.** Symptom: settle.settle_mv 3.80 mV at ss_1v7_m40 (limit 3,
+  2.61 on the schematic). Cause: an iref track in every array row ran beside the da track
+  and d4's track ran under the gate line, 67 and 37 fF from drains that jump when a leg
+  turns on to the mirror gate. Fix: the diode's drain rises to the gate line, the iref
+  track is gone and a vss track shields the gate line (29 and 22 fF). That gives 2.88 mV
+  at ss_1v7_m40 and 2.61 mV at ff_1v9_105, so the margin at slow-cold is 0.12 mV.
