@@ -124,7 +124,7 @@ schematic, the coil is its lumped model).
 | function.power_mw | tt_1v8_25 | 5.32 mW | at most 16 mW |
 | function.f_ghz | tt_1v8_25 | 2.4656 GHz | none |
 | function.code | tt_1v8_25 | 5 | none |
-| settle.settle_mv | ss_1v7_m40 / ff_1v9_105 | 2.88 / 2.61 mV | at most 3 mV |
+| settle.settle_mv | ss / tt / ff | 2.88 / 2.67 / 2.61 mV | at most 3 mV |
 
 The trim search picks code 5 at typical on the extracted core, whose freq bench gives
 396 mV at code 0 and about 23 mV a code.
@@ -149,7 +149,7 @@ are the wall time a corner in doc/ci-time.md.
 | startup | merged | 1 x 120 ns + 1 x 30 ns | 54 (ss), 48 (tt) | 32 |
 | pushing | merged | 2 x 30 ns | 22 (tt) | 15 |
 | pushing | Magic's, 454 devices | 2 x 30 ns | 100 (tt) | 15 |
-| settle | merged | 6 x 50 ns + 1 x 660 ns | 317 (ss), 300 (ff) | 224 to 228 |
+| settle | merged | 6 x 50 ns + 1 x 660 ns | 317 (ss), 306 (tt), 300 (ff) | 224 to 228 |
 | function | merged | 1 x 702 ns | 391 (tt) | 313 to 317 |
 
 Magic's own netlist holds 450 MOSFET fingers, 3 MIM and a resistor; the merged one 50
@@ -181,5 +181,8 @@ estimate; no whole run of signoff/cuelc.toml was made here).
   2.61 on the schematic). Cause: an iref track in every array row ran beside the da track
   and d4's track ran under the gate line, 67 and 37 fF from drains that jump when a leg
   turns on to the mirror gate. Fix: the diode's drain rises to the gate line, the iref
-  track is gone and a vss track shields the gate line (29 and 22 fF). That gives 2.88 mV
-  at ss_1v7_m40 and 2.61 mV at ff_1v9_105, so the margin at slow-cold is 0.12 mV.
+  track is gone and a vss track shields the gate line (29 and 22 fF). That gives 2.88,
+  2.67 and 2.61 mV at ss_1v7_m40, tt_1v8_25 and ff_1v9_105 (2.61, 1.62 and 1.96 on the
+  schematic), so the row is met with 0.12 mV to spare at slow-cold. The rest of the
+  rise is the mirror gate's 220 fF of wiring to vss and the n nodes' 20 to 40 fF, which
+  slow the gate's recovery and the dummies' edges.
