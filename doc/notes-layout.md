@@ -184,5 +184,5 @@ estimate; no whole run of signoff/cuelc.toml was made here).
   track is gone and a vss track shields the gate line (29 and 22 fF). That gives 2.88,
   2.67 and 2.61 mV at ss_1v7_m40, tt_1v8_25 and ff_1v9_105 (2.61, 1.62 and 1.96 on the
   schematic), so the row is met with 0.12 mV to spare at slow-cold. The rest of the
-  rise is the mirror gate's 220 fF of wiring to vss and the n nodes' 20 to 40 fF, which
-  slow the gate's recovery and the dummies' edges.
+  rise is not traced yet. The mirror gate carries 220 fF of wiring to vss and each n node
+  20 to 40 fF, against the 50 fF and 1 to 5 fF that the schematic estimated.
