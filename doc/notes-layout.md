@@ -38,9 +38,10 @@ built, never committed. doc/layout.png is drawn from it by `make layout-png`
   the slot just below the centre and the base leg the one just above it. The base leg's odd
   finger ends row 2, which moves that leg's centroid by about 0.6 um.
 - A row of shorted dummy fingers lies above and below the array, and floating poly of the
-  same L closes each row's ends. Each row carries the seven drain tracks (iref, da,
-  d0..d4) on met2 over its diffusion, and met3 columns at its right take them to the
-  channel.
+  same L closes each row's ends. Each row carries six drain tracks (da, d0..d4) on met2
+  over its diffusion and a vss track under its gate line, and met3 columns at its right
+  take the drains and the gate line (iref) to the channels. The diode's drain rises to
+  the gate line on met1.
 - The switches, dummies and NAND PMOS are drawn in fingers of up to 10 um. At L = 0.15 um
   a one-end contact gives about 1.1 kohm for a 10 um finger, which settles its 15 fF of
   gate in about 20 ps against code steps of nanoseconds.
