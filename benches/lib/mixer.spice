@@ -1,7 +1,5 @@
-* cuelc_mixer_in: bench-side load of the LO buffer, the gates of a passive mixer's switches.
-* Per side (lop, lon): 2 x nfet_01v8 W 10 um L 0.15 um, gate on the LO line, drain and
-* source held at the mixer's signal bias vmid (mid-rail) through 500 ohm, the order of the
-* RF and IF port impedance, plus 20 fF of wire. About 65 fF a side at the LO's bias.
+* MIXER INPUT
+* two switch gates a side, drain and source at the signal bias through 500 ohm
 .subckt cuelc_mixer_in lop lon vmid vss
 * lop side
 Xm1 d1 lop s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
