@@ -87,6 +87,10 @@ bench_check freq_flat osc_hz -1 0
 let osc_hz = -555
 osc_freq single 5n 10
 bench_check freq_not_differential osc_hz -1 0
+let osc_hz = -555
+osc_freq vd 5n 10
+osc_freq missing 5n 10
+bench_check freq_missing osc_hz -1 0
 
 * STARTED AND SETTLED
 let osc_settled = -555
@@ -187,7 +191,7 @@ bench_check code_missing trim_code_value -1 0
 * VERDICT
 let checks = check_passes + check_failures
 echo "checks = $&checks"
-if check_failures = 0 & checks = 34
+if check_failures = 0 & checks = 35
   echo "osc_measures: PASS"
 else
   echo "osc_measures: FAIL"

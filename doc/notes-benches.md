@@ -45,7 +45,7 @@ tests/cases/osc_measures.sp drives the scripts with independent sources (no circ
 437 mV differential sine at 2.45 GHz centred at 1.8 V, a second sine at 2.455 GHz, a growing
 sine (5e7/s), a steady 50 mV sine, a flat line, two sines that start at 10 ns with opposite
 sign after an enable edge at 2.05 ns, and five logic lines that carry code 22 and then 9.
-Its 34 checks hold the known answers tightly (peak within 0.1%, frequency within 1e-4,
+Its 35 checks hold the known answers tightly (peak within 0.1%, frequency within 1e-4,
 time to 90% within 1 ps, pushing 50 MHz/V within 0.1%), take each worst in both orders and
 with a negative residual largest, and give each script a missing or garbled input whose
 result must be -1 (or not settled). The helper tests/cases/bench_check prints each PASS or
