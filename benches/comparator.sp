@@ -1,15 +1,4 @@
 cuelc comparator bench: offset and decision time at the ends of the input range
-* cuelc_cmp clocked as in the top: the 10 MHz system clock through 50 ohm, then the kit
-* inverter (clkb), so it evaluates at 50, 150 ns (clkb rises). Each input comes from a bench
-* source through 1 kohm onto 1.35 pF, the detector's hold capacitor.
-* Levels: common mode 0.7 V and 1.2 V, the ends of the range that det and thr must stay in at
-* every corner (design review R10; the detector bench prints det and thr at each corner).
-* Offset: inp fixed at the level, inn bisected over +-10 mV in 12 steps (5 uV), one evaluation
-* each; offset_mv = inp - inn at the trip, the larger in magnitude of the two levels.
-* Decision time: inp - inn = offset + 0.5 mV for the first evaluation (cmp 0 -> 1) and
-* offset - 0.5 mV for the second (cmp 1 -> 0), from clk (clkb) at vdd/2 to cmp at vdd/2;
-* tdec_ns is the worst of the four.
-
 .include lib/clk.spice
 
 .param cm=0.7
@@ -18,21 +7,25 @@ cuelc comparator bench: offset and decision time at the ends of the input range
 .csparam vdd_c={vdd}
 
 Vdd vdd 0 {vdd}
-* inp fixed at the level; inn = level - dv, switched to level - dv2 at 110 ns (during reset)
+
+* INPUTS
+* inn moves from level - dv to level - dv2 at 110 ns, while the comparator is in reset
 Vp sp 0 {cm}
 Vn sn 0 pwl(0 {cm-dv} 110n {cm-dv} 111n {cm-dv2})
 Rp sp inp 1k
 Rn sn inn 1k
+* detector hold capacitors
 Chold_p inp 0 1.35p
 Chold_n inn 0 1.35p
 
+* COMPARATOR AS IN THE TOP
 Xclk clk 0 clk10m
 Xinv clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
 Xcmp inp inn clkb cmp vdd 0 cuelc_cmp
-* next stage: the logic's input, estimated as 5 fF
-Cload_cmp cmp 0 5f
+Cload_cmp cmp 0 5f ; logic input, estimated
 
 .control
+set sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(cmp) v(clkb)
 let vh = vdd_c / 2
 let lo = 0
@@ -42,6 +35,9 @@ let k = 0
 let offs = vector(2)
 let tdec = vector(4)
 let j = 0
+
+* OFFSET BY BISECTION, THEN DECISION TIME
+* ends of the range that det and thr stay in
 foreach lv 0.7 1.2
   alterparam cm = $lv
   let lo = -10m
@@ -66,10 +62,11 @@ foreach lv 0.7 1.2
     let k = k + 1
   end
   let offs[j] = (lo + hi) / 2
-  * the bisection must have closed inside its range
   if abs(offs[j]) > 9.9m
     echo "Error: comparator offset outside +-10 mV at level $lv V"
   end
+
+  * 0.5 mV of overdrive, up then down
   let dva = offs[j] + 0.5m
   let dvb = offs[j] - 0.5m
   alterparam dv = $&dva
@@ -90,15 +87,22 @@ foreach lv 0.7 1.2
   let tdec[2*j+1] = t2
   let j = j + 1
 end
+
+* WORST OF THE LEVELS
 let offset_lo_mv = offs[0] * 1000
 let offset_hi_mv = offs[1] * 1000
-let offset_mv = offset_lo_mv
-if abs(offset_hi_mv) > abs(offset_lo_mv)
-  let offset_mv = offset_hi_mv
+let offset_size = abs(offs)
+let offset_zero = offs * 0
+osc_worst offset_size offset_zero
+let offset_mv = offs[osc_worst_index] * 1000
+let tdec_zero = tdec * 0
+osc_worst tdec tdec_zero
+let tdec_ns = osc_worst * 1e9
+if tdec_ns < 0
+  echo "Error: a decision time is missing"
 end
 let tdec_lo_ns = vecmax(tdec[0,1]) * 1e9
 let tdec_hi_ns = vecmax(tdec[2,3]) * 1e9
-let tdec_ns = vecmax(tdec) * 1e9
 echo "offset_lo_mv = $&offset_lo_mv"
 echo "offset_hi_mv = $&offset_hi_mv"
 echo "offset_mv = $&offset_mv"

@@ -34,6 +34,8 @@ Cl_tn tn 0 75f
 set sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) i(vct) v(xdut.tail)
 let failures = 0
+
+* EACH CODE
 let c = 0
 while c < 32
   * bits, LSB first
@@ -61,7 +63,7 @@ while c < 32
   osc_settled vd 12n 16n 16n 20n 0.1 0.02
   osc_freq vd 15n 10
 
-  * tail
+  * tail current and node
   let itl = -1
   let vtl = -1
   let vtmin = -1

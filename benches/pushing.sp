@@ -3,12 +3,13 @@ cuelc pushing: frequency pushing df/dVDD of the core at the trimmed code
 .include lib/kick.spice
 
 * CODE
-.param code=12
+.param code=6 ; the search's code at tt_1v8_25
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)} bit3={floor(code/8) - 2*floor(code/16)}
 .param bit4={floor(code/16) - 2*floor(code/32)}
 * supply offset, set by alterparam
 .param dv=-0.05
+* expected peak of the code, as in the freq bench
 .param a_ic={0.34 + 0.021*code}
 .param v_ic={a_ic/12}
 
@@ -38,6 +39,8 @@ save v(tp) v(tn) i(vct)
 let fr = vector(2)
 let vs = vector(2)
 let ok = 0
+
+* EACH SUPPLY
 let k = 0
 foreach offset -0.05 0.05
   alterparam dv = $offset

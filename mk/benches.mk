@@ -1,14 +1,12 @@
-# BENCH MEASUREMENTS
-# The known-answer deck runs the control scripts of benches/lib on ideal signals. Each
-# planted slip is applied to a copy of benches/lib under build/bench-test/, where the deck
-# must run to its end and print FAIL.
-
 .PHONY: bench-test
 
 BENCH_DECK  := tests/cases/osc_measures.sp
 BENCH_DIR   := build/bench-test
 BENCH_SLIPS := $(basename $(notdir $(wildcard tests/cases/osc_*.patch tests/cases/trim_code_*.patch)))
 
+# BENCH MEASUREMENTS
+# Each planted slip is applied to a copy of benches/lib, and the deck must run to its end
+# there and print FAIL.
 bench-test:
 	@rm -rf $(BENCH_DIR); mkdir -p $(BENCH_DIR)
 	@passed=0; failed=0; \

@@ -35,6 +35,7 @@ Where each bench uses them:
 | settle | osc_settled, osc_peak, osc_worst | references 46-48 and 48-50 ns, 0.1 V, 0.5%; 2 ns centred 50 ns after each step |
 | function | trim_code, osc_settled, osc_freq | 650-675 and 675-700 ns, 0.1 V, 2%; 100 periods from 650 ns |
 | hold | trim_code, osc_settled | search as function; held runs 200-250 and 250-300 ns |
+| comparator | osc_worst | the four decision times, and the two offsets in magnitude, against zero |
 
 The tail current and node, supply currents and power stay as `meas avg` lines in their
 benches, as does the kick demonstration in the startup bench (largest abs(vd) in 20-22 ns).
@@ -78,11 +79,21 @@ miss.
   current, so the tail-on time (review R8) is read from it. A last run with the kick's
   deviation at zero shows that only round-off then seeds the symmetric circuit.
 - **pushing.** The whole supply moves by -50 mV and +50 mV (alterparam of dv, so the .ic
-  follows the supply), at code 12.
+  follows the supply), at code 6, the code the search picks at tt_1v8_25 (function).
 - **buf.** tp and tn are 250 mV sines in antiphase centred at vdd, through 180 ohm a side
   (the tank's parallel loss is about 360 ohm differential). The gate bias settles with
   20 kohm x 0.18 pF = 3.6 ns, so the swing is read over the last 4 ns of 30 ns. ibuf_ma is
   the buffer's vdd pin plus its reference.
+- **comparator.** cuelc_cmp is clocked as in the top, by the 10 MHz system clock through
+  50 ohm and the kit inverter (clkb), so it evaluates at 50 and 150 ns. Each input comes
+  from a bench source through 1 kohm onto 1.35 pF, the detector's hold capacitor, and cmp
+  carries 5 fF for the logic's input. The common mode is 0.7 V and then 1.2 V, the ends of
+  the range that det and thr must stay in at every corner (review R10). At each level inp is
+  fixed and inn is bisected over +-10 mV in 12 steps (5 uV), one evaluation a step, and
+  the offset is inp - inn at the trip. offset_mv is the larger in magnitude of the two
+  levels. The decision time is taken with 0.5 mV of overdrive beyond the offset, upwards for
+  the first evaluation (cmp 0 to 1) and downwards for the second (cmp 1 to 0), from clkb to
+  cmp at vdd/2. tdec_ns is the worst of the four.
 - **settle.** The search changes the code on clk rise and the comparator evaluates 50 ns
   later, so the tank peak must be within a small part of an LSB of its final value then.
   Runs 1 to 6 hold each code of the sequence alone for 50 ns from .ic (6 is run once and
