@@ -121,6 +121,32 @@ miss.
   fuse_data and fuse_wr high for one cycle. XSPICE bridges sit only between the logic and
   the kit cells at the top's pins, with their delays and edges set.
 
+## Figures at typical
+
+Each bench was run once on the schematic at tt_1v8_25 by `signoff sim signoff/cuelc.toml
+BENCH --corner tt_1v8_25` after the move to the control scripts. Every figure equals the
+one that the earlier decks gave (the README's results), except pushing, whose code moved.
+
+| bench | figure | through the scripts | earlier deck |
+|---|---|---|---|
+| freq | f_ghz, codes 0 to 31 | 2.4483 to 2.4592 GHz | (only ss and ff listed) |
+| freq | amp_mid_mv | 716.10 | 716.1 |
+| startup | t90_ns | 15.43 | 15.43 |
+| pushing | mhz_per_v, code 12 | 4.5699 | 4.5699 |
+| pushing | mhz_per_v, code 6 | 4.7986 | (not run) |
+| buf | swing_mv | 669.27 | 669.27 |
+| comparator | tdec_ns | 1.0050 | 1.00 |
+| comparator | offset_mv | -0.0024 | (not listed) |
+| settle | settle_mv | 1.6188 | 1.619 |
+| function | amp_mv (code 6) | 497.03 | 497.03 (code 6) |
+| function | f_ghz | 2.4628 | 2.4628 |
+| function | power_mw | 5.4663 | 5.466 |
+
+The pushing bench ran at code 12, which the plan expected to be the typical trimmed code.
+As built the search picks code 6 at typical, so the bench now runs at code 6 and gives
+4.7986 MHz/V. The hold bench shares the function bench's scripts (trim_code, osc_settled)
+and was not run again.
+
 ## Bench library
 
 - **cuelc_iref.** The tail reference is PTAT (40 uA at 25 C, +0.335%/K at 25 C), as the
