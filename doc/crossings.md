@@ -1,0 +1,82 @@
+# Crossings of the specification's ranges
+
+The locked corners put the passives with the transistors: slow transistors at 1.7 V and
+-40 C with resistors and capacitors high (ss_1v7_m40), fast transistors at 1.9 V and 105 C
+with them low (ff_1v9_105). The ranges also allow the other combinations, so each block's
+shortest bench was run once at the crossings below, on the schematic. The core is judged by
+its startup and freq benches, the comparator and the buffer by their own benches, and the
+whole circuit, with cuelc_trim in the loop, by the function bench (`make logic-lib` first).
+
+| corner | process | vdd (V) | temp (C) | res and cap |
+|---|---|---|---|---|
+| ss_1v7_105 | ss | 1.7 | 105 | high |
+| ss_1v7_m40_rc_low | ss | 1.7 | -40 | low |
+| ff_1v7_105 | ff | 1.7 | 105 | low |
+| ff_1v9_m40 | ff | 1.9 | -40 | low |
+| ff_1v9_105_rc_high | ff | 1.9 | 105 | high |
+| ss_1v7_m40 (locked) | ss | 1.7 | -40 | high |
+| ff_1v9_105 (locked) | ff | 1.9 | 105 | low |
+
+The first five are corners of signoff/crossings.toml and were run with
+`signoff sim signoff/crossings.toml BENCH --corner NAME`. The two locked corners are the
+slow and fast corners of signoff/cuelc.toml and were run with
+`signoff sim signoff/cuelc.toml BENCH --corner NAME`. The detector and its trip point are
+not in these tables. The detector's row at ss_1v7_105, det_err_crossings, stays in
+signoff/crossings.toml as it is.
+
+## Core, comparator and buffer
+
+The limits are those of the specification and the project's own rows: 2.2 to 2.7 GHz at
+every code, t90 at most 100 ns at code 0, a decision time of at most 2 ns and a buffer
+swing of at least 400 mV. The comparator's offset is the bisection's result at 0.7 V and
+1.2 V. Without mismatch it is 2.4 uV in magnitude at every corner, half the 4.9 uV
+bisection step, so it reads as zero. The tail codes' peaks come from the freq bench.
+
+| corner | f_ghz, codes 0 to 31 | peak at codes 0, 16, 31 (mV) | t90_ns | tdec_ns at 0.7 V, 1.2 V | swing_mv | verdict |
+|---|---|---|---|---|---|---|
+| ss_1v7_105 | 2.3076 to 2.3209 | 298.5, 609.5, 882.4 | 20.63 | 1.188, 0.986 | 756.47 | pass |
+| ss_1v7_m40_rc_low | 2.5998 to 2.6100 | 463.2, 867.0, 1182.1 | 14.45 | 1.869, 0.979 | 595.14 | pass |
+| ff_1v7_105 | 2.5806 to 2.5914 | 394.8, 770.4, 1072.9 | 14.52 | 0.807, 0.664 | 565.37 | pass |
+| ff_1v9_m40 | 2.5937 to 2.6082 | 457.1, 852.0, 1157.5 | 12.69 | 0.880, 0.476 | 574.38 | pass |
+| ff_1v9_105_rc_high | 2.3077 to 2.3182 | 295.3, 605.1, 876.6 | 19.33 | 0.675, 0.523 | 719.99 | pass |
+| ss_1v7_m40 (locked) | 2.3239 to 2.3357 | 350.7, 666.5, 957.4 | 17.48 | 1.809, 1.027 | 757.29 | pass |
+| ff_1v9_105 (locked) | 2.5819 to 2.5926 | 400.3, 779.0, 1085.9 | 13.73 | 0.685, 0.521 | 576.57 | pass |
+
+## Whole circuit
+
+The function bench searches from 100 ns and ends at 600 ns. The limit is 450 to 550 mV of
+differential peak at the searched code. Each trial is written as code and decision
+(1 when the amplitude is above target, so the bit is cleared).
+
+| corner | trials | code | amp_mv | f_ghz | power_mw | verdict |
+|---|---|---|---|---|---|---|
+| ss_1v7_105 | 16/1, 8/0, 12/1, 10/1, 9/0 | 9 | 473.43 | 2.3224 | 6.563 | pass |
+| ss_1v7_m40_rc_low | 16/1, 8/1, 4/1, 2/0, 3/1 | 2 | 503.72 | 2.6141 | 3.996 | pass |
+| ff_1v7_105 | 16/1, 8/1, 4/0, 6/1, 5/0 | 5 | 511.76 | 2.5989 | 5.824 | pass |
+| ff_1v9_m40 | 16/1, 8/1, 4/1, 2/0, 3/0 | 3 | 521.75 | 2.6170 | 4.561 | pass |
+| ff_1v9_105_rc_high | 16/1, 8/0, 12/1, 10/0, 11/1 | 10 | 488.99 | 2.3217 | 7.565 | pass |
+| ss_1v7_m40 (locked) | 16/1, 8/1, 4/0, 6/0, 7/0 | 7 | 480.23 | 2.3367 | 4.542 | pass |
+| ff_1v9_105 (locked) | 16/1, 8/1, 4/0, 6/1, 5/1 | 4 | 494.15 | 2.5994 | 6.396 | pass |
+
+## Findings
+
+- Every block passes at every crossing, so no crossing of these blocks becomes a row of
+  signoff/crossings.toml. Its benches other than the detector stay listed so that the runs
+  above can be repeated.
+- The search ends at code 2 at ss_1v7_m40_rc_low and at code 3 at ff_1v9_m40. With the
+  capacitors low the tank runs at 2.60 GHz, and the coil's parallel loss resistance grows
+  as the square of the frequency, while its metal loses less at -40 C. Code 0 then gives
+  463 mV and 457 mV, against 351 mV at the locked slow corner. The trim still lands there,
+  but only 87 mV of the window is left above code 0: a part whose code-0 amplitude is above
+  550 mV cannot be trimmed down. No mismatch samples were run at these crossings.
+- The longest decision time of the comparator is at ss_1v7_m40_rc_low (1.869 ns at 0.7 V),
+  longer than at the locked slow corner (1.809 ns) with the same transistors. The only
+  passives in cuelc_cmp are its two MIM capacitors from the clock to the inputs, so the
+  difference comes from their value. It is within the 2 ns budget by 0.13 ns.
+- The lowest frequency is 2.3076 GHz (ss_1v7_105, code 0) and the highest 2.6141 GHz
+  (ss_1v7_m40_rc_low, the whole circuit at code 2). Both stay inside 2.2 to 2.7 GHz.
+- The freq bench reads 10 to 12 MHz below the whole circuit at the same code (tt_1v8_25,
+  code 6: 2.4530 against 2.4628 GHz; ss_1v7_m40_rc_low, code 2: 2.6017 against
+  2.6141 GHz), because its 75 fF a side estimates the detector's and the buffer's inputs a
+  little high. The whole circuit's highest frequency at any code is then about 2.62 GHz,
+  still 80 MHz inside the limit.
