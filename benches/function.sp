@@ -68,6 +68,9 @@ echo "amp_mv = $&amp_mv"
 * FREQUENCY
 * 100 periods from 650 ns
 osc_freq vd 650n 100
+if osc_hz lt 0
+  echo "Error: no 100 periods after 650 ns"
+end
 let f_ghz = osc_hz / 1e9
 echo "f_ghz = $&f_ghz"
 

@@ -86,6 +86,9 @@ else
     echo "Error: the supply did not move by 0.1 V between the runs ($&dvs V)"
   else
     osc_pushing fr[0] fr[1] vs[0] vs[1]
+    if osc_mhz_per_v < 0
+      echo "Error: no pushing from the two runs"
+    end
     echo "mhz_per_v = $&osc_mhz_per_v"
   end
 end

@@ -49,7 +49,7 @@ sign after an enable edge at 2.05 ns, and five logic lines that carry code 22 an
 Its 35 checks hold the known answers tightly (peak within 0.1%, frequency within 1e-4,
 time to 90% within 1 ps, pushing 50 MHz/V within 0.1%), take each worst in both orders and
 with a negative residual largest, and give each script a missing or garbled input whose
-result must be -1 (or not settled). The helper tests/cases/bench_check takes a check's
+result must be -1 (or not settled). The script tests/cases/bench_check takes a check's
 name, the result, the known answer and the tolerance, and prints a PASS or FAIL line.
 
 Each planted slip is a patch in tests/cases/ (osc_*.patch, trim_code_*.patch) whose first
