@@ -77,6 +77,6 @@ differential peak at the searched code. Each trial is written as code and decisi
   (ss_1v7_m40_rc_low, the whole circuit at code 2). Both stay inside 2.2 to 2.7 GHz.
 - The freq bench reads 10 to 12 MHz below the whole circuit at the same code (tt_1v8_25,
   code 6: 2.4530 against 2.4628 GHz; ss_1v7_m40_rc_low, code 2: 2.6017 against
-  2.6141 GHz), because its 75 fF a side estimates the detector's and the buffer's inputs a
-  little high. The whole circuit's highest frequency at any code is then about 2.62 GHz,
+  2.6141 GHz), which suggests that its 75 fF a side is a little more than the detector's
+  and the buffer's inputs load the tank with. The whole circuit's highest frequency at any code is then about 2.62 GHz,
   still 80 MHz inside the limit.
