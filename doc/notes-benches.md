@@ -141,11 +141,13 @@ one that the earlier decks gave (the README's results), except pushing, whose co
 | function | amp_mv (code 6) | 497.03 | 497.03 (code 6) |
 | function | f_ghz | 2.4628 | 2.4628 |
 | function | power_mw | 5.4663 | 5.466 |
+| hold | amp_search_mv (code 6) | 497.03 | 497.0 |
+| hold | amp_hot_mv, amp_cold_mv | 478.57, 519.84 | 478.6, 519.8 |
 
 The pushing bench ran at code 12, which the plan expected to be the typical trimmed code.
 As built the search picks code 6 at typical, so the bench now runs at code 6 and gives
-4.7986 MHz/V. The hold bench shares the function bench's scripts (trim_code, osc_settled)
-and was not run again.
+4.7986 MHz/V. The function bench was run once more after its frequency check was added,
+with the same figures.
 
 ## Bench library
 
