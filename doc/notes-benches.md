@@ -171,10 +171,6 @@ with the same figures.
 - **cuelc_mixer_in.** Per side, two nfet_01v8 of 10/0.15 um with gate on the LO line, drain
   and source held at mid-rail through 500 ohm (the order of the RF and IF port impedance),
   plus 20 fF of wire: about 65 fF a side at the LO's bias.
-- **tankdrv.** The tank seen from the detector: 360 ohm differential, two 1 nH halves to
-  the centre tap at vdd and 2.11 pF, driven by a 2.45 GHz current of peak amp/360 ohm. The
-  source impedance is the tank's own, so the detector's load detunes and loads it as on
-  chip.
 
 ## Design failures
 
