@@ -29,9 +29,10 @@ Vmid vmid 0 {vdd/2}
 Xmix lop lon vmid 0 cuelc_mixer_in
 
 * LOGIC CONTROLS
-* reset at 30 ns, start seen at the 100 ns rise; the hold deck alters the fuse sources
+* reset at 30 ns, start seen at the 100 ns rise
 Vrst rst_n 0 pulse(0 {vdd} 30n 100p 100p 1 2)
 Vstart start 0 pulse(0 {vdd} 50n 100p 100p 200n 1)
+* fuse inputs, altered by the hold deck
 Vfv  fuse_valid 0 0
 Vfc4 fc4 0 0
 Vfc3 fc3 0 0
