@@ -11,8 +11,9 @@ include mk/logic.mk
 include mk/extract.mk
 include mk/mc.mk
 include mk/layout.mk
+include mk/benches.mk
 
-test: logic-lib logic-test tools-test signoff
+test: logic-lib logic-test tools-test bench-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
