@@ -11,9 +11,10 @@ SIGNOFF_CORNERS := tt_1v8_25 ss_1v7_m40 ff_1v9_105
 all: logic-lib
 
 include mk/logic.mk
+include mk/det-test.mk
 
 # The project's own tests, then every configuration's whole sign-off run.
-test: logic-lib logic-test signoff
+test: logic-lib logic-test det-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
