@@ -5,7 +5,11 @@ cuelc detector bench: reading of the differential peak, 300 to 700 mV, gain and 
 * (clkb rises) and resets at 100 and 200 ns. det - rep is read as its mean over the 10 ns
 * before the third evaluation (240..250 ns), kickback included, as the comparator sees it;
 * the mean over the same window a clock period earlier must agree within 0.5 mV (settled).
-* reading = (det - rep - OFF_TT) / G_TT; err = reading - drive. err_mv is the worst |err|.
+* reading = (det - rep - OFF_TT) / G_TT; err = reading - drive. err_mv is the worst |err|
+* (benches/lib/det_fit). const_drift_mv is the worst error that OFF_TT and G_TT cause against this
+* corner's own line; at typical it shows constants gone stale.
+* load_ff and load_kohm: the detector's load on each tank side at 500 mV, from the fundamental
+* of the current through Vsp and Vsn.
 * A last run steps the drive 500 -> 517 -> 500 mV (one LSB) at clk rises and prints what is
 * left of each step (percent) at the evaluation 50 ns later.
 
@@ -31,7 +35,10 @@ Xidet idet vdd detref_idet
 Xvbd vbd 0 detref_vbd
 Xvthr vthr 0 detref_vthr
 
-Xdet tp tn vbd vthr idet det rep thr vdd_det 0 cuelc_det
+* current sense on each tank side, for the detector's load on the tank
+Vsp tp tpd 0
+Vsn tn tnd 0
+Xdet tpd tnd vbd vthr idet det rep thr vdd_det 0 cuelc_det
 
 Xclk clk 0 clk10m
 Xinv clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
@@ -40,12 +47,14 @@ Xcmp det thr clkb cmp vdd_cmp 0 cuelc_cmp
 Cload_cmp cmp 0 5f
 
 .control
-* typical constants, from signoff sim build/dev/det.toml detector --corner tt_1v8_25
-* (gain and off_mv printed there)
-let g_tt = 0.33646
-let off_tt = 8.2927m
+* TYPICAL CONSTANTS
+* gain and off_mv as printed by: signoff sim signoff/cuelc.toml detector --corner tt_1v8_25
+* (gain = 0.342531, off_mv = -12.5598); the det_const row fails when they go stale
+let g_tt = 0.342531
+let off_tt = -12.5598m
 
-save v(det) v(rep) v(thr) v(cmp) v(clkb) i(vmd) i(vmc)
+set sourcepath = ( $ROOT/benches/lib )
+save v(det) v(rep) v(thr) v(cmp) v(clkb) i(vmd) i(vmc) v(tp) v(tn) v(vdd) i(vsp) i(vsn)
 let amps = vector(5)
 let amps[0] = 0.3
 let amps[1] = 0.4
@@ -61,6 +70,8 @@ let kick = vector(5)
 let ripple = vector(5)
 let idd_det = 0
 let idd_cmp = 0
+let load_ff = 0
+let load_kohm = 0
 let i = 0
 foreach a 0.3 0.4 0.5 0.6 0.7
   alterparam drive = $a
@@ -103,24 +114,42 @@ foreach a 0.3 0.4 0.5 0.6 0.7
     meas tran m_icmp avg i(vmc) from=150n to=250n
     let idd_det = m_idet
     let idd_cmp = m_icmp
+
+    * load on each tank side over 24 periods
+    let t_end = 240n + 24 / 2.45g
+    let vs_p = v(tp) - v(vdd)
+    let vs_n = v(tn) - v(vdd)
+    let is_p = i(vsp)
+    let is_n = i(vsn)
+    det_load vs_p is_p 240n $&t_end 2.45g
+    let ld_p = det_load_ff
+    let lr_p = det_load_kohm
+    let ok_p = det_load_ok
+    det_load vs_n is_n 240n $&t_end 2.45g
+    if ok_p = 0 | det_load_ok = 0
+      echo "Error: no load on the tank measured"
+    end
+    let load_ff = (ld_p + det_load_ff) / 2
+    let load_kohm = (lr_p + det_load_kohm) / 2
   end
   let i = i + 1
 end
 
-* gain and offset at this corner: least-squares line of det - rep against drive
-let xm = mean(amps)
-let ym = mean(dr)
-let g = mean((amps - xm) * (dr - ym)) / mean((amps - xm) * (amps - xm))
-let gain = g
-let off_mv = (ym - g * xm) * 1000
-let reading = (dr - off_tt) / g_tt
-let errs = (reading - amps) * 1000
+* GAIN, OFFSET AND READING ERROR
+det_fit amps dr g_tt off_tt
+if det_fit_ok = 0
+  echo "Error: no line through det - rep at this corner"
+end
+let gain = det_gain
+let off_mv = det_off_mv
+let errs = det_errs
 let err_300_mv = errs[0]
 let err_400_mv = errs[1]
 let err_500_mv = errs[2]
 let err_600_mv = errs[3]
 let err_700_mv = errs[4]
-let err_mv = vecmax(abs(errs))
+let err_mv = det_err_mv
+let const_drift_mv = det_drift_mv
 let kick_mv = abs(kick[2]) * 1000
 let kick_max_mv = vecmax(abs(kick)) * 1000
 let ripple_mv = vecmax(ripple) * 1000
@@ -131,7 +160,7 @@ let thr_hi_v = vecmax(thrv)
 let rep_v = repv[2]
 let thr_rep_mv = (thrv[2] - repv[2]) * 1000
 * the drive at which det - rep equals thr - rep, by the line at this corner
-let trip_mv = ((thrv[2] - repv[2]) - (ym - g * xm)) / g * 1000
+let trip_mv = ((thrv[2] - repv[2]) - det_off_mv / 1000) / det_gain * 1000
 let idet_ua = idd_det * 1e6
 let icmp_ua = idd_cmp * 1e6
 echo "gain = $&gain"
@@ -142,6 +171,7 @@ echo "err_500_mv = $&err_500_mv"
 echo "err_600_mv = $&err_600_mv"
 echo "err_700_mv = $&err_700_mv"
 echo "err_mv = $&err_mv"
+echo "const_drift_mv = $&const_drift_mv"
 echo "kick_mv = $&kick_mv"
 echo "kick_max_mv = $&kick_max_mv"
 echo "ripple_mv = $&ripple_mv"
@@ -153,6 +183,8 @@ echo "rep_v = $&rep_v"
 echo "thr_rep_mv = $&thr_rep_mv"
 echo "trip_mv = $&trip_mv"
 echo "idd_det_ua = $&idet_ua"
+echo "load_ff = $&load_ff"
+echo "load_kohm = $&load_kohm"
 echo "idd_cmp_ua = $&icmp_ua"
 
 * tracking: drive 500 mV, one LSB (+17 mV) up at 200 ns and back down at 400 ns, both at a clk

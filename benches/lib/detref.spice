@@ -1,5 +1,5 @@
 * Bench-side references for the peak detector (cuelc_det), each from its own source.
-* idet: 10 uA from vdd into the detector's NMOS diode (mirrored 1:2: 5 uA in each hold sink).
+* idet: 10 uA from vdd into the detector's NMOS diode (det's sink 7.5 uA, rep's and thr's 60 uA each).
 .subckt detref_idet out vdd
 Iidet vdd out 10u
 .ends detref_idet
@@ -9,12 +9,9 @@ Iidet vdd out 10u
 Vvbd src vss 1.45
 Rvbd src out 1k
 .ends detref_vbd
-* vthr: threshold follower gate, through 1 kohm. thr - rep must equal G * V_target + offset,
-* V_target = 500 mV + 8.5 mV (half a typical LSB). The detector bench at tt_1v8_25 gives
-* G = 0.3365 and offset 8.3 mV, so thr - rep = 179.4 mV; the thr follower's body effect passes
-* 86% of vthr - vbd, so vthr = 1.450 + 0.209 = 1.659 V (that bench then prints thr_rep_mv 179.6
-* and trip_mv 509.1, the drive at which det reaches thr).
-.subckt detref_vthr out vss params: v=1.659
+* vthr: threshold follower gate, through 1 kohm. vthr - vbd sets thr - rep to G * 508.5 mV + offset
+* at typical (500 mV plus half a typical LSB); the thr follower passes about 86% of it.
+.subckt detref_vthr out vss params: v=1.639
 Vvthr src vss {v}
 Rvthr src out 1k
 .ends detref_vthr
