@@ -64,8 +64,12 @@ The 30-sample run gives sigma 3.94 mV at the tank, 3 sigma 11.8 mV.
 
 ## Load on the tank
 
-The detector bench measures the load on each tank side at 500 mV from the fundamental of the
-current through a 0 V source in series with each coupling MIM (benches/lib/det_load).
+Each tank node sees the 392 fF coupling MIM in series with the gate side: the det follower's
+gate and 4 fF of wire, about 47 fF averaged over a cycle (from the change of G with the
+coupling), beside the 34 kohm bias resistor to vbd. That is about 42 fF and 44 kohm to AC
+ground. The
+detector bench measures it at 500 mV from the fundamental of the current through a 0 V source
+in series with each coupling MIM (benches/lib/det_load).
 
 | cell | corner | load_ff | load_kohm |
 |---|---|---|---|
@@ -253,6 +257,13 @@ a stretch row (max 0.3 mV) that prints it.
 
 All trips in this table were made with the vthr of their time (1.643, 1.642 or 1.639 V), so
 only their spreads and sigmas compare across rows.
+
+## Whole circuit at typical
+
+`make typ` (`signoff sim signoff/cuelc.toml function --corner tt_1v8_25`, trim logic in the
+loop) with the new cell: trial codes 16, 8, 4, 6, 7 with decisions 1, 1, 0, 0, 1; final code 6,
+amp_mv 491.92 (497.03 before, the README's figure), f_ghz 2.4536, power_mw 5.670 (5.466 before),
+det supply 0.127 mA. The amplitude at the same code is 1% lower with the detector's larger load.
 
 ## CI time
 
