@@ -45,8 +45,8 @@ slow-cold, where tdec is 1.81 ns against 2 ns.
 
 The bench reference vthr is 1.639 V (benches/lib/detref.spice), which puts the typical trip at
 509.75 mV, midway between the slow-cold and fast-hot trips. The detector draws 127 uA from vdd
-(7.5 + 60 + 60 uA) and 10 uA through idet, 0.25 mW at 1.8 V against 0.045 mW before, so the
-macro's power rises from about 9.4 mW to about 9.6 mW (limit 16). The MIM area is about
+(7.5 + 60 + 60 uA) and 10 uA through idet, 0.25 mW at 1.8 V against 0.045 mW before; the
+function bench's power at typical rises from 5.466 to 5.670 mW (limit 16, below). The MIM area is about
 4 x 196 um2 of coupling and 3 x 1369 um2 of hold.
 
 ### Trip budget at typical (estimate)
