@@ -175,6 +175,10 @@ ff_1v9_105_rc_high was 23.0 and is 12.2, ff_1v9_m40 was 20.5 and is 8.6. det and
 within 0.746 to 1.004 V, inside the comparator's 0.7 to 1.2 V. The kick on det - thr over the
 first ns of evaluation is at most 4.7 mV, the det ripple at most 1.7 mV.
 
+The trip without mismatch at the crossings (`signoff sim signoff/crossings.toml trip --corner
+C`) is 504.75 mV at ss_1v7_105, 507.25 at ff_1v9_105_rc_high, 515.25 at ff_1v9_m40, 512.25 at
+ss_1v7_m40_rc_low and 519.75 at ff_1v7_105, all between the slow-cold and fast-hot trips.
+
 signoff/crossings.toml is a copy of the crossings configuration with the trip bench added; its
 row det_err_crossings (slow, 1.7 V, 105 C, res and cap high) stays. `signoff validate` passes on
 it and on signoff/cuelc.toml.
@@ -263,7 +267,10 @@ only their spreads and sigmas compare across rows.
 `make typ` (`signoff sim signoff/cuelc.toml function --corner tt_1v8_25`, trim logic in the
 loop) with the new cell: trial codes 16, 8, 4, 6, 7 with decisions 1, 1, 0, 0, 1; final code 6,
 amp_mv 491.92 (497.03 before, the README's figure), f_ghz 2.4536, power_mw 5.670 (5.466 before),
-det supply 0.127 mA. The amplitude at the same code is 1% lower with the detector's larger load.
+det supply 0.127 mA. At ss_1v7_m40 and ff_1v9_105 (`signoff sim signoff/cuelc.toml function
+--corner ss_1v7_m40,ff_1v9_105`) the search ends at the same codes as before, 7 and 4, with
+475.63 and 488.38 mV (480.23 and 494.15 before), 4.736 and 6.608 mW. The amplitude at a given
+code is about 1% lower with the detector's larger load.
 
 ## CI time
 
