@@ -12,8 +12,9 @@ include mk/extract.mk
 include mk/mc.mk
 include mk/layout.mk
 include mk/benches.mk
+include mk/det-test.mk
 
-test: logic-lib logic-test tools-test bench-test signoff
+test: logic-lib logic-test tools-test bench-test det-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
