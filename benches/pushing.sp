@@ -28,8 +28,8 @@ Xb1 b1 vdd 0 cuelc_bit lvl={bit1}
 Xb0 b0 vdd 0 cuelc_bit lvl={bit0}
 Xkick tp tn cuelc_kick
 * detector and buffer inputs
-Cl_tp tp 0 75f
-Cl_tn tn 0 75f
+Cl_tp tp 0 93f
+Cl_tn tn 0 93f
 
 .ic v(tp)={vdd + dv + v_ic/2} v(tn)={vdd + dv - v_ic/2}
 

@@ -40,8 +40,8 @@ Xb1 b1a b1 vdd 0 cuelc_drv
 Xb0 b0a b0 vdd 0 cuelc_drv
 Xkick tp tn cuelc_kick
 * detector and buffer inputs
-Cl_tp tp 0 75f
-Cl_tn tn 0 75f
+Cl_tp tp 0 93f
+Cl_tn tn 0 93f
 
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
 

@@ -19,8 +19,8 @@ Xb0 b0 vdd 0 cuelc_bit lvl=0
 .param ksig=2.78u
 Xkick tp tn cuelc_kick sigma={ksig}
 * detector and buffer inputs
-Cl_tp tp 0 75f
-Cl_tn tn 0 75f
+Cl_tp tp 0 93f
+Cl_tn tn 0 93f
 
 .control
 set sourcepath = ( $sourcepath $ROOT/benches/lib )

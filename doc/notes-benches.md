@@ -70,10 +70,12 @@ miss.
   holds tp - tn at a_ic/Q = a_ic/12 through the operating point; the coil's 2.56 ohm then
   carries a_ic/30.8 ohm, the peak inductor current of a swing of peak a_ic, at release.
   The seeded kick stays on.
-- **Next-stage load.** Every core bench puts 75 fF on each tank side: the detector's
-  AC-coupling MIM (about 0.2 pF) in series with its follower gate and bias resistor, about
-  25 fF, and the buffer's AC-coupling capacitor in series with its common-source input
-  (W = 20 um, Miller gain about 2), about 50 fF.
+- **Next-stage load.** Every core bench puts 93 fF on each tank side: the detector's
+  AC-coupling MIM (392 fF) in series with its follower gate and bias resistor, about
+  43 fF as the detector bench measures it (det_load, 41 to 44 fF over the corners and
+  crossings), and the buffer's AC-coupling capacitor in series with its common-source
+  input (W = 20 um, Miller gain about 2), about 50 fF. The detector's parallel loss, about
+  44 kohm a side, is left out: it is 0.4% of the tank's 180 ohm a side.
 - **startup.** en rises at 2 ns at the bench source and reaches the core through 50 ohm and
   a kit buffer, as at the top level. Vct carries the centre-tap current, which is the tail
   current, so the tail-on time (review R8) is read from it. A last run with the kick's
