@@ -3,22 +3,18 @@
 MC_SAMPLES := 6
 MC_TRIP_SAMPLES := 30
 MC_DIR := build/mc
+MC_CORNERS := tt_1v8_25,ss_1v7_m40,ff_1v9_105
 
 # FIXED-SEED MISMATCH RUN
-# Seeds 1..N at each corner: the closed loop (function), the fused code (hold) and the
-# detector's trip (trip, 30 seeds). Every sample's figures are printed from its run log.
-mc: logic-lib
+# Seeds 1..N at the three corners side by side: the closed loop (function), the fused code
+# (hold) and the detector's trip (30 seeds). Every sample's figures come from its run log.
+mc: logic-lib $(MERGED_CORE)
 	rm -rf $(MC_DIR)
 	mkdir -p $(MC_DIR)
-	@for k in $(SIGNOFF_CORNERS); do \
-	  for b in function hold trip; do \
-	    n=$(MC_SAMPLES); [ $$b = trip ] && n=$(MC_TRIP_SAMPLES); \
-	    echo "== signoff sim signoff/cuelc.toml $$b --corner $$k --samples $$n"; \
-	    signoff sim signoff/cuelc.toml $$b --corner $$k --samples $$n | tee $(MC_DIR)/$$b.$$k.log; \
-	    cp -r build/signoff/cuelc.sim.$$b/spec/$$b $(MC_DIR)/$$b.$$k; \
-	  done; \
-	done
-	@for f in $(MC_DIR)/*/*/run.log; do \
-	  printf '%s: %s\n' "$${f#$(MC_DIR)/}" \
-	    "$$(grep -E '^(code|amp_mv|amp_search_mv|amp_hot_mv|amp_cold_mv|trip_mv) = ' $$f | tr '\n' ' ')"; \
+	signoff sim signoff/cuelc.toml function hold --corner $(MC_CORNERS) --samples $(MC_SAMPLES) --out $(MC_DIR)/loop | tee $(MC_DIR)/loop.log
+	signoff sim signoff/cuelc.toml trip --corner $(MC_CORNERS) --samples $(MC_TRIP_SAMPLES) --out $(MC_DIR)/trip | tee $(MC_DIR)/trip.log
+	@for f in $(MC_DIR)/*/spec/*/*/run.log; do \
+	  line=$$(grep -E '^(code|amp_mv|amp_search_mv|amp_hot_mv|amp_cold_mv|trip_mv) = ' $$f | tr '\n' ' '); \
+	  [ -n "$$line" ] || { echo "mc: no figure in $$f" >&2; exit 1; }; \
+	  printf '%s: %s\n' "$$(echo $$f | cut -d/ -f5,6)" "$$line"; \
 	done | tee $(MC_DIR)/samples.txt

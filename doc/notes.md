@@ -1,8 +1,10 @@
 # Design notes
 
-The first part gives the reasons behind each block's sizes. The second keeps every design
-failure met, with its symptom, cause, fix and the attempts it took. Figures name the run
-that made them; all are from the schematic unless a line says extracted.
+We keep here the reasons behind each block's sizes and every design failure met, with its
+symptom, cause, fix and the attempts it took. Each figure names the run that made it.
+Figures are from the schematic unless a line says extracted. The core (pair, tank and tail
+DAC) has been simulated from its extracted layout since it was drawn, so figures of the
+core written before that section are schematic figures of the first cut.
 
 ## Sizing
 
@@ -162,3 +164,679 @@ that made them; all are from the schematic unless a line says extracted.
   (tt 478 / 520, ss 481 / 520, ff 470 / 516 mV hot / cold; searched 492 to 498 mV): met.
   The remaining drift, about +-24 mV, is the pair's device term and second-order terms;
   it is now a line of the trim-error budget (README).
+
+## Detector and comparator matching
+
+The trim compares det with thr in the StrongARM comparator, so the tank amplitude at which a
+decision flips (the trip) moves with the threshold mismatch of the two det followers, of the
+thr follower and of the comparator's input pair, each divided by the detector gain G. As first
+built the followers had 1.2 to 2.4 um2 of gate each, and the trip spread 3 sigma 42 mV at the
+tank against the 15 mV budgeted for all offsets. The threshold path is now sized for matching:
+the trip's 3 sigma is 11.8 mV at typical (30 samples), every sample lands in its window at the
+three corners, and the reading error meets 25 mV at the three corners and at every crossing
+run, the failed slow-hot one included.
+
+All figures are schematic (cuelc_det and cuelc_cmp have no layout) and come from `signoff sim`
+with ngspice 45 and sky130A. The design attempts ran through a scratch configuration in
+build/dev/ (not committed) with the same benches, corners and comparator and the cell variant
+named; the final figures come from signoff/cuelc.toml and signoff/crossings.toml.
+
+### Mismatch in the kit
+
+The kit's models draw only a threshold shift per device, 3.356 mV um / sqrt(W L), scaled by
+(0.008 * 8 / L + 0.992) (0.035 * 7 / W + 0.965) (0.001 * 56 / (W L) + 0.999), W and L in um.
+The first factor is 1.20 at L = 0.3 um, 1.12 at 0.5 um and 1.42 at 0.15 um, so a longer
+channel gives more matching for the same gate area. There is no current-factor term: a
+follower's V_GS moves by its threshold shift at any density, and a mirror's current by gm/I
+times it.
+
+### Sizes
+
+| device | size | reason |
+|---|---|---|
+| Xccp, Xccn (coupling) | MIM 14 x 14 um, 392 fF | eight times the follower's gate-side load (about 47 fF): the gate sees 0.89 of the tank swing, and G is 0.343 against 0.315 with 200 fF |
+| Xccr, Xcct | MIM 14 x 14 um to vdd | rep and thr see vdd as det sees the tank's AC ground |
+| Xrb* (gate bias) | res_high_po 0.35 x 36 um, about 34 kohm | 15 ns with 440 fF, about the det hold's own time constant; 54 um (22 ns) left a one-LSB step 8.6 to 11% short at the next decision at 105 C |
+| Xmdp, Xmdn (det followers) | 24 / 0.5 um, nf = 6 | 12 um2, sigma_VT 1.06 mV each, about 0.75 mV for the pair at det |
+| Xmr, Xmt (rep, thr) | 160 / 0.5 um, nf = 40 | 80 um2, sigma_VT 0.40 mV; at 60 uA the width sets the density at which det - rep at 500 mV holds from -40 to 105 C |
+| Xchd, Xchr, Xcht (hold) | MIM 37 x 37 um, 2.74 pF | halves the comparator's kick, which det and thr shed at different rates (below) |
+| Xmb (diode) | 4 / 8 um | 10 uA from idet; L = 8 um for matching and output resistance |
+| Xmsd (det sink) | 3 / 8 um | 7.5 uA: det follows a one-LSB step to 6.5% at typical by the next decision |
+| Xmsr, Xmst (rep, thr sinks) | 24 / 8 um, nf = 6 | 60 uA each, the det sink's density ratio kept |
+| Cw_gp, Cw_gn / Cw_gr, Cw_gt / Cw_rep, Cw_thr | 4 / 8 / 15 fF | wiring estimates scaled with the wider followers and larger MIMs |
+
+All followers have L = 0.5 um, so the threshold of det, rep and thr tracks over process and
+temperature. The comparator is unchanged (pair 112 / 0.35 um, 39 um2 a side): its offset sigma
+is 0.8 to 1.0 mV, and a larger or longer pair would add C_gs (kickback) and slow the decision at
+slow-cold, where tdec is 1.81 ns against 2 ns.
+
+The bench reference vthr is 1.639 V (benches/lib/detref.spice), which puts the typical trip at
+509.75 mV, midway between the slow-cold and fast-hot trips. The detector draws 127 uA from vdd
+(7.5 + 60 + 60 uA) and 10 uA through idet, 0.25 mW at 1.8 V against 0.045 mW before; the
+function bench's power at typical rises from 5.466 to 5.670 mW (limit 16, below). The MIM area is about
+4 x 196 um2 of coupling and 3 x 1369 um2 of hold.
+
+#### Trip budget at typical (estimate)
+
+| term | sigma at det | sigma at the tank (G = 0.343) |
+|---|---|---|
+| det followers (two 12 um2, averaged) | 0.75 mV | 2.2 mV |
+| thr follower (80 um2) | 0.40 mV | 1.2 mV |
+| comparator (measured at 0.7 and 1.2 V) | 0.78 mV | 2.3 mV |
+| sinks (det 24 um2, thr 192 um2, one diode) | about 0.3 mV | 0.9 mV |
+| comparator noise (estimate below) | 0.16 mV rms | 0.45 mV |
+| sum | 1.2 mV | 3.5 mV, 3 sigma 10.5 mV |
+
+The 30-sample run gives sigma 3.94 mV at the tank, 3 sigma 11.8 mV.
+
+### Load on the tank
+
+Each tank node sees the 392 fF coupling MIM in series with the gate side: the det follower's
+gate and 4 fF of wire, about 47 fF averaged over a cycle (from the change of G with the
+coupling), beside the 34 kohm bias resistor to vbd. That is about 42 fF and 44 kohm to AC
+ground. The
+detector bench measures it at 500 mV from the fundamental of the current through a 0 V source
+in series with each coupling MIM (benches/lib/det_load).
+
+| cell | corner | load_ff | load_kohm |
+|---|---|---|---|
+| as first built (7 x 7 um MIM, 8 / 0.3 um followers) | tt_1v8_25 | 12.2 | 70.0 |
+| as now | tt_1v8_25 | 42.5 | 44.0 |
+| as now | ss_1v7_m40 / ff_1v9_105 | 42.3 / 42.9 | 45.6 / 42.4 |
+| as now, crossings | five runs | 41.3 to 44.1 | 36.5 to 52.9 |
+
+The core benches (freq, startup, pushing, settle) load each tank side with 75 fF, of which
+their comment gives the detector about 25 fF. The detector now takes about 43 fF, so the figure
+becomes about 93 fF a side (43 fF and the buffer's 50 fF), 18 fF more than those benches carry.
+On the tank's 4.2 pF a side that is 0.4% of C, about -5 MHz at 2.45 GHz. The parallel loss,
+about 44 kohm a side (mostly the gate resistors seen through the coupling), takes 0.4% off the
+tank's 180 ohm a side. The smaller det followers of attempt F cut the load to 30 fF but left
+less margin on the trip's 3 sigma (see Attempts).
+
+### Trip under mismatch
+
+benches/trip.sp drives the detector from the tank's impedance and runs a successive
+approximation on the drive (508.5 mV, steps 64 mV down to 0.5 mV, one per clock period, the
+decision read 50 ns after each step as in the trim); benches/lib/det_trip takes the middle of
+the closest drives judged either side. The row trip holds every sample to 481.5 to 535.5 mV:
+the target 508.5 mV within the +-50 mV budget less the quantisation (10.5 mV) and the model
+error at the picked code (12.5 mV), which the trip does not see.
+
+`signoff sim signoff/cuelc.toml trip --corner tt_1v8_25,ss_1v7_m40,ff_1v9_105` (the row's six
+samples; trip_mv, mV):
+
+| sample | tt_1v8_25 | ss_1v7_m40 | ff_1v9_105 |
+|---|---|---|---|
+| 1 | 506.75 | 495.25 | 515.75 |
+| 2 | 506.25 | 494.75 | 515.75 |
+| 3 | 509.25 | 497.75 | 519.25 |
+| 4 | 511.25 | 499.75 | 520.75 |
+| 5 | 512.25 | 500.75 | 521.75 |
+| 6 | 511.25 | 500.75 | 521.25 |
+| mean | 509.50 | 498.17 | 519.08 |
+| sigma | 2.52 | 2.69 | 2.71 |
+| 3 sigma | 7.6 | 8.1 | 8.1 |
+| without mismatch | 509.75 | 498.25 | 519.25 |
+
+Six samples give sigma only to about +-30%; the 30-sample run at typical gives the better
+estimate, and G is 3% higher at ss_1v7_m40 and 4.5% lower at ff_1v9_105 than at typical, so 3
+sigma there is about 11.5 and 12.4 mV by that run. The lowest sample lies 13.25 mV above the
+window and the highest 13.75 mV below it.
+
+`signoff sim signoff/cuelc.toml trip --corner tt_1v8_25 --samples 30` (trip_mv, mV):
+
+| sample | trip | sample | trip | sample | trip |
+|---|---|---|---|---|---|
+| 1 | 506.75 | 11 | 508.75 | 21 | 511.75 |
+| 2 | 506.25 | 12 | 512.75 | 22 | 506.75 |
+| 3 | 509.25 | 13 | 503.75 | 23 | 509.75 |
+| 4 | 511.25 | 14 | 504.75 | 24 | 512.25 |
+| 5 | 512.25 | 15 | 512.25 | 25 | 511.75 |
+| 6 | 511.25 | 16 | 502.25 | 26 | 515.25 |
+| 7 | 506.25 | 17 | 498.75 | 27 | 513.25 |
+| 8 | 510.75 | 18 | 511.75 | 28 | 511.25 |
+| 9 | 508.75 | 19 | 512.25 | 29 | 507.75 |
+| 10 | 517.75 | 20 | 507.75 | 30 | 510.75 |
+
+Mean 509.53 mV, sigma 3.94 mV, 3 sigma 11.8 mV, range 498.75 to 517.75 mV.
+
+#### Comparator offset
+
+`signoff sim signoff/cuelc.toml comparator --corner tt_1v8_25,ss_1v7_m40,ff_1v9_105` (the
+cmp_offset row's six samples; offset_mv is the larger of the offsets at 0.7 and 1.2 V):
+
+| corner | offset_mv range | sigma | tdec_ns (nominal) |
+|---|---|---|---|
+| tt_1v8_25 | -1.68 to 0.57 | 0.97 | 1.005 |
+| ss_1v7_m40 | -1.70 to 0.59 | 0.98 | 1.809 |
+| ff_1v9_105 | -1.87 to 0.61 | 1.04 | 0.685 |
+
+With 16 samples at typical (`... comparator --corner tt_1v8_25 --samples 16`) the offsets are
+-1.68 to 1.11 mV, sigma 0.77 mV at 0.7 V and 0.79 mV at 1.2 V. The row cmp_offset holds every
+sample within +-2.5 mV, three times the 0.8 mV budgeted, about 7 mV at the tank, which leaves
+the followers their share of the 15 mV.
+
+### Reading error and crossings
+
+The detector bench now reads with the typical corner's own constants
+(`signoff sim signoff/cuelc.toml detector --corner tt_1v8_25`: gain 0.342531, off_mv -12.5598)
+and prints const_drift_mv, the worst error those typed constants cause against the bench's own
+line (row det_const, max 2 mV, typical only). With the earlier constants it printed 3.14 mV for a
+cell whose gain had moved from 0.345992 to 0.348195, and with the final constants 0.00057 mV.
+
+| corner | config | gain | off_mv | err 300 / 400 / 500 / 600 / 700 mV | err_mv | det_lo_v, thr_lo_v | track up / down % |
+|---|---|---|---|---|---|---|---|
+| tt_1v8_25 | cuelc | 0.3425 | -12.56 | 4.4 / -2.7 / -3.9 / -1.4 / 3.7 | 4.36 | 0.805, 0.875 | -6.5 / -7.3 |
+| ss_1v7_m40 | cuelc | 0.3534 | -15.23 | 5.5 / 2.5 / 4.6 / 10.0 / 17.6 | 17.58 | 0.749, 0.819 | -5.3 / -6.0 |
+| ff_1v9_105 | cuelc | 0.3271 | -7.36 | 6.8 / -6.1 / -12.1 / -13.7 / -12.0 | 13.67 | 0.867, 0.936 | -9.7 / -10.7 |
+| ss_1v7_105 | crossings | 0.3364 | -8.31 | 12.1 / 2.1 / -1.1 / 0.0 / 4.2 | 12.11 | 0.837, 0.904 | -12.0 / -13.4 |
+| ff_1v9_105_rc_high | crossings | 0.3370 | -8.45 | 12.2 / 2.4 / -0.6 / 0.6 / 5.0 | 12.20 | 0.869, 0.936 | -12.5 / -13.8 |
+| ff_1v9_m40 | crossings | 0.3441 | -15.08 | -2.1 / -8.0 / -8.6 / -5.9 / -0.9 | 8.56 | 0.777, 0.850 | -3.1 / -3.5 |
+| ss_1v7_m40_rc_low | crossings | 0.3435 | -14.80 | -1.8 / -7.9 / -8.7 / -6.2 / -1.3 | 8.67 | 0.746, 0.819 | -2.8 / -3.3 |
+| ff_1v7_105 | crossings | 0.3270 | -7.22 | 7.2 / -5.8 / -11.8 / -13.4 / -11.7 | 13.35 | 0.866, 0.934 | -9.9 / -10.9 |
+
+Commands: `signoff sim signoff/cuelc.toml detector --corner C` and `signoff sim
+signoff/crossings.toml detector --corner C`. ss 1.7 V -40 C with res and cap high is the
+locked ss_1v7_m40. The crossing that failed as first built (26.9 mV at ss_1v7_105) is 12.1 mV;
+ff_1v9_105_rc_high was 23.0 and is 12.2, ff_1v9_m40 was 20.5 and is 8.6. det and thr stay
+within 0.746 to 1.004 V, inside the comparator's 0.7 to 1.2 V. The kick on det - thr over the
+first ns of evaluation is at most 4.7 mV, the det ripple at most 1.7 mV.
+
+The trip without mismatch at the crossings (`signoff sim signoff/crossings.toml trip --corner
+C`) is 504.75 mV at ss_1v7_105, 507.25 at ff_1v9_105_rc_high, 515.25 at ff_1v9_m40, 512.25 at
+ss_1v7_m40_rc_low and 519.75 at ff_1v7_105, all between the slow-cold and fast-hot trips.
+
+signoff/crossings.toml is a copy of the crossings configuration with the trip bench added; its
+row det_err_crossings (slow, 1.7 V, 105 C, res and cap high) stays. `signoff validate` passes on
+it and on signoff/cuelc.toml.
+
+The planted fault tests/faults/det_replica.patch (rep pasted from a det follower line, 24 um)
+gives err_mv 249.0 / 233.4 / 288.6 mV at tt_1v8_25 / ss_1v7_m40 / ff_1v9_105 (the scratch
+configuration with the patched cell), so det_err catches it at every corner.
+
+### Comparator noise (estimate)
+
+benches/cmp_noise.sp times the integration in a transient (clk at vdd/2 until the outputs'
+common mode has fallen 0.45 V, where the latch PMOS turn on), then holds the pair drains through
+1 H at their mean level over that time with the clock high and runs .noise (sparse solver;
+KLU gives wrong .noise results) from the differential input to v(xp, xn). The white
+input-referred density at 100 MHz over a noise bandwidth of 1/(2 t_int) gives the figure. The
+comparator is clocked, so this is an estimate, not a measurement.
+
+| corner | t_int | density | cmp_noise_mv (rms at the input) |
+|---|---|---|---|
+| tt_1v8_25 | 163 ps | 2.80 nV/sqrt(Hz) | 0.155 |
+| ss_1v7_m40 | 189 ps | 2.49 nV/sqrt(Hz) | 0.128 |
+| ff_1v9_105 | 139 ps | 3.18 nV/sqrt(Hz) | 0.191 |
+
+Budget line: comparator input-referred noise, estimate, 0.16 mV rms at the input at typical
+(0.19 mV at ff_1v9_105), 0.45 mV rms at the tank (G = 0.343), 1.4 mV at 3 sigma, inside the 15
+mV for offsets when added in quadrature (11.8 mV measured becomes 11.9 mV). The row cmp_noise is
+a stretch row (max 0.3 mV) that prints it.
+
+### Design failures
+
+- **Trip spread 3 sigma 16 mV with the cell as found** (24 / 0.3 um det followers, 96 / 0.3 um
+  rep and thr, 200 fF coupling). Cause: at L = 0.3 um the kit's length factor is 1.2, and the
+  comparator's 0.8 mV takes half the budget. Fix: every follower at L = 0.5 um, thr 80 um2.
+- **Reading error 28 mV at ss_1v7_105 with the cell as found, 25 to 32 mV at L = 0.5 um.**
+  Cause: the offset rose 0.1 mV/K (3.2 mV at -40 C to 17.6 mV at 105 C, typical process) as rep
+  ran at a higher density than the det followers' peak conduction; the three locked corners mix
+  process and temperature and hide it. Fix: rep and thr widened at the same current (96, 136,
+  192 um tried, each over -40, 25 and 105 C at typical; 160 um chosen), which holds det - rep at
+  500 mV within 2 mV over temperature.
+- **Gain moved 2.5% with the MIM corner.** Cause: the coupling ratio with 200 fF against 47 fF
+  of gate-side load. Fix: 392 fF coupling, which also raises G to 0.343; the tank load grows
+  only about 4 fF with it (estimate from the series pair), because the gate side dominates.
+- **The trip moved 11 mV lower at slow-cold than the detector's own line predicts** (trip bench
+  488.75 mV against 500.1 mV from det - rep and thr - rep). Cause: the comparator's kick at
+  evaluation leaves det (5 uA sink, class-C followers) and thr (40 uA follower) at different
+  rates; in a debug copy of the trip bench the decision flipped with det - thr 5.1 mV below zero
+  before evaluation at slow-cold and 3.0 mV at typical. Fix: hold capacitors 1.35 -> 2.74 pF
+  (the same for det, rep and thr), with the det sink raised to 7.5 uA to keep det's tracking.
+- **Slower tracking with the larger hold.** Symptom: at 2.74 pF and 5 uA a one-LSB step was
+  16 to 19% short at the next decision (typical). Cause: a class-C follower's small-signal time
+  constant is C nV_T / I. Fix: 7.5 uA (and 60 uA for rep and thr): 6.5% at typical, but up to
+  13.8% at 105 C with res high (ss_1v7_105, ff_1v9_105_rc_high), about 2.3 mV at the tank on a
+  17 mV step. Left open: 10 uA gives 2.3% at typical, but widened the trip's corner spread from
+  21 to 25.5 mV.
+- **The trip bench lost one sample** (tt sample 9 of the cell as found). Cause: benches/lib/det_trip
+  was rewritten while the run was going, and the sample called the new script with the old
+  deck's arguments. Not a design failure; that run has 15 samples.
+- **`goto` to a label further down fails in an ngspice script** ("label done not found").
+  Fix: the scripts check a flag instead.
+- **Numbers passed as script arguments keep six digits** (12.121212 arrives as 12.1212), so
+  known answers are compared with a tolerance of 1e-3 mV.
+
+### Attempts
+
+| # | cell | run (schematic) | result |
+|---|---|---|---|
+| A | as found: det 24 / 0.3, rep and thr 96 / 0.3 at 40 uA, 200 fF, 1.35 pF, 54 um poly | trip, tt_1v8_25, 16 samples | 502.75 to 522.25 mV, sigma 5.33 mV, 3 sigma 16.0 (15 runs) |
+| A | same | detector, ss_1v7_105 (its own typical constants: gain 0.33001, off 8.226 mV) | err_mv 28.3, off_mv 16.75 |
+| B | L = 0.5 um for det (24) and rep, thr (96) | detector, tt at -40 / 25 / 105 C | off_mv 3.21 / 8.44 / 17.63, gain 0.3214 / 0.3149 / 0.3049, worst 25.7 at 105 C; 31.9 at ss_1v7_105 |
+| C | B with rep, thr 192 um | detector, tt at -40 / 25 / 105 C | off_mv -19.96 / -17.85 / -13.33, worst 11.6 |
+| D | B with rep, thr 136 um | detector, tt at -40 / 25 / 105 C | off_mv -8.61 / -4.96 / 1.90, worst 18.3 |
+| E | rep, thr 160 um, 392 fF coupling | detector at six corners | gain 0.347, worst 17.1 (ss_1v7_m40), load 40 fF; tracking -8.6 to -11% at 105 C (54 um poly) |
+| F | det 16 / 0.5, rep, thr 112 / 0.5, 36 um poly | trip, tt, 16 samples | sigma 4.23 mV, 3 sigma 12.7; load 30 fF; not kept, as ff_1v9_105 has 4.5% less G |
+| G | det 24 / 0.5, rep, thr 160 / 0.5, 392 fF, 36 um poly, 1.35 pF, 5 / 40 uA | trip, tt, 16 samples | 499.75 to 515.25, sigma 3.95 mV |
+| G | same | trip, three corners, 6 samples | tt 500.75 to 506.75, ss_1v7_m40 485.25 to 490.75 (3.75 mV above the window), ff_1v9_105 510.75 to 516.25 |
+| G | same | trip, three corners, no mismatch | 504.25 / 488.75 / 514.75 mV |
+| H | G with 2.74 pF hold | trip, three corners, no mismatch; detector tt | 507.75 / 499.25 / 512.25 mV; tracking -16.2 / -18.8% |
+| I | H with 10 / 80 uA | same | 525.25 / 511.75 / 537.25 mV (vthr 1.642 V); tracking -2.3 / -2.6% |
+| J | H with 7.5 / 60 uA (kept) | same | 517.25 / 505.75 / 526.75 mV (vthr 1.642 V); tracking -6.9 / -7.7%; vthr then 1.639 V |
+
+All trips in this table were made with the vthr of their time (1.643, 1.642 or 1.639 V), so
+only their spreads and sigmas compare across rows.
+
+### Whole circuit at typical
+
+`make typ` (`signoff sim signoff/cuelc.toml function --corner tt_1v8_25`, trim logic in the
+loop) with the new cell: trial codes 16, 8, 4, 6, 7 with decisions 1, 1, 0, 0, 1; final code 6,
+amp_mv 491.92 (497.03 before, the README's figure), f_ghz 2.4536, power_mw 5.670 (5.466 before),
+det supply 0.127 mA. At ss_1v7_m40 and ff_1v9_105 (`signoff sim signoff/cuelc.toml function
+--corner ss_1v7_m40,ff_1v9_105`) the search ends at the same codes as before, 7 and 4, with
+475.63 and 488.38 mV (480.23 and 494.15 before), 4.736 and 6.608 mW. The amplitude at a given
+code is about 1% lower with the detector's larger load.
+
+### CI time
+
+The new rows add about 18 trip runs of 28 to 45 s (about 11 CPU-minutes), 18 comparator runs of
+about 27 s (8 CPU-minutes) and three short .noise runs; det_const reads the detector run at
+typical that det_err already makes. The detector bench itself grew from about 60 to 70 to 120 s
+a run when three simulations share the machine.
+
+### Measurement code and its tests
+
+| script | what it makes | cases |
+|---|---|---|
+| benches/lib/det_trip | trip_mv from the drives and decisions of a search | a search above and one below the start, the same decisions reversed; a decision neither 0 nor 1, unequal lengths, a missing vector, one side only, crossed decisions |
+| benches/lib/det_fit | gain, off_mv, each reading error, err_mv, const_drift_mv | the worst error at the top, inside (negative) and at the bottom of the range; constants that fit; unequal lengths, a missing vector, an unmeasured level, no spread, zero gain |
+| benches/lib/det_load | load_ff, load_kohm | 30 fF beside 40 kohm; a flat voltage; a missing current |
+
+`make det-test` (mk/det-test.mk) runs tests/cases/det_measures.sp, which must print
+"det_measures: PASS" after all 36 checks, then applies each deliberate test bug
+tests/cases/det_*.patch to a copy under build/det-test/, where the deck must print FAIL: a halved
+gain, the offset's sign, a signed worst, the drift at one end only, a doubled error scale,
+unequal lengths accepted, a trip without its half, inverted decisions, the last drive in place
+of the closest, an unclear decision taken as below, the admittance's sign, hertz for radians.
+All 12 are caught.
+
+## Core layout and extraction
+
+The drawn core is the leaf cell cuelc_core: the cross-coupled pair with its MIM tank
+(cuelc_osc) and the tail DAC (cuelc_dac). layout/core.py writes it with klayout.db from the
+kit's layers (`make layout` draws it and runs `signoff run signoff/core.toml`). The GDS is
+built, never committed. doc/layout.png is drawn from it by `make layout-png`
+(layout/render.py, KLayout's LayoutView with the kit's layer colours).
+
+### Floor plan
+
+- The pair sits on the x axis with the tank above and below it. The pair's tail is on
+  the axis and the DAC is to its right, so the tail leaves the pair on its axis of symmetry.
+- The DAC's unit array lies below a met2 channel, its device row (rail resistor, switches,
+  charge-balancing dummies, NANDs) above it, and a second channel for the gate nets above
+  that. The 4 pF reservoir is at the far right.
+- Substrate and every p-tap are on vss alone: the pair's guard ring, a tap strip under each
+  array row and a tap every 8 um in the device row. The NAND PMOS share one n-well on vn,
+  with its own n-taps every 8 um.
+
+#### Pair and tank
+
+- 80 fingers of 4 um at L = 0.15 um in ABBA units of two fingers (ten ABBA groups), with
+  a shorted dummy on tail at each end. A fingers contact their gates above the row and B
+  fingers below, so tn's wiring is the mirror image of tp's about the axis.
+- The pair keeps 4 um fingers for gate resistance: one-end contact gives about 11 ohm for
+  the 40 fingers of a side, and 8 um fingers would give 43 ohm in series with 0.2 pF of
+  gate (a Q of 8 at 2.45 GHz beside the tank's 12).
+- Two MIM halves of 21 um x 21 um, mirror images about the axis: above the pair the top
+  plate is tp, below it tn, and met4 straps take each top plate across the pair to its net.
+
+#### Tail DAC
+
+- Mirror units are fingers of 4 um at L = 1.5 um (20 uA), 201 in all: diode 2, base 75,
+  bits 4, 8, 16, 32, 64. They are drawn as slots of two fingers about one drain stripe,
+  with vss between slots, in 4 rows of 25 slots.
+- The slots pair off through the array's centre (point symmetry), and each pair goes to
+  the leg with the largest share still to place, nearest the centre first. The diode takes
+  the slot just below the centre and the base leg the one just above it. The base leg's odd
+  finger ends row 2, which moves that leg's centroid by about 0.6 um.
+- A row of shorted dummy fingers lies above and below the array, and floating poly of the
+  same L closes each row's ends. Each row carries six drain tracks (da, d0..d4) on met2
+  over its diffusion and a vss track under its gate line, and met3 columns at its right
+  take the drains and the gate line (iref) to the channels. The diode's drain rises to
+  the gate line on met1.
+- The switches, dummies and NAND PMOS are drawn in fingers of up to 10 um. At L = 0.15 um
+  a one-end contact gives about 1.1 kohm for a 10 um finger, which settles its 15 fF of
+  gate in about 20 ps against code steps of nanoseconds.
+- Each stripe drops on met1 to its net's met2 track in the channel, and each gate line
+  rises to its track above the row. A track runs only as far as its net's last contact.
+
+### Ports
+
+Every port is labelled on metal in the top cell.
+
+| port | layer | where |
+|---|---|---|
+| tp, tn | met3 | the pair's drain tracks |
+| vss | met1 | the pair's guard ring |
+| iref, en, b4..b0 | met2 | the left end of the upper channel |
+
+### Schematic changes
+
+Both schematics have lost their estimated wire capacitors, since LVS refuses ideal
+elements. The finger counts follow the layout, at the same W and L.
+
+| device | before | as drawn |
+|---|---|---|
+| XSA (base switch) | nf = 4 | nf = 2 (10 um) |
+| XCA (base dummy) | nf = 19 | nf = 4 (9.5 um) |
+| XC4, XC3, XC2, XC1 | nf = 16, 8, 4, 2 | nf = 4, 2, 1, 1 |
+| XB4 and XE4, XB3 and XE3, XB2 and XE2 | nf = 8, 4, 2 | nf = 4, 2, 1 |
+| XP4b, XP3b, XP2b, XP1b, XPA | nf = 16, 8, 4, 2, 4 | nf = 8, 4, 2, 1, 2 |
+| XP4e | nf = 2 | nf = 1 |
+| XC1, XC2 of the tank | 21.7 um x 21.7 um | 21 um x 21 um |
+
+The tank MIM was made smaller to recentre the extracted tank (see below).
+
+### Checks
+
+`signoff run signoff/core.toml` passes (SIGNOFF PASS, 12 s) with drc (the kit's KLayout
+deck on one thread and Magic's full rules, no errors), lvs (match), pex, the dac_law row
+at the three corners and the planted fault. The core's area is 15510 um2 and its wiring
+1570 fF (cuelc_core.area_um2, cuelc_core.wiring_fF). The own row dac_law holds the tail current to I_ref x (37.5 + 2 x code)
+within 5% at codes 0, 1, 15, 16 and 31 (benches/dac.sp, extracted core, tp and tn at vdd).
+
+| figure | tt_1v8_25 | ss_1v7_m40 | ff_1v9_105 |
+|---|---|---|---|
+| dac.law_err_pct | -0.85 to -0.76 | -1.77 to -1.68 | -0.34 to -0.25 |
+
+The planted fault tests/faults/layout_dac_unit.patch gives the slot that mirrors the
+diode to bit 4 instead of the base leg. lvs catches it: XMA is W = 292 um in the layout
+against 300 um, XM4 264 um against 256 um.
+
+### Extracted netlist
+
+Magic extracts each finger as a device. tools/merge_fingers.py (`make core-merged`) joins
+the fingers of each device into one line with summed W, nf and junction areas, and keeps
+every capacitor of Magic's netlist. signoff/cuelc.toml simulates that merged netlist
+(build/merged/cuelc_core.spice) in every bench, and signoff still matches the layout
+against the schematic.
+
+| netlist | MOSFET lines | MIM | resistor | capacitors |
+|---|---|---|---|---|
+| Magic (build/extracted/cuelc_core.spice) | 450 | 3 | 1 | 358 |
+| merged (build/merged/cuelc_core.spice) | 50 | 3 | 1 | 358 |
+
+The merged netlist has two MOSFETs more than the schematic's 48, the shorted dummies of
+the pair and of the array.
+
+### Figures on the extracted core
+
+Every figure below comes from the merged extraction of the layout as committed, one
+`signoff sim signoff/cuelc.toml BENCH --corner CORNER` run each (the other blocks are
+schematic, the coil is its lumped model).
+
+| figure | corner | value | limit |
+|---|---|---|---|
+| freq.f_ghz, codes 0..31 | tt_1v8_25 | 2.4507 to 2.4638 GHz | 2.2 to 2.7 GHz |
+| freq.f_ghz, codes 0..31 | ss_1v7_m40 | 2.3330 to 2.3471 GHz | 2.2 to 2.7 GHz |
+| freq.f_ghz, codes 0..31 | ff_1v9_105 | 2.5746 to 2.5876 GHz | 2.2 to 2.7 GHz |
+| freq.amp_mid_mv (code 16) | tt / ss / ff | 759.4 / 721.2 / 805.9 mV | none |
+| startup.t90_ns (code 0) | ss_1v7_m40 / tt_1v8_25 | 17.27 / 15.48 ns | at most 100 ns at ss |
+| pushing.mhz_per_v (code 12) | tt_1v8_25 | 5.25 MHz/V | at most 50 MHz/V |
+| function.amp_mv | tt_1v8_25 | 503.4 mV | 450 to 550 mV |
+| function.power_mw | tt_1v8_25 | 5.32 mW | at most 16 mW |
+| function.f_ghz | tt_1v8_25 | 2.4656 GHz | none |
+| function.code | tt_1v8_25 | 5 | none |
+| settle.settle_mv | ss / tt / ff | 2.88 / 2.67 / 2.61 mV | at most 3 mV |
+
+The trim search picks code 5 at typical on the extracted core, whose freq bench gives
+396 mV at code 0 and about 23 mV a code.
+
+#### Tank centre
+
+With the tank MIM at 21.7 um the first extraction oscillated at 2.380 GHz at code 0
+(freq, tt_1v8_25), 70 MHz low: the layout adds 96 fF between tp and tn and 25 fF from
+each to vss. Both halves were cut to 21 um (0.882 pF each, 0.120 pF less across the tank),
+which gives 2.4507 GHz at code 0 and 2.4656 GHz at the trimmed code.
+
+### CI time
+
+CPU seconds are user time of one `signoff sim` run (`time`), one ngspice thread, on the
+shared 8-core machine while other simulations ran beside it, so they vary by about 20% (a
+function run at tt on the layout before its last change took 482 s). Schematic seconds
+are the wall time a corner in doc/ci-time.md.
+
+| bench | core netlist | runs x simulated ns | CPU-s, one corner | schematic |
+|---|---|---|---|---|
+| freq | merged, 54 devices | 32 x 20 ns | 223 (tt), 193 (ss), 213 (ff) | 141 to 147 |
+| startup | merged | 1 x 120 ns + 1 x 30 ns | 54 (ss), 48 (tt) | 32 |
+| pushing | merged | 2 x 30 ns | 22 (tt) | 15 |
+| pushing | Magic's, 454 devices | 2 x 30 ns | 100 (tt) | 15 |
+| settle | merged | 6 x 50 ns + 1 x 660 ns | 317 (ss), 306 (tt), 300 (ff) | 224 to 228 |
+| function | merged | 1 x 702 ns | 391 (tt) | 313 to 317 |
+
+Magic's own netlist holds 450 MOSFET fingers, 3 MIM and a resistor; the merged one 50
+MOSFETs, 3 MIM and a resistor, with the same 358 capacitors. On Magic's netlist the pushing
+bench took 4.5 times as long and gave the same figure (5.2384 against 5.2377 MHz/V, both
+on the layout before its last change). The extracted core costs about 1.2 to 1.5 times the schematic's
+time a bench. Scaled from the schematic run's 4099 CPU-s in doc/ci-time.md with these
+ratios, a whole run is about 5500 to 6000 CPU-s, inside the 150 CPU-minute budget (an
+estimate; no whole run of signoff/cuelc.toml was made here).
+
+### Design failures
+
+- **Device row open on the first extraction.** Symptom: LVS found 56 nets against 34,
+  every stripe of the device row on its own net. Cause: the met1 drop to the channel
+  started 20 nm below the stripe's met1. Fix: drops start 0.3 um inside the diffusion.
+- **Rail resistor unconnected.** Symptom: both ends of the res_high_po on their own nets in
+  Magic. Cause: the heads were drawn with a gap between contact and body, and a polyres
+  marker wider than the poly. Fix: Magic's own head geometry (2.08 um heads, the
+  0.19 x 2 um contact from the body edge, the marker on the body alone).
+- **Latch-up rules.** Symptom: Magic's LU.2 and LU.3 (diffusion more than 15 um from a
+  tap) in the device row, with one tap a group. Fix: a tap every 8 um of devices, p on vss
+  for NMOS and n on vn inside the PMOS well.
+- **Tank 70 MHz low at typical** (see Tank centre). Fix: MIM sides 21.7 to 21 um.
+- **Tail wiring 159 fF.** Cause: every channel track ran the full 130 um of the channel,
+  and the rail resistor sat at the far end. Fix: each track only as long as its net needs,
+  the resistor beside the tail switches (121 fF, of which 42 fF to each of tp and tn
+  inside the pair).
+- **Settle missed at slow-cold.** Symptom: settle.settle_mv 3.80 mV at ss_1v7_m40 (limit 3,
+  2.61 on the schematic). Cause: an iref track in every array row ran beside the da track
+  and d4's track ran under the gate line, 67 and 37 fF from drains that jump when a leg
+  turns on to the mirror gate. Fix: the diode's drain rises to the gate line, the iref
+  track is gone and a vss track shields the gate line (29 and 22 fF). That gives 2.88,
+  2.67 and 2.61 mV at ss_1v7_m40, tt_1v8_25 and ff_1v9_105 (2.61, 1.62 and 1.96 on the
+  schematic), so the row is met with 0.12 mV to spare at slow-cold. The rest of the
+  rise is not traced yet. The mirror gate carries 220 fF of wiring to vss and each n node
+  20 to 40 fF, against the 50 fF and 1 to 5 fF that the schematic estimated.
+
+## Benches and their measurement scripts
+
+The benches are plain ngspice decks in benches/, one a file, run by `signoff sim` and
+`signoff run`. They turn waveforms into figures through a few ngspice control scripts in
+benches/lib/, which the test deck tests/cases/osc_measures.sp also runs on ideal signals with
+known answers (`make bench-test`). All figures below are on the schematic.
+
+### Measurement scripts
+
+A file whose first line is `*ng_script` runs as a control script in the current circuit. A
+deck finds the scripts after `set sourcepath = ( $sourcepath $ROOT/benches/lib )`, and
+calls each by name with its arguments as words. Each script writes its results as vectors
+of the current plot, and every result starts at an impossible value, because a failed
+`meas` keeps the value it had before. A result of -1 means the input was missing or
+garbled, and every bench turns that into an error line, so the run is void.
+
+| script | arguments | results |
+|---|---|---|
+| osc_peak | vector, from, to | osc_amp = (max - min)/2 over the window; -1 when a measure fails or the window is not centred on zero |
+| osc_settled | vector, first from, first to, last from, last to, least peak, tolerance | osc_amp_first, osc_amp_last (osc_peak of each window), osc_drift = abs(last - first)/last, osc_settled = 1 when the last peak reaches the least peak and the drift is within the tolerance, else 0 |
+| osc_freq | vector, delay, periods N | osc_hz = N over the time from the first rising zero crossing after the delay to the one N periods later; -1 when either is missing |
+| osc_t90 | vector, enable vector, enable level, final peak | osc_t90_enable (first rise of the enable through its level), osc_t90_s from there to the earlier of the first rise through +0.9 of the final peak and the first fall through -0.9 of it; -1 when one is missing |
+| osc_worst | measured vector, reference vector | osc_worst = largest abs(measured - reference), osc_worst_index its entry; -1 when the lengths differ or an entry is negative |
+| osc_pushing | f low, f high (Hz), supply low, supply high (V) | osc_mhz_per_v = abs(f high - f low)/(supply high - supply low)/1e6; -1 when a frequency is not positive or the supplies are not in order |
+| trim_code | time, threshold, five nodes, MSB first | trim_code_value, the code read at that time, and trim_code_bits; -1 when a node is missing or lies within a quarter of the threshold of it |
+
+Where each bench uses them:
+
+| bench | scripts | windows |
+|---|---|---|
+| freq | osc_settled, osc_freq | 12-16 and 16-20 ns, 0.1 V, 2%; 10 periods from 15 ns |
+| startup | osc_settled, osc_t90 | 110-115 and 115-120 ns, 0.1 V, 2%; enable at vdd/2 |
+| pushing | osc_settled, osc_freq, osc_pushing | 10-20 and 20-30 ns, 0.1 V, 2%; 40 periods from 12 ns |
+| buf | osc_settled, osc_peak | lop - lon 22-26 and 26-30 ns, 1 mV, 1%; tank 26-30 ns |
+| settle | osc_settled, osc_peak, osc_worst | references 46-48 and 48-50 ns, 0.1 V, 0.5%; 2 ns centred 50 ns after each step |
+| function | trim_code, osc_settled, osc_freq | 650-675 and 675-700 ns, 0.1 V, 2%; 100 periods from 650 ns |
+| hold | trim_code, osc_settled | search as function; held runs 200-250 and 250-300 ns |
+| comparator | osc_worst | the four decision times, and the two offsets in magnitude, against zero |
+
+The tail current and node, supply currents and power stay as `meas avg` lines in their
+benches, as does the kick demonstration in the startup bench (largest abs(vd) in 20-22 ns).
+
+### Tests of the measurements
+
+tests/cases/osc_measures.sp drives the scripts with independent sources (no circuit): a
+437 mV differential sine at 2.45 GHz centred at 1.8 V, a second sine at 2.455 GHz, a growing
+sine (5e7/s), a steady 50 mV sine, a flat line, two sines that start at 10 ns with opposite
+sign after an enable edge at 2.05 ns, and five logic lines that carry code 22 and then 9.
+Its 35 checks hold the known answers tightly (peak within 0.1%, frequency within 1e-4,
+time to 90% within 1 ps, pushing 50 MHz/V within 0.1%), take each worst in both orders and
+with a negative residual largest, and give each script a missing or garbled input whose
+result must be -1 (or not settled). The script tests/cases/bench_check takes a check's
+name, the result, the known answer and the tolerance, and prints a PASS or FAIL line.
+
+Each planted slip is a patch in tests/cases/ (osc_*.patch, trim_code_*.patch) whose first
+lines say it is a deliberate test bug. `make bench-test` applies each to a copy of
+benches/lib under build/bench-test/, runs the deck there, and requires it to reach its end
+and print FAIL. The slips: the peak doubled; the start values dropped (a missing signal
+read as the last peak); the last crossing on the falling edge; half the periods counted;
+the least peak dropped from the settled check; the later 90% crossing picked; the falling
+crossing looked for at +90%; a signed residual; the last residual kept as the worst; the
+supply step reversed; the pushing halved; the code's bit order reversed; an unclear level
+read as a bit. The target closes with `bench-test: N passed, N failed` and fails on any
+miss.
+
+### Notes on the benches
+
+- **freq.** One run per code (alterparam and reset), 20 ns each. Each starts from an .ic
+  near its expected peak a_ic = 340 mV + 21 mV/LSB (typical, as this bench measured), which
+  holds tp - tn at a_ic/Q = a_ic/12 through the operating point; the coil's 2.56 ohm then
+  carries a_ic/30.8 ohm, the peak inductor current of a swing of peak a_ic, at release.
+  The seeded kick stays on.
+- **Next-stage load.** Every core bench puts 93 fF on each tank side: the detector's
+  AC-coupling MIM (392 fF) in series with its follower gate and bias resistor, about
+  43 fF as the detector bench measures it (det_load, 41 to 44 fF over the corners and
+  crossings), and the buffer's AC-coupling capacitor in series with its common-source
+  input (W = 20 um, Miller gain about 2), about 50 fF. The detector's parallel loss, about
+  44 kohm a side, is left out: it is 0.4% of the tank's 180 ohm a side.
+- **startup.** en rises at 2 ns at the bench source and reaches the core through 50 ohm and
+  a kit buffer, as at the top level. Vct carries the centre-tap current, which is the tail
+  current, so the tail-on time (review R8) is read from it. A last run with the kick's
+  deviation at zero shows that only round-off then seeds the symmetric circuit.
+- **pushing.** The whole supply moves by -50 mV and +50 mV (alterparam of dv, so the .ic
+  follows the supply), at code 6, the code the search picks at tt_1v8_25 (function).
+- **buf.** tp and tn are 250 mV sines in antiphase centred at vdd, through 180 ohm a side
+  (the tank's parallel loss is about 360 ohm differential). The gate bias settles with
+  20 kohm x 0.18 pF = 3.6 ns, so the swing is read over the last 4 ns of 30 ns. ibuf_ma is
+  the buffer's vdd pin plus its reference.
+- **comparator.** cuelc_cmp is clocked as in the top, by the 10 MHz system clock through
+  50 ohm and the kit inverter (clkb), so it evaluates at 50 and 150 ns. Each input comes
+  from a bench source through 1 kohm onto 1.35 pF, the detector's hold capacitor, and cmp
+  carries 5 fF for the logic's input. The common mode is 0.7 V and then 1.2 V, the ends of
+  the range that det and thr must stay in at every corner (review R10). At each level inp is
+  fixed and inn is bisected over +-10 mV in 12 steps (5 uV), one evaluation a step, and
+  the offset is inp - inn at the trip. offset_mv is the larger in magnitude of the two
+  levels. The decision time is taken with 0.5 mV of overdrive beyond the offset, upwards for
+  the first evaluation (cmp 0 to 1) and downwards for the second (cmp 1 to 0), from clkb to
+  cmp at vdd/2. tdec_ns is the worst of the four.
+- **settle.** The search changes the code on clk rise and the comparator evaluates 50 ns
+  later, so the tank peak must be within a small part of an LSB of its final value then.
+  Runs 1 to 6 hold each code of the sequence alone for 50 ns from .ic (6 is run once and
+  used twice). The release from .ic moves the tail's DC, which the mirror gate follows with
+  about 25 ns: a 20 ns reference read 0.9 mV high at code 7, typical, against a 200 ns run;
+  at 50 ns it is within 0.2 mV. Run 7 enables at code 0 at 2 ns and steps through 16, 8,
+  4, 6, 7, 6, one each 100 ns from 100 ns, with 100 ps edges. settle_mv is the worst
+  abs(peak 50 ns after a step - reference).
+- **function.** The whole circuit (spice/cuelc.spice) with cuelc_trim through d_cosim
+  (benches/lib/loop.spice, `make logic-lib`). The search runs from 100 ns and ends at
+  600 ns. Each trial code and decision is read 1 ns before the rise that samples it.
+  Currents are averaged over 601 to 701 ns (one evaluation and one precharge); peak and
+  frequency over 650 to 700 ns. power_mw is the vdd source's current, which holds the
+  three reference currents, times vdd. Each block's current comes from the top's supply
+  straps (1 ohm to the tank, 2 ohm to the others); their sum and the references (40 + 10 +
+  20 uA at 25 C) should add up to the total.
+- **hold.** A part is trimmed once at 1.8 V and 25 C and its code fused. The deck searches
+  at 1.8 V and 25 C in the corner's process, then sets fuse_valid and fuse_code so the logic
+  loads the code at the first clk rise, and runs 300 ns at 1.7 V, -40 C and at 1.9 V,
+  105 C. The clock and bridge levels stay at the corner's {vdd}; only the macro's supply
+  source and the temperature change.
+- **loop.spice.** rst_n rises at 30 ns; start is high from 50 to 250 ns and is seen at the
+  100 ns rise, which sets the first trial 10000; each later rise samples cmp and sets the
+  next trial; the sixth rise (600 ns) ends the search with the result on b4..b0 and
+  fuse_data and fuse_wr high for one cycle. XSPICE bridges sit only between the logic and
+  the kit cells at the top's pins, with their delays and edges set.
+
+### Figures at typical
+
+Each bench was run once on the schematic at tt_1v8_25 by `signoff sim signoff/cuelc.toml
+BENCH --corner tt_1v8_25` after the move to the control scripts. Every figure equals the
+one that the earlier decks gave (the README's results), except pushing, whose code moved.
+
+| bench | figure | through the scripts | earlier deck |
+|---|---|---|---|
+| freq | f_ghz, codes 0 to 31 | 2.4483 to 2.4592 GHz | (only ss and ff listed) |
+| freq | amp_mid_mv | 716.10 | 716.1 |
+| startup | t90_ns | 15.43 | 15.43 |
+| pushing | mhz_per_v, code 12 | 4.5699 | 4.5699 |
+| pushing | mhz_per_v, code 6 | 4.7986 | (not run) |
+| buf | swing_mv | 669.27 | 669.27 |
+| comparator | tdec_ns | 1.0050 | 1.00 |
+| comparator | offset_mv | -0.0024 | (not listed) |
+| settle | settle_mv | 1.6188 | 1.619 |
+| function | amp_mv (code 6) | 497.03 | 497.03 (code 6) |
+| function | f_ghz | 2.4628 | 2.4628 |
+| function | power_mw | 5.4663 | 5.466 |
+| hold | amp_search_mv (code 6) | 497.03 | 497.0 |
+| hold | amp_hot_mv, amp_cold_mv | 478.57, 519.84 | 478.6, 519.8 |
+
+The pushing bench ran at code 12, which the plan expected to be the typical trimmed code.
+As built the search picks code 6 at typical, so the bench now runs at code 6 and gives
+4.7986 MHz/V. The function bench was run once more after its frequency check was added,
+with the same figures.
+
+### Bench library
+
+- **cuelc_iref.** The tail reference is PTAT (40 uA at 25 C, +0.335%/K at 25 C), as the
+  system's bias block supplies it. The tank's loss is the coil's metal (+0.35%/K) and the
+  clipped-current amplitude goes as I_ss R_p with R_p about 1/R_s, so a PTAT tail holds a
+  fused code's amplitude over temperature to first order. With a constant 40 uA the held
+  code drifted from 507 mV (25 C) to 678 mV at -40 C and 366 mV at 105 C (hold,
+  tt_1v8_25).
+- **cuelc_kick.** A symmetric oscillator enabled in common mode has no differential seed,
+  and ngspice's devices are silent in transient, so without this source it does not start
+  (or starts from round-off). It stands in for the tank's own noise: .noise of the
+  oscillator at typical, code 0, en = 1 (coil, MIM, pair, 75 fF a side), output v(tp,tn),
+  input a current across tp-tn, gives 12.4 pA/rtHz at 2.45 GHz (6.6 pA/rtHz with the pair
+  off, sqrt(4kT/370 ohm), the coil's loss alone). A held Gaussian sequence of step TS and
+  deviation sigma has a one-sided density of 2 sigma^2 TS below 1/TS, so sigma =
+  12.4p/sqrt(2 x 10p) = 2.78 uA with TS = 10 ps. trrandom draws from the seeded generator;
+  trnoise cannot be seeded.
+- **clk10m.** The system clock starts high, so the comparator, clocked by its inverse, is
+  in reset at the operating point.
+- **cuelc_mixer_in.** Per side, two nfet_01v8 of 10/0.15 um with gate on the LO line, drain
+  and source held at mid-rail through 500 ohm (the order of the RF and IF port impedance),
+  plus 20 fF of wire: about 65 fF a side at the LO's bias.
+
+### Design failures
+
+- **A script's arguments are gone after it calls another script.** Symptom: in a trial
+  deck, a script that printed $argv[1], called a second script and printed $argv[1] again
+  got "no such variable" the second time. Cause: ngspice keeps one argv, and the inner
+  call's return clears it. Fix: osc_settled copies its arguments into its own variables
+  before it calls osc_peak. One attempt.
+- **vector(N) is 0 to N-1, not N zeros.** Symptom: in a trial deck, a vector(5) with two
+  entries written, compared with 0.5, gave 0 1 1 1 1, which looked like a broken
+  comparison with a scalar. Cause: vector(N) holds 0 to N-1. Fix: every entry of a
+  vector(N) is written before it is read (trim_code, settle, pushing), and zeros are made
+  as vector(N)*0. One attempt.
