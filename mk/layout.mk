@@ -1,6 +1,7 @@
 .PHONY: layout layout-png
 
 CORE_GDS := build/layout/cuelc_core.gds
+PYTHON_EXE ?= python3
 
 # CORE LAYOUT
 # Drawn from layout/core.py, then DRC, LVS, extraction and the core's own row.
