@@ -49,9 +49,9 @@ Cload_cmp cmp 0 5f
 .control
 * TYPICAL CONSTANTS
 * gain and off_mv as printed by: signoff sim signoff/cuelc.toml detector --corner tt_1v8_25
-* (gain = 0.342531, off_mv = -12.5598); the det_const row fails when they go stale
-let g_tt = 0.342531
-let off_tt = -12.5598m
+* (gain = 0.33245, off_mv = -14.151); the det_const row fails when they go stale
+let g_tt = 0.33245
+let off_tt = -14.151m
 
 set sourcepath = ( $ROOT/benches/lib )
 save v(det) v(rep) v(thr) v(cmp) v(clkb) i(vmd) i(vmc) v(tp) v(tn) v(vdd) i(vsp) i(vsn)

@@ -29,17 +29,19 @@ Xmt vdd gt thr vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd
 
 * HOLD
 * 2.74 pF: det and thr shed the comparator's kick at different rates, which moved the slow-cold
-* trip 11 mV at 1.35 pF; with 7.5 uA det still follows a step to 7% by the next decision
+* trip 11 mV at 1.35 pF
 Xchd det vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 Xchr rep vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 Xcht thr vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * SINKS
-* L = 8 um for matching and output resistance; 10 uA in, 7.5 uA for det, 60 uA for rep and thr
+* L = 8 um for matching and output resistance; 10 uA in, 15 uA for det, 120 uA for rep and thr.
+* det falls only through its sink after the search steps the code down (16 to 8 moves det about
+* 70 mV): at 7.5 uA it was still high at the next decision at 105 C, and the search ended low.
 Xmb idet idet vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmsd det idet vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmsr rep idet vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-Xmst thr idet vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+Xmsd det idet vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmsr rep idet vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+Xmst thr idet vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * WIRE LOADS
 Cw_gp gp vss 4f
