@@ -80,3 +80,64 @@ differential peak at the searched code. Each trial is written as code and decisi
   2.6141 GHz), which suggests that its 75 fF a side is a little more than the detector's
   and the buffer's inputs load the tank with. The whole circuit's highest frequency at any code is then about 2.62 GHz,
   still 80 MHz inside the limit.
+
+## Extracted core and resized detector
+
+The tables above are the first round, on the schematic core with the detector as first
+built. The crossings were run again after the core was drawn (merged extraction, 93 fF of
+detector and buffer input a tank side) and the detector's threshold path was sized for
+matching. signoff/crossings.toml now simulates the extracted core. Commands:
+`signoff sim signoff/crossings.toml BENCH --corner NAME`.
+
+| corner | f_ghz, codes 0 to 31 | peak at codes 0, 16, 31 (mV) | t90_ns | verdict |
+|---|---|---|---|---|
+| ss_1v7_105 | 2.3118 to 2.3288 | 312.2, 638.6, 919.4 | 20.46 | pass |
+| ss_1v7_m40_rc_low | 2.5832 to 2.5954 | 494.9, 926.8, 1214.7 | 14.58 | pass |
+| ff_1v7_105 | 2.5675 to 2.5801 | 406.7, 792.3, 1084.2 | 14.84 | pass |
+| ff_1v9_m40 | 2.5783 to 2.5950 | 485.6, 895.9, 1177.4 | 12.40 | pass |
+| ff_1v9_105_rc_high | 2.3121 to 2.3251 | 306.8, 627.4, 903.0 | 18.93 | pass |
+
+The detector and its trip, with the final cell (sinks 15 uA and 120 uA, vthr 1.632 V, gain
+and offset fixed at typical: 0.33245 and -14.151 mV):
+
+| corner | err_mv (limit 25) | gain | off_mv | trip_mv |
+|---|---|---|---|---|
+| ss_1v7_105 | 11.44 | 0.3254 | -10.11 | 506.25 |
+| ss_1v7_m40_rc_low | 9.92 | 0.3346 | -17.19 | 512.25 |
+| ff_1v7_105 | 18.20 | 0.3152 | -9.23 | 524.25 |
+| ff_1v9_m40 | 7.41 | 0.3356 | -16.84 | 513.25 |
+| ff_1v9_105_rc_high | 13.48 | 0.3265 | -9.74 | 506.75 |
+| tt_1v8_25 (locked) | 4.93 | 0.3325 | -14.15 | 509.75 |
+| ss_1v7_m40 (locked) | 21.12 | 0.3451 | -17.18 | 495.25 |
+| ff_1v9_105 (locked) | 17.87 | 0.3154 | -9.25 | 522.75 |
+
+The whole circuit, in two rounds. With the detector's sinks at 7.5 and 60 uA (the first
+matched cell) the loop missed at ff_1v9_105_rc_high:
+
+| corner | sinks 7.5 / 60 uA: code, amp_mv | sinks 15 / 120 uA: code, amp_mv | f_ghz | power_mw |
+|---|---|---|---|---|
+| ss_1v7_105 | 7, 452.54 | 9, 492.10 | 2.3244 | 6.977 |
+| ss_1v7_m40_rc_low | 0, 479.06 | 0, 478.85 | 2.5908 | 4.195 |
+| ff_1v7_105 | 3, 475.17 | 4, 499.19 | 2.5797 | 6.063 |
+| ff_1v9_m40 | 1, 496.63 | 1, 496.36 | 2.5964 | 4.777 |
+| ff_1v9_105_rc_high | 7, 445.50 (fail) | 9, 484.39 | 2.3229 | 7.830 |
+
+With 7.5 uA the search's second trial (code 16 to 8, about 70 mV less at det) was judged
+above target at ff_1v9_105_rc_high although det - thr was -15.1 mV one ns before the
+sampling rise: det falls only through its sink, and it was still high when the comparator
+evaluated 50 ns after the step. Doubling the sinks fixed it, and the case stays as the row
+function_crossings of signoff/crossings.toml. The reading error at slow-cold rose from 17.6
+to 21.1 mV with it (limit 25).
+
+Two decisions near the trip disagree with the sign of det - thr read 1 ns before the
+sampling rise: at ss_1v7_m40_rc_low the last trial (code 1) was judged above with -2.6 mV,
+and at ss_1v7_m40 (function bench, locked corner) code 6 with -1.4 mV at det. At
+ss_1v7_m40 the search then ends at code 5 (470.3 mV), where code 6 gives about 491 mV. The
+cause is not traced yet. det still moving between the evaluation and the reading is one
+candidate, and the tank's overshoot after an upward code step (settle, 2.9 mV at
+ss_1v7_m40) held by the peak detector is another.
+
+With the extracted core and the capacitors low the tank gives 486 to 495 mV at code 0
+(ff_1v9_m40, ss_1v7_m40_rc_low): the search ends at codes 0 and 1 there, and a part
+whose code-0 amplitude were above 550 mV could not be trimmed down. doc/mc.md says what
+would recentre the range.
