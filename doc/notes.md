@@ -707,15 +707,15 @@ result must be -1 (or not settled). The script tests/cases/bench_check takes a c
 name, the result, the known answer and the tolerance, and prints a PASS or FAIL line.
 
 Each planted slip is a patch in tests/cases/ (osc_*.patch, trim_code_*.patch) whose first
-lines say it is a deliberate test bug. `make bench-test` applies each to a copy of
-benches/lib under build/bench-test/, runs the deck there, and requires it to reach its end
-and print FAIL. The slips: the peak doubled; the start values dropped (a missing signal
+lines say it is a deliberate test bug. `make bench-test` (tools/slip_test.sh, which `make det-test`
+shares) applies each to a copy of benches/lib under build/bench-test/, runs the deck
+there, and requires it to reach its end and print FAIL. The slips: the peak doubled; the start values dropped (a missing signal
 read as the last peak); the last crossing on the falling edge; half the periods counted;
 the least peak dropped from the settled check; the later 90% crossing picked; the falling
 crossing looked for at +90%; a signed residual; the last residual kept as the worst; the
 supply step reversed; the pushing halved; the code's bit order reversed; an unclear level
-read as a bit. The target closes with `bench-test: N passed, N failed` and fails on any
-miss.
+read as a bit. The target closes with `osc_measures: N checks, N slips, N missed` and
+fails on any miss.
 
 ### Notes on the benches
 
