@@ -22,6 +22,56 @@ core written before that section are schematic figures of the first cut.
 - Top-level wire loads are estimates: about 100 um of met2 a logic line at 0.1 fF/um, and
   200 um for det and thr to the comparator.
 
+### Comparator (cuelc_cmp)
+
+- A StrongARM latch with a clock-gated NAND SR latch and a kit output buffer. It evaluates
+  while its clk is high (the top drives it with clkb, so the decision falls after the
+  system clock's fall) and resets while clk is low, when the SR latch holds the last
+  decision. cmp = 1 when inp > inn, the amplitude above target.
+- An NMOS input pair, so the input common mode (det and thr, 0.7 to 1.2 V at every corner)
+  needs only one V_GS above the tail switch. The pair is 39 um2 a side for an offset sigma
+  of 0.8 mV (0.8 to 1.0 mV in the mismatch runs). At 0.7 V and slow-cold it runs near
+  threshold, which sets the decision time (1.81 ns there, limit 2 ns).
+- The pair drains are not precharged. They reset to vdd - V_T through the latch NMOS, so
+  the outputs start to fall as soon as the tail turns on (0.4 ns faster at 0.7 V,
+  slow-cold).
+
+### Tail DAC (cuelc_dac)
+
+- I_tail = 1.5 mA + 80 uA x (16 b4 + 8 b3 + 4 b2 + 2 b1 + b0), 1.5 mA at code 0 to
+  3.98 mA at code 31. Every mirror device is built of units of 20 uA, one unit a finger of
+  W = 4 um, L = 1.5 um (V_dsat about 0.2 V, long L for matching and output resistance, clear
+  of the kit's model-bin edges at 1 and 2 um). The diode is 2 units, the base leg 75 and
+  the bits 4, 8, 16, 32 and 64, one instance a leg with nf scaled, and every total W is at
+  least 8 um so that all of them fall in one model bin.
+- Each leg has a series NMOS switch between its mirror drain and the tail: the base leg
+  one on en, each bit two in series (en on the tail side, then the bit). The mirror gate
+  stays biased whatever en is, so enabling only closes switches, and the tail is on within
+  a few ns.
+- The switches are narrow on purpose. A closed switch's channel capacitance loads the tail,
+  and capacitance there lets the pair draw its current in peaks at twice the oscillation
+  frequency, which raises the amplitude above the clipped-current law (0.67 pF on the tail
+  gave +15% at code 16; these sizes leave 0.1 to 0.15 pF, about +5%). The en switches sit
+  on the tail side so that the tail sees nearly the same capacitance at every code. The
+  base switch is 0.27 um a unit and the bit switches 0.5 um a unit each, so a bit's two
+  switches drop about what the base switch drops (0.23 V at typical, code 0). At
+  slow-cold, code 31, the mirror drains sit at 0.54 V at the tail's 0.77 V trough.
+- Charge-balanced switching. An off leg's mirror is in deep triode at 0 V drain. Closing
+  its switches lifts the drain to about 0.8 V, and the device gives part of its channel
+  charge back to the mirror gate (about 10 pF, which only the 40 uA diode restores, time
+  constant about 25 ns). Each leg therefore has a dummy NMOS capacitor on the mirror gate,
+  driven by NOT(en AND b) from a small CMOS NAND (NOT(en) for the base), which takes back
+  the same charge. Both charges scale with C_ox and the overdrive, so the balance holds
+  across corners to a few %. The dummy is 1/8 of its leg's W at L = 3.2 um, set at
+  slow-cold by the settle bench (the attempts are under Design failures).
+- The NANDs run from vn, a copy of the tail through about 1.4 kohm of poly with no DC
+  current, held by a 4 pF MIM reservoir, because in a first cut they loaded the tail
+  directly and raised the peak 7% at code 0. The b-input PMOS has 1 um for each unit of its
+  leg, so n rises fast enough at slow-cold from a 1 V rail. No gate draws static current,
+  so the code law is unchanged, and the PMOS n-well is on vn.
+- The switches, dummies and NAND PMOS are drawn in fingers of up to 10 um, whose gate RC
+  (about 20 ps) is nothing against a code step.
+
 ### Output buffer (cuelc_buf)
 
 - With 500 mV differential at the tank the pair switches almost fully, so the output is
@@ -198,11 +248,11 @@ times it.
 | Xccr, Xcct | MIM 14 x 14 um to vdd | rep and thr see vdd as det sees the tank's AC ground |
 | Xrb* (gate bias) | res_high_po 0.35 x 36 um, about 34 kohm | 15 ns with 440 fF, about the det hold's own time constant; 54 um (22 ns) left a one-LSB step 8.6 to 11% short at the next decision at 105 C |
 | Xmdp, Xmdn (det followers) | 24 / 0.5 um, nf = 6 | 12 um2, sigma_VT 1.06 mV each, about 0.75 mV for the pair at det |
-| Xmr, Xmt (rep, thr) | 160 / 0.5 um, nf = 40 | 80 um2, sigma_VT 0.40 mV; at 60 uA the width sets the density at which det - rep at 500 mV holds from -40 to 105 C |
+| Xmr, Xmt (rep, thr) | 160 / 0.5 um, nf = 40 | 80 um2, sigma_VT 0.40 mV; the width sets the density at which det - rep at 500 mV holds from -40 to 105 C |
 | Xchd, Xchr, Xcht (hold) | MIM 37 x 37 um, 2.74 pF | halves the comparator's kick, which det and thr shed at different rates (below) |
 | Xmb (diode) | 4 / 8 um | 10 uA from idet; L = 8 um for matching and output resistance |
-| Xmsd (det sink) | 3 / 8 um | 7.5 uA: det follows a one-LSB step to 6.5% at typical by the next decision |
-| Xmsr, Xmst (rep, thr sinks) | 24 / 8 um, nf = 6 | 60 uA each, the det sink's density ratio kept |
+| Xmsd (det sink) | 6 / 8 um | 15 uA: det falls only through its sink after the search steps the code down, and must be down by the next decision at 105 C (first 7.5 uA, see Design failures) |
+| Xmsr, Xmst (rep, thr sinks) | 48 / 8 um, nf = 12 | 120 uA each, the det sink's density ratio kept |
 | Cw_gp, Cw_gn / Cw_gr, Cw_gt / Cw_rep, Cw_thr | 4 / 8 / 15 fF | wiring estimates scaled with the wider followers and larger MIMs |
 
 All followers have L = 0.5 um, so the threshold of det, rep and thr tracks over process and
@@ -210,9 +260,12 @@ temperature. The comparator is unchanged (pair 112 / 0.35 um, 39 um2 a side): it
 is 0.8 to 1.0 mV, and a larger or longer pair would add C_gs (kickback) and slow the decision at
 slow-cold, where tdec is 1.81 ns against 2 ns.
 
-The bench reference vthr is 1.639 V (benches/lib/detref.spice), which puts the typical trip at
-509.75 mV, midway between the slow-cold and fast-hot trips. The detector draws 127 uA from vdd
-(7.5 + 60 + 60 uA) and 10 uA through idet, 0.25 mW at 1.8 V against 0.045 mW before; the
+The bench reference vthr is 1.632 V (benches/lib/detref.spice), which puts the typical trip at
+509.75 mV (trip, tt_1v8_25), with 495.25 mV at ss_1v7_m40 and 522.75 mV at ff_1v9_105. The
+detector draws 255 uA from vdd (15 + 120 + 120 uA) and 10 uA through idet, 0.46 mW at 1.8 V.
+The rest of this section was written with the first matched cell (sinks 7.5 and 60 uA, vthr
+1.639 V, 0.25 mW), whose figures it keeps; the figures of the cell as it is now are in the
+README, doc/crossings.md and doc/mc.md. With that first cell the
 function bench's power at typical rises from 5.466 to 5.670 mW (limit 16, below). The MIM area is about
 4 x 196 um2 of coupling and 3 x 1369 um2 of hold.
 
@@ -398,8 +451,19 @@ a stretch row (max 0.3 mV) that prints it.
   16 to 19% short at the next decision (typical). Cause: a class-C follower's small-signal time
   constant is C nV_T / I. Fix: 7.5 uA (and 60 uA for rep and thr): 6.5% at typical, but up to
   13.8% at 105 C with res high (ss_1v7_105, ff_1v9_105_rc_high), about 2.3 mV at the tank on a
-  17 mV step. Left open: 10 uA gives 2.3% at typical, but widened the trip's corner spread from
-  21 to 25.5 mV.
+  17 mV step. Left open then: 10 uA gives 2.3% at typical, but widened the trip's corner
+  spread from 21 to 25.5 mV.
+- **The closed loop ended at 445.5 mV at ff, 1.9 V, 105 C with res and cap high** (function,
+  extracted core, signoff/crossings.toml), 452.5 mV at ss, 1.7 V, 105 C. Cause: the search's
+  second trial steps the code from 16 to 8, and det, which falls only through its 7.5 uA sink
+  into 2.74 pF, was still above thr when the comparator evaluated 50 ns later. det - thr read
+  -15.1 mV just before the sampling rise, and the decision was "above". The one-LSB tracking
+  figure of the detector bench does not show a step of eight codes. Fix: the sinks doubled
+  (det 15 uA, rep and thr 120 uA), vthr from 1.639 to 1.632 V to bring the trip back to
+  509.75 mV, and the typical constants regenerated. The loop then gives 484.4 and 492.1 mV
+  there, and the case is the row function_crossings. Cost: the trip's spread over the three
+  corners grew from 21 to 27.5 mV, the reading error at slow-cold from 17.6 to 21.1 mV, and
+  the detector's supply from 0.13 to 0.26 mA. One attempt.
 - **The trip bench lost one sample** (tt sample 9 of the cell as found). Cause: benches/lib/det_trip
   was rewritten while the run was going, and the sample called the new script with the old
   deck's arguments. Not a design failure; that run has 15 samples.
