@@ -1,34 +1,200 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases found by reading the plan and the specification. Each case names the shortest run
-that shows it, the project's row or pending item that keeps it, and where it stands. The
-first review's findings R1..R11 and their runs are in docs/review.md.
+The plan was reviewed three times: before any circuit existed (R1 to R11, and S1 from a
+second reading of the plan), after the whole circuit first landed (D1 to D6), and before
+the core was drawn and the model added (E1 to E5). Every finding is kept below with its
+severity, the fix and the test or run that covers it. Figures are from the schematic
+unless the row says extracted. A run named as ``BENCH, CORNER`` is
+``signoff sim signoff/cuelc.toml BENCH --corner CORNER``; "CI" is the last whole
+``signoff run`` recorded in doc/ci-time.md.
+
+Severity is high where a locked row would fail, medium where an own row or the trim budget
+would fail, and low where only the project's upkeep suffers.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 8 30 28 28
 
    * - Case
-     - What fails
-     - Shortest run that shows it
-     - Kept as
-     - Status
-   * - S1 (fused code held over supply and temperature)
-     - A part is trimmed once, at 1.8 V and 25 C, and its code is fused; the function and
-       trim benches instead search afresh at each corner's own supply and temperature, so
-       the drift after fusing is trimmed out and no row sees it. The trim-error budget had
-       no term for it.
-     - ``signoff sim signoff/cuelc.toml hold --corner CORNER``: the whole circuit with the
-       trim logic in the loop searches at 1.8 V and 25 C at the corner's process, then the
-       code is held through the fuse pins (fuse_valid) and the amplitude is measured at
-       1.7 V / -40 C and at 1.9 V / 105 C.
-     - Own row ``amp_hold`` (hold.amp_mv, 450 to 550 mV, every corner) in
-       signoff/cuelc.toml; a budget line "drift after fusing" in the README.
-     - Fixed. The case held, and more strongly than estimated: with a constant 40 uA
-       reference the code searched at 1.8 V, 25 C (507 mV) gave 678 mV at 1.7 V, -40 C
-       and 366 mV at 1.9 V, 105 C (hold, tt_1v8_25), because the tank's loss is the
-       coil's metal, whose resistance rises 0.35%/K, and the amplitude follows
-       I_ss x R_p. Fix: a PTAT tail reference (40 uA at 25 C), which tracks the metal to
-       first order; held amplitudes are then 470 to 520 mV at tt, ss and ff. The
-       remaining drift, about +-24 mV, has its own line in the README's budget. Not run
-       yet: the hold under mismatch samples (listed in signoff/pending).
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R1
+     - high
+     - The search read the previous decision, because one clock edge served the
+       comparator and the logic.
+     - The logic changes the code on the clk rise and samples cmp at the next rise. The
+       comparator evaluates on clkb, and its SR latch holds cmp. The code has 50 ns to
+       settle.
+     - function, tt_1v8_25 prints each trial code, its decision and det - thr before the
+       sampling rise: every decision has the sign of det - thr for its own code.
+       ``make logic-test`` checks the trial order against a scripted comparator.
+   * - R2
+     - high
+     - Comparator and follower offsets were budgeted as if the detector gain were 1.
+     - Every detector-side term is referred to the tank through G. The threshold path
+       and comparator are sized for matching (D1).
+     - G is printed by the detector bench at every corner. CI: G 0.3325 / 0.3451 / 0.3154 (tt / ss / ff).
+       Own rows cmp_offset (six samples a corner, -1.87 to 0.61 mV against +-2.5) and trip
+       (D1).
+   * - R3
+     - high
+     - Comparator kickback on a bare follower output, and det_err measured unloaded.
+     - rep and thr copy the det path (same hold capacitor and resistor). The detector
+       bench loads the detector with a cuelc_cmp clocked at 10 MHz.
+     - detector, all corners: kick_mv printed at 500 mV. CI: kick_mv 1.37 / 2.09 / 0.68 mV at det (tt / ss / ff), det_err met.
+   * - R4
+     - high
+     - The peak-detection offset's temperature term is not carried by a DC replica.
+     - rep and thr run near the current density that the det followers reach at a
+       500 mV peak.
+     - det_err at the three corners and at the crossings, the reading error at 500 mV
+       printed at each. CI: error at 500 mV -4.4 / 6.1 / -16.1 mV (tt / ss / ff); worst error
+       over the range 21.1 mV (ss). At the five crossings 7.4 to 18.2 mV (doc/crossings.md).
+   * - R5
+     - medium
+     - One bias pin fed two blocks' input diodes.
+     - Separate references idet and ibuf.
+     - function, tt_1v8_25 prints each block's supply current beside its own bench's.
+   * - R6
+     - high
+     - The DAC saw an inverted code and enable.
+     - Non-inverting kit buffers, active-high pins, en from the system.
+     - function, tt_1v8_25 prints the tail current at the final code against the DAC's
+       table (freq bench).
+   * - R7
+     - high
+     - model_err at high codes, where the pair's on device enters triode at the peak and
+       no model flag fires.
+     - Model flags for V_p above the pair's V_T less 50 mV and for a above 0.8, besides
+       tail saturation.
+     - Not run yet. The model and model_check are not built (signoff/pending).
+   * - R8
+     - high
+     - Start-up at slow-cold took about 105 to 115 ns, because en charged the mirror gate.
+     - en drives a series switch in every leg, and the mirror gate stays biased.
+     - startup, ss_1v7_m40 prints the tail-on time beside t90. CI: tail on 1.42 ns, t90 17.31 ns at ss_1v7_m40, extracted (limit 100).
+   * - R9
+     - high
+     - A symmetric oscillator enabled in common mode never starts in simulation.
+     - The seeded trrandom kick, sized from .noise, in every deck that runs the
+       oscillator, and a started-and-settled check that voids a run.
+     - startup prints the peak with the kick and with the kick at zero (365 mV against
+       5e-9 V at tt). Every oscillator bench prints its settled check.
+   * - R10
+     - high
+     - det and thr below an NMOS StrongARM's input range at slow-cold.
+     - vbd about 1.45 V. The comparator works from 0.7 to 1.2 V at every corner.
+     - comparator, all corners: offset and decision time at 0.7 and 1.2 V. Row cmp_tdec.
+   * - R11
+     - medium
+     - A whole sign-off run would take 55 to 150 minutes on 2 cores.
+     - At most 150 CPU-minutes a run. Cheap characterisation, few extracted devices,
+       faults on short rows.
+     - doc/ci-time.md: each bench's runs x simulated ns x seconds. CI: CI (``.ci/run`` on a clean clone of bed0a03, 8 cores): 26:31 wall,
+       6408 CPU-s, with every row that CI ran before still in it.
+   * - S1
+     - high
+     - A part is trimmed once at 1.8 V and 25 C and its code fused, but every search ran
+       at its corner's own supply and temperature, so the drift after fusing was unseen.
+       With a constant reference the fused code gave 678 mV at -40 C and 366 mV at 105 C.
+     - The tail reference is PTAT (40 uA at 25 C, +0.335%/K), which tracks the coil's
+       metal. The remaining drift is a line of the trim budget.
+     - Own row amp_hold (hold bench, every corner). CI: 455.9 to 528.3 mV over the three corners, extracted. Under mismatch:
+       ``make mc``, doc/mc.md.
+   * - D1
+     - high
+     - The trip amplitude spread 492 to 544 mV under 16 mismatch samples at tt (3 sigma
+       42 mV at the tank) against 9 mV budgeted for every offset together.
+     - Every follower at L = 0.5 um. det followers 24 / 0.5 um, rep and thr
+       160 / 0.5 um (80 um2), 392 fF coupling, 2.74 pF holds, sinks at L = 8 um
+       (15 uA for det, 120 uA for rep and thr). The comparator is unchanged (offset
+       sigma 0.8 to 1.0 mV).
+     - Own row trip (trip bench, six samples at each corner, window 481.5 to 535.5 mV).
+       CI: tt 505.75 to 512.25, ss 491.75 to 497.75, ff 519.25 to 525.75 mV. ``make mc``,
+       30 samples a corner: 484.25 to 530.75 mV, 3 sigma 12.1 / 11.7 / 12.6 mV (tt / ss / ff), doc/mc.md.
+   * - D2
+     - high
+     - det_err 26.9 mV at ss, 1.7 V, 105 C with res and cap high (limit 25 mV).
+     - rep and thr widened at the same current until det - rep at 500 mV holds within a
+       few mV from -40 to 105 C. The crossing is kept as the row det_err_crossings of
+       signoff/crossings.toml.
+     - Row det_err_crossings in signoff/crossings.toml: 11.44 mV in CI. Every
+       crossing 7.4 to 18.2 mV (doc/crossings.md). The closed loop that failed at ff,
+       1.9 V, 105 C, res and cap high (445.5 mV, before the detector's sinks were doubled) is
+       the row function_crossings: 484.39 mV in CI.
+   * - D3
+     - medium
+     - The search ended at codes 2 and 3 at ss, 1.7 V, -40 C with res and cap low and at
+       ff, 1.9 V, -40 C, leaving little range below.
+     - No limit moves. The margin under mismatch is recorded, and the change that would
+       recentre the range is described in doc/mc.md.
+     - ``make mc`` (doc/mc.md) and the crossings (doc/crossings.md). With the
+       extracted core the search ends at codes 4 and 5 at the three corners and at codes 0
+       and 1 at the cold crossings with the capacitors low. Still open.
+   * - D4
+     - medium
+     - det_err was judged against typical constants that nothing regenerated.
+     - The typical gain and offset are typed into the detector bench beside the command
+       that prints them. The bench prints const_drift_mv, the worst reading error that
+       stale constants cause, and the own row det_const holds it to 2 mV at tt.
+     - Own row det_const: 0.0006 mV in CI. With the constants typed before the
+       detector was resized it printed 3.14 mV.
+   * - D5
+     - medium
+     - A factor of 2 or a sign slip in a bench's measure lines would pass unseen.
+     - The measures are control scripts in benches/lib with known-answer decks in
+       tests/cases and planted slips.
+     - ``make bench-test``: 35 known-answer checks and 13 deliberate test bugs
+       caught. ``make det-test``: 36 checks and 12 deliberate test bugs caught. Both run in
+       ``make test``.
+   * - D6
+     - low
+     - Cells opened with long narratives, and there were two document folders and two
+       review tables.
+     - Cells, benches and RTL rewritten to the house style, the narrative moved to
+       doc/notes.md, one folder doc/ and this one table.
+     - Reading the files. Style is not checked in CI.
+   * - E1
+     - high
+     - The hold bench on an extracted core with one device a finger would take about
+       2,070 s a corner, and the whole run about 280 CPU-minutes.
+     - tools/merge_fingers.py joins the fingers of each device of Magic's netlist
+       (450 fingers into 50 devices) and keeps all 358 of its capacitors. signoff/cuelc.toml
+       simulates that netlist; signoff still checks the layout's LVS. The DAC's switches,
+       dummies and NAND PMOS are drawn in fingers of up to 10 um. The pair keeps 4 um
+       fingers for gate resistance.
+     - doc/ci-time.md: the function deck holds 159 MOSFETs with the merged core,
+       against 559 with Magic's netlist. CI (``.ci/run`` on a clean clone of bed0a03, 8 cores): 26:31 wall,
+       6408 CPU-s, with every row that CI ran before still in it.
+   * - E2
+     - medium
+     - The trim bench would carry the idle core through every characterisation, about
+       141 CPU-minutes.
+     - Reuse the oscillator's own transients and record CPU a sample.
+     - Not run yet. The trim bench is not built (signoff/pending).
+   * - E3
+     - high
+     - Every trim and model_check run would be voided by a device parameter that the
+       extracted core does not have.
+     - Validity flags from node voltages and terminal currents, each with a known-answer
+       test.
+     - Not run yet. The model is not built (signoff/pending).
+   * - E4
+     - medium
+     - A model-moving fault planted in the drawn core's schematic catches nothing,
+       because the layout is simulated.
+     - Plant it in a block still simulated as its schematic, caught by a row judged on
+       the model.
+     - Not run yet. The fault needs the model (signoff/pending).
+   * - E5
+     - medium
+     - The model line of the trim budget was held by no row, the comparator's noise had
+       no line, and six seeds bound a 3 sigma loosely.
+     - An own row on the model's error at the picked code, a .noise estimate of the
+       comparator, and a 30-sample trip run in ``make mc``.
+     - Stretch row cmp_noise: 0.128 to 0.191 mV rms at the input, an estimate from
+       .noise. The 30-sample trip run is in ``make mc``. The model-error row needs the model
+       and is not built (signoff/pending).

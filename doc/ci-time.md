@@ -1,29 +1,61 @@
 # CI time: each bench's runs x simulated ns x seconds
 
-The run: `.ci/run` on a clean clone of commit 5273853 (circuits and benches as they are
-now; later commits change docs only), HOME empty, 8 cores, 2026-12-25. Every ngspice run
-is one thread (signoff's spiceinit sets num_threads = 1); signoff runs the benches and
-corners side by side. Seconds are each bench's wall time at one corner, from its deck to
-its log (build/signoff/cuelc/spec/BENCH/CORNER/).
+Every ngspice run is one thread (signoff's spiceinit sets num_threads = 1), and signoff
+runs the benches, corners and samples side by side. Seconds are each run's wall time from
+its deck to its log (build/signoff/CONFIG/spec/BENCH/CORNER/), one corner or sample.
 
-| bench | corners | runs a corner x simulated ns | seconds a corner | CPU-s, all corners |
-|---|---|---|---|---|
-| freq | 3 | 32 x 20 ns (one a tail code) | 141 to 147 | 433 |
-| startup | ss_1v7_m40 | 1 x 120 ns + 1 x 30 ns (kick at zero) | 32 | 32 |
-| pushing | tt_1v8_25 | 2 x 30 ns | 15 | 15 |
-| detector | 3 | 5 x 252 ns (300 to 700 mV) + 1 x 552 ns (kickback step) | 50 to 53 | 154 |
-| comparator | ss_1v7_m40 | 2 x (12 x 60 ns bisection + 1 x 200 ns) | 20 | 20 |
-| buf | 3 | 1 x 30 ns | 0 to 1 | 1 |
-| settle | 3 | 6 x 50 ns (references) + 1 x 660 ns (steps) | 224 to 228 | 680 |
-| function | 3 | 1 x 702 ns, trim logic in the loop (d_cosim) | 313 to 317 | 945 |
-| hold | 3 | 1 x 700 ns search + 2 x 300 ns held | 555 to 567 | 1681 |
-| faults (det_replica: the detector bench on the patched copy) | 3 | as detector | 52 for the check, corners side by side | about 150 |
+Two runs are compared. The old one is `.ci/run` on a clean clone of commit 5273853, with the
+core simulated from its schematic (HOME empty, 8 cores, nothing else running). The new one
+is `.ci/run` on a clean clone of commit bed0a03, with the core simulated from its merged
+extraction (HOME empty, 8 cores). During the new run `make mc` ran beside it at nice 19,
+so it took only the cores that CI left idle.
 
-Totals of that run: spec check 841 s and faults check 52 s of wall time; `make test`
-902 s (the Verilator library and the logic tests take about 10 s); the whole `.ci/run`
-15:04 wall, 4099 CPU-s (455% of one core), at most 0.9 GB resident.
+## Devices
 
-On 2 cores: the spec benches hold about 3960 single-thread CPU-s and the faults check
-about 150; two runs at a time that is about 34 minutes, about 35 with the build and the
-logic tests (an estimate from these figures; no 2-core run was made). The longest single run, hold at one corner (9.4 minutes), sets the floor with
-any number of cores. The 120-minute limit is not near.
+The whole-circuit deck of the function bench, flattened (MOSFETs, then capacitors of any
+kind):
+
+| core netlist | MOSFETs in the core | MOSFETs in the deck | capacitors in the deck |
+|---|---|---|---|
+| schematic (old) | 48 | 157 | estimated wire loads only |
+| Magic's extraction, one device a finger | 450 | 559 | 407 |
+| merged extraction (new, tools/merge_fingers.py) | 50 | 159 | 407 |
+
+The merged netlist keeps all 358 capacitors of Magic's netlist. On Magic's own netlist
+the pushing bench took 100 CPU-s against 23 on the merged one, with the same figure
+(5.2384 against 5.2377 MHz/V at tt_1v8_25, on the layout before its last change). Before
+the merge, the hold bench at one corner was estimated at about 2,070 s, and a whole run at
+about 280 CPU-minutes (review E1).
+
+## Benches
+
+| bench | corners x samples | runs a corner x simulated ns | old s a run | new s a run | new CPU-s, all runs |
+|---|---|---|---|---|---|
+| freq | 3 | 32 x 20 ns | 141 to 147 | 182 to 195 | 562 |
+| startup | ss_1v7_m40 | 1 x 120 ns + 1 x 30 ns (kick at zero) | 32 | 42 | 42 |
+| pushing | tt_1v8_25 | 2 x 30 ns | 15 | 19 | 19 |
+| detector | 3 | 5 x 252 ns + 1 x 552 ns | 50 to 53 | 53 to 54 | 160 |
+| comparator | ss_1v7_m40, and 6 samples at each of the 3 corners | 2 x (12 x 60 ns bisection + 1 x 200 ns) | 20 | 20 to 29 | 461 |
+| trip (new) | 3 x 6 samples | 1 x 960 ns | - | 28 to 32 | 538 |
+| cmp_noise (new) | 3 | 1 short transient + .noise | - | 1 to 2 | 4 |
+| buf | 3 | 1 x 30 ns | 0 to 1 | 0 to 1 | 2 |
+| settle | 3 | 6 x 50 ns + 1 x 660 ns | 224 to 228 | 263 to 267 | 796 |
+| function | 3 | 1 x 702 ns, trim logic in the loop | 313 to 317 | 358 to 368 | 1091 |
+| hold | 3 | 1 x 700 ns search + 2 x 300 ns held | 555 to 567 | 710 to 721 | 2145 |
+| faults: det_replica | 3 | as detector | about 50 | about 55 | about 160 (58 s for the check) |
+| crossings: detector, function (new) | 1 each | as detector, as function | - | 64, 461 | 525 |
+| core: dac and its layout fault (new) | 3 | .op at five codes | - | 3 | 12 |
+
+## Totals
+
+| | old | new |
+|---|---|---|
+| `.ci/run`, wall | 15:04 | 26:31 |
+| `.ci/run`, CPU (user) | 4099 s | 6408 s |
+| signoff run signoff/cuelc.toml, spec check | 841 s | 1037 s |
+| longest single run | hold, 567 s | hold, 721 s |
+
+The longest run, hold at one corner, sets the floor with any number of cores. On 2 cores
+the new run's bench CPU time, about 6500 s, would take about 55 minutes (an estimate from
+these figures; no 2-core run was made), inside the 120-minute limit, and the whole run is
+inside the 150 CPU-minutes of review R11.

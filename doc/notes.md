@@ -464,6 +464,11 @@ a stretch row (max 0.3 mV) that prints it.
   there, and the case is the row function_crossings. Cost: the trip's spread over the three
   corners grew from 21 to 27.5 mV, the reading error at slow-cold from 17.6 to 21.1 mV, and
   the detector's supply from 0.13 to 0.26 mA. One attempt.
+- **The first whole CI run with the final cell failed on det_const.** Symptom: signoff
+  judged const_drift_mv = 0.00058 mV against 2 mV as probably not printed in mV. Cause: the
+  figure is near zero by design while the typed constants are the typical corner's own.
+  Fix: the detector bench is given `as_printed = ["const_drift_mv"]` in signoff/cuelc.toml.
+  The row still fails when the constants go stale (3.14 mV before they were regenerated).
 - **The trip bench lost one sample** (tt sample 9 of the cell as found). Cause: benches/lib/det_trip
   was rewritten while the run was going, and the sample called the new script with the old
   deck's arguments. Not a design failure; that run has 15 samples.
