@@ -6,7 +6,7 @@ logic in the loop) and the hold bench (the code searched at 1.8 V and 25 C, fuse
 at 1.7 V, -40 C and 1.9 V, 105 C) with six samples, and the trip bench with 30. The core is
 simulated from its merged extraction, the other blocks from their schematics. Every sample's
 figures are collected in build/mc/samples.txt. The tables below are from the run of
-`make mc` at commit c5d0802 (the circuit of the CI run bed0a03; later commits change comments and documents only), on the circuit as committed with this file.
+`make mc` started at commit b5b01b0, whose circuits, benches and layout script are those of the CI run at bed0a03 (later commits change comments, tests and documents only), on the circuit as committed with this file.
 
 ## Closed loop (function bench)
 
