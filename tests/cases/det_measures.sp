@@ -36,50 +36,50 @@ let levels = 0.34 * amps + 9m + resid
 let det_gain = -555
 let det_err_mv = -555
 det_fit amps levels 0.33 8m
-det_check fit_ok det_fit_ok 1 0
-det_check gain det_gain 0.34 1e-9
-det_check offset det_off_mv 9 1e-6
-det_check err_300 det_errs[0] 15.151515 1e-3
-det_check err_700 det_errs[4] 27.272727 1e-3
-det_check worst det_err_mv 27.272727 1e-3
-det_check worst_index det_err_index 4 0
-det_check drift_top det_drift_mv 24.242424 1e-3
+bench_check fit_ok det_fit_ok 1 0
+bench_check gain det_gain 0.34 1e-9
+bench_check offset det_off_mv 9 1e-6
+bench_check err_300 det_errs[0] 15.151515 1e-3
+bench_check err_700 det_errs[4] 27.272727 1e-3
+bench_check worst det_err_mv 27.272727 1e-3
+bench_check worst_index det_err_index 4 0
+bench_check drift_top det_drift_mv 24.242424 1e-3
 
 * READING BELOW, WORST INSIDE THE RANGE
 let det_err_mv = -555
 det_fit amps levels 0.35 10m
-det_check err_600_negative det_errs[3] -21.428571 1e-3
-det_check worst_negative det_err_mv 21.428571 1e-3
-det_check worst_negative_index det_err_index 3 0
-det_check drift_negative det_drift_mv 22.857143 1e-3
+bench_check err_600_negative det_errs[3] -21.428571 1e-3
+bench_check worst_negative det_err_mv 21.428571 1e-3
+bench_check worst_negative_index det_err_index 3 0
+bench_check drift_negative det_drift_mv 22.857143 1e-3
 
 * WORST AT THE BOTTOM
 let det_err_mv = -555
 let det_drift_mv = -555
 det_fit amps levels 0.35 0
-det_check worst_bottom det_err_mv 20 1e-5
-det_check worst_bottom_index det_err_index 0 0
-det_check drift_bottom det_drift_mv 17.142857 1e-3
+bench_check worst_bottom det_err_mv 20 1e-5
+bench_check worst_bottom_index det_err_index 0 0
+bench_check drift_bottom det_drift_mv 17.142857 1e-3
 
 * CONSTANTS THAT FIT
 det_fit amps levels 0.34 9m
-det_check drift_none det_drift_mv 0 1e-6
+bench_check drift_none det_drift_mv 0 1e-6
 
 * GARBLED LEVELS
 let short = vector(4) * 0 + 0.2
 det_fit amps short 0.33 8m
-det_check fit_lengths det_fit_ok 0 0
+bench_check fit_lengths det_fit_ok 0 0
 det_fit amps missing 0.33 8m
-det_check fit_missing det_fit_ok 0 0
+bench_check fit_missing det_fit_ok 0 0
 let failed = levels
 let failed[2] = -99
 det_fit amps failed 0.33 8m
-det_check fit_unmeasured det_fit_ok 0 0
+bench_check fit_unmeasured det_fit_ok 0 0
 let flat = vector(5) * 0 + 0.5
 det_fit flat levels 0.33 8m
-det_check fit_no_spread det_fit_ok 0 0
+bench_check fit_no_spread det_fit_ok 0 0
 det_fit amps levels 0 8m
-det_check fit_zero_gain det_fit_ok 0 0
+bench_check fit_zero_gain det_fit_ok 0 0
 
 * SEARCH ABOVE THE START
 * a successive approximation from 508.5 mV against a trip at 511.3 mV
@@ -97,9 +97,9 @@ let drives[8] = 0.5110
 let decisions = drives gt 0.5113
 let det_trip_mv = -555
 det_trip drives decisions
-det_check trip_ok det_trip_ok 1 0
-det_check trip det_trip_mv 511.25 1e-6
-det_check trip_step det_trip_step_mv 0.5 1e-6
+bench_check trip_ok det_trip_ok 1 0
+bench_check trip det_trip_mv 511.25 1e-6
+bench_check trip_step det_trip_step_mv 0.5 1e-6
 
 * THE SAME DECISIONS IN REVERSE ORDER
 let backward = vector(9)
@@ -112,7 +112,7 @@ while k < 9
 end
 let det_trip_mv = -555
 det_trip backward backdec
-det_check trip_reversed det_trip_mv 511.25 1e-6
+bench_check trip_reversed det_trip_mv 511.25 1e-6
 
 * SEARCH BELOW THE START
 * from 508.5 mV against a trip at 480.2 mV
@@ -129,26 +129,26 @@ let lower[8] = 0.4800
 let lowdec = lower gt 0.4802
 let det_trip_mv = -555
 det_trip lower lowdec
-det_check trip_below det_trip_mv 480.25 1e-6
+bench_check trip_below det_trip_mv 480.25 1e-6
 
 * GARBLED DECISIONS
 let unclear = decisions
 let unclear[6] = 0.5
 det_trip drives unclear
-det_check trip_unclear det_trip_ok 0 0
+bench_check trip_unclear det_trip_ok 0 0
 let fewer = vector(8)
 det_trip drives fewer
-det_check trip_lengths det_trip_ok 0 0
+bench_check trip_lengths det_trip_ok 0 0
 det_trip drives nothing
-det_check trip_missing det_trip_ok 0 0
+bench_check trip_missing det_trip_ok 0 0
 let allhigh = vector(9) * 0 + 1
 det_trip drives allhigh
-det_check trip_one_side det_trip_ok 0 0
+bench_check trip_one_side det_trip_ok 0 0
 let crossed = decisions
 let crossed[6] = 1
 let crossed[7] = 0
 det_trip drives crossed
-det_check trip_crossed det_trip_ok 0 0
+bench_check trip_crossed det_trip_ok 0 0
 
 * LOAD ON THE TANK
 let vload = v(ld)
@@ -157,13 +157,13 @@ let vnone = v(fl)
 let t_end = 2n + 24 / 2.45g
 let det_load_ff = -555
 det_load vload iload 2n $&t_end 2.45g
-det_check load_ok det_load_ok 1 0
-det_check load_c det_load_ff 30 0.05
-det_check load_r det_load_kohm 40 0.1
+bench_check load_ok det_load_ok 1 0
+bench_check load_c det_load_ff 30 0.05
+bench_check load_r det_load_kohm 40 0.1
 det_load vnone iload 2n $&t_end 2.45g
-det_check load_flat det_load_ok 0 0
+bench_check load_flat det_load_ok 0 0
 det_load vload nowhere 2n $&t_end 2.45g
-det_check load_missing det_load_ok 0 0
+bench_check load_missing det_load_ok 0 0
 
 * VERDICT
 let checks = check_passes + check_failures

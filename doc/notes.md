@@ -773,7 +773,8 @@ Its 35 checks hold the known answers tightly (peak within 0.1%, frequency within
 time to 90% within 1 ps, pushing 50 MHz/V within 0.1%), take each worst in both orders and
 with a negative residual largest, and give each script a missing or garbled input whose
 result must be -1 (or not settled). The script tests/cases/bench_check takes a check's
-name, the result, the known answer and the tolerance, and prints a PASS or FAIL line.
+name, the result, the known answer and the tolerance, and prints a PASS or FAIL line;
+tests/cases/det_measures.sp uses it too.
 
 Each planted slip is a patch in tests/cases/ (osc_*.patch, trim_code_*.patch) whose first
 lines say it is a deliberate test bug. `make bench-test` (tools/slip_test.sh, which `make det-test`
