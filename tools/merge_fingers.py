@@ -106,7 +106,6 @@ def merge(text):
 
 def main(argv):
     if len(argv) != 3:
-        # merge_fingers.py EXTRACTED.spice MERGED.spice
         print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
         return 2
     try:
