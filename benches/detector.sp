@@ -1,17 +1,4 @@
 cuelc detector bench: reading of the differential peak, 300 to 700 mV, gain and offset fixed at typical
-* cuelc_det driven at 2.45 GHz from the tank's own impedance (benches/lib/tankdrv.spice), loaded
-* by a cuelc_cmp clocked at 10 MHz through the kit inverter as in the top (design review R3).
-* Each amplitude is one transient of 252 ns: the comparator evaluates at 50, 150 and 250 ns
-* (clkb rises) and resets at 100 and 200 ns. det - rep is read as its mean over the 10 ns
-* before the third evaluation (240..250 ns), kickback included, as the comparator sees it;
-* the mean over the same window a clock period earlier must agree within 0.5 mV (settled).
-* reading = (det - rep - OFF_TT) / G_TT; err = reading - drive. err_mv is the worst |err|
-* (benches/lib/det_fit). const_drift_mv is the worst error that OFF_TT and G_TT cause against this
-* corner's own line; at typical it shows constants gone stale.
-* load_ff and load_kohm: the detector's load on each tank side at 500 mV, from the fundamental
-* of the current through Vsp and Vsn.
-* A last run steps the drive 500 -> 517 -> 500 mV (one LSB) at clk rises and prints what is
-* left of each step (percent) at the evaluation 50 ns later.
 
 .include lib/clk.spice
 .include lib/tankdrv.spice

@@ -789,6 +789,18 @@ fails on any miss.
 
 ### Notes on the benches
 
+- **detector.** cuelc_det is driven at 2.45 GHz from the tank's own impedance
+  (benches/lib/tankdrv.spice) and loaded by a cuelc_cmp clocked at 10 MHz through the kit
+  inverter, as in the top cell (review R3). Each amplitude is one transient of 252 ns: the
+  comparator evaluates at 50, 150 and 250 ns and resets at 100 and 200 ns. det - rep is
+  read as its mean over the 10 ns before the third evaluation, kickback included, and the
+  mean a clock period earlier must agree within 0.5 mV. reading = (det - rep - OFF_TT) /
+  G_TT and err = reading - drive, with err_mv the worst magnitude (benches/lib/det_fit).
+  const_drift_mv is the worst error that OFF_TT and G_TT cause against the corner's own
+  line, so at typical it shows constants gone stale. load_ff and load_kohm are the
+  detector's load on each tank side at 500 mV, from the fundamental of the current through
+  Vsp and Vsn. A last run steps the drive 500 to 517 to 500 mV (one LSB) at clk rises and
+  prints what is left of each step at the evaluation 50 ns later.
 - **freq.** One run per code (alterparam and reset), 20 ns each. Each starts from an .ic
   near its expected peak a_ic = 340 mV + 21 mV/LSB (typical, as this bench measured), which
   holds tp - tn at a_ic/Q = a_ic/12 through the operating point; the coil's 2.56 ohm then
