@@ -27,7 +27,7 @@ Xmix lop lon vmid vss cuelc_mixer_in
 
 .control
 set noaskquit
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) v(lop) v(lon) i(Vsdd) i(Vsib)
 tran 2p 30n 0 5p
 let vdo = v(lop) - v(lon)

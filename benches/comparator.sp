@@ -25,7 +25,7 @@ Xcmp inp inn clkb cmp vdd 0 cuelc_cmp
 Cload_cmp cmp 0 5f ; logic input, estimated
 
 .control
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(cmp) v(clkb)
 let vh = vdd_c / 2
 let lo = 0

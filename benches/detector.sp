@@ -40,7 +40,7 @@ Cload_cmp cmp 0 5f
 let g_tt = 0.33245
 let off_tt = -14.151m
 
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save v(det) v(rep) v(thr) v(cmp) v(clkb) i(vmd) i(vmc) v(tp) v(tn) v(vdd) i(vsp) i(vsn)
 let amps = vector(5)
 let amps[0] = 0.3

@@ -31,7 +31,7 @@ Cl_tn tn 0 93f
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
 
 .control
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) i(vct) v(xdut.tail)
 let failures = 0
 

@@ -3,7 +3,7 @@ cuelc function: the whole circuit with the trim logic in the loop, enable to don
 .include benches/lib/loop.spice
 
 .control
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) v(cmp) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fuse_wr)
 + v(fd4) v(fd3) v(fd2) v(fd1) v(fd0) v(vdd) v(iref) v(idet) v(ibuf) i(vdd)
 + v(xdut.vdd_tank) v(xdut.vdd_det) v(xdut.vdd_cmp) v(xdut.vdd_buf) v(xdut.vdd_dig)

@@ -3,7 +3,7 @@ cuelc hold: the code searched at 1.8 V and 25 C, fused, then held at the supply 
 .include benches/lib/loop.spice
 
 .control
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) v(b4) v(b3) v(b2) v(b1) v(b0) v(done)
 let vh = 0.9
 

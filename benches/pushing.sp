@@ -34,7 +34,7 @@ Cl_tn tn 0 93f
 .ic v(tp)={vdd + dv + v_ic/2} v(tn)={vdd + dv - v_ic/2}
 
 .control
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) i(vct)
 let fr = vector(2)
 let vs = vector(2)

@@ -23,7 +23,7 @@ Cl_tp tp 0 93f
 Cl_tn tn 0 93f
 
 .control
-set sourcepath = ( $sourcepath $ROOT/benches/lib )
+setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) i(vct) v(xen.a)
 tran 5p 120n 0 5p
 let vd = v(tp) - v(tn)

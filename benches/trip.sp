@@ -47,7 +47,7 @@ Xcmp det thr clkb cmp vdd 0 cuelc_cmp
 Cload_cmp cmp 0 5f
 
 .control
-set sourcepath = ( $ROOT/benches/lib )
+setcs sourcepath = ( $ROOT/benches/lib )
 save v(amp) v(cmp) v(det) v(thr) v(clkb)
 tran 10p 960n 0 10p
 

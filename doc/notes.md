@@ -912,6 +912,11 @@ with the same figures.
 
 ### Design failures
 
+- **The benches found no script in a clone at a path with capital letters.** Symptom:
+  `.ci/run` in a clone under `mktemp -d` (/tmp/tmp.oaSMeV0ons) failed with "det_load: no
+  such command available in ngspice". Cause: ngspice lowercases the deck's control lines,
+  so `set sourcepath = ( $ROOT/benches/lib )` named a folder that does not exist. Fix:
+  `setcs`, which keeps the value's case, in every bench. One attempt.
 - **A script's arguments are gone after it calls another script.** Symptom: in a trial
   deck, a script that printed $argv[1], called a second script and printed $argv[1] again
   got "no such variable" the second time. Cause: ngspice keeps one argv, and the inner
