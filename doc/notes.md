@@ -731,7 +731,7 @@ known answers (`make bench-test`). All figures below are on the schematic.
 ### Measurement scripts
 
 A file whose first line is `*ng_script` runs as a control script in the current circuit. A
-deck finds the scripts after `set sourcepath = ( $sourcepath $ROOT/benches/lib )`, and
+deck finds the scripts after `setcs sourcepath = ( $sourcepath $ROOT/benches/lib )`, and
 calls each by name with its arguments as words. Each script writes its results as vectors
 of the current plot, and every result starts at an impossible value, because a failed
 `meas` keeps the value it had before. A result of -1 means the input was missing or
