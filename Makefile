@@ -13,8 +13,10 @@ include mk/mc.mk
 include mk/layout.mk
 include mk/benches.mk
 include mk/det-test.mk
+include mk/flow.mk
+include mk/reset.mk
 
-test: logic-lib logic-test tools-test bench-test det-test signoff
+test: logic-lib logic-test logic-reset tools-test bench-test det-test flow-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
