@@ -1,5 +1,3 @@
-# The stock final report gives the worst slack over both corners and setup only, so each
-# corner's worst setup and hold paths are added to it, with the units they are printed in.
 set filename $::env(REPORTS_DIR)/6_finish.rpt
 
 proc section { filename title } {
@@ -16,6 +14,9 @@ sta::redirect_file_append_begin $filename
 report_units
 sta::redirect_file_end
 
+# CORNER PATHS
+# The stock report gives one worst slack over both corners and one worst hold path, so
+# each corner's worst setup and hold paths are added in the flow's own section format.
 foreach corner $::env(CORNERS) {
   foreach delay {max min} {
     section $filename "report_checks -path_delay $delay -corner $corner"
@@ -24,6 +25,7 @@ foreach corner $::env(CORNERS) {
   }
 }
 
+# OVERALL WORST
 foreach delay {max min} {
   section $filename "report_worst_slack -$delay"
   report_worst_slack -$delay -digits 3 >> $filename

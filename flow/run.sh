@@ -13,7 +13,7 @@ out=$(cd "$1" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-# The flow's make writes into its working folder, so it runs from OUTDIR.
+# Run from OUTDIR, so that whatever a tool writes to its working folder stays there.
 cd "$out"
 make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$here/config.mk" \
