@@ -43,8 +43,9 @@ clock an uncertainty of 0.25 ns. Inputs are driven by a buf_2 and outputs load 1
 
 ### Result
 
-Made by `make flow` in a fresh clone of the branch with an empty HOME and NUM_CORES=3, on this
-machine. `signoff sim signoff/cuelc.toml flow --corner tt_1v8_25` gave the same three figures.
+Made by `make flow` in a fresh clone of the branch (commit de74071) with an empty HOME and
+NUM_CORES=3, on this machine. An earlier clone and `signoff sim signoff/cuelc.toml flow
+--corner tt_1v8_25` gave the same three figures, in 62 s and 67 s of wall time.
 
 | figure | value |
 |---|---|
@@ -52,8 +53,8 @@ machine. `signoff sim signoff/cuelc.toml flow --corner tt_1v8_25` gave the same 
 | setup_slack_ns, worst of slow and fast | 2.735 (code[2] at slow; 4.064 at fast) |
 | hold_slack_ns, worst of slow and fast | 0.115 (trial[4] at fast; 0.895 at slow) |
 | cells after routing, without fill and taps | 133, of which 31 hold buffers |
-| wall time, 3 threads | 62 s |
-| CPU time (user + system) | 78 s |
+| wall time, 3 threads | 61 s |
+| CPU time (user + system) | 77 s |
 
 Setup is bound by the 5 ns allowed to code after the rise. The 31 hold buffers (dlygate4sd3)
 come from the zero minimum input delay of the system inputs against the clock tree's latency,
