@@ -1,7 +1,7 @@
 * WHOLE CIRCUIT FOR THE TRIM AND MODEL BENCHES
 * Every run of one sample simulates this netlist unchanged, so ngspice draws the same
 * mismatch in every run; analyses change only the parameters below.
-.param code=0 en_lvl=1 vbd_v=1.45 iref_add=0
+.param code=0 en_lvl=1 vbd_v=1.45 iref_add=0 vthr_v=1.632 clk_fall=50n
 .param vic=0 vtk=1.8 det_ic=0.7 ksig=2.78u kstep=10p
 
 Vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ Xidet idet vdd detref_idet
 Xibuf ibuf vdd cuelc_ibuf_ref
 Vvbd vbd_src 0 {vbd_v}
 Rvbd vbd_src vbd 1k
-Xvthr vthr 0 detref_vthr
+Xvthr vthr 0 detref_vthr v={vthr_v}
 
 * CODE AND ENABLE
 * one source carries the code, so a .dc sweep steps all 32 codes
@@ -36,7 +36,9 @@ Ven en_s 0 {en_lvl*vdd}
 Xden en_s en vdd 0 cuelc_drv
 
 * CLOCK, KICK AND LOADS
-Xclk clk 0 clk10m
+* as lib/clk.spice, with the first fall at clk_fall
+Vclk clk_s 0 pulse({vdd} 0 {clk_fall} 100p 100p 49.9n 100n)
+Rclk clk_s clk 50
 * the kick is off, with few breakpoints, while the tank is idle
 Xkick tp tn cuelc_kick sigma={ksig} step={kstep}
 Iac tp tn dc 0 ac 1
