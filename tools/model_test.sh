@@ -1,0 +1,93 @@
+#!/bin/bash
+set -u
+if [ $# -lt 1 ]; then
+  echo "usage: model_test.sh DIR PATCH..." >&2
+  exit 2
+fi
+dir=$1
+shift
+cases=tests/cases/model
+bench=tests/model/cuelc_model_tb.sv
+passed=0 failed=0
+
+pass() { echo "PASS $1"; passed=$((passed + 1)); }
+fail() { echo "FAIL $1"; failed=$((failed + 1)); }
+
+rm -rf "$dir"; mkdir -p "$dir"
+if ! iverilog -g2012 -o "$dir/tb.vvp" model/cuelc_model.sv "$bench"; then
+  echo "model-test: the bench does not build"; exit 1
+fi
+
+# KNOWN ANSWERS
+# The swapped file gives every point 1 the place of point 2, so it must give the same answers.
+sed -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_1 /\1_swap /' \
+    -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_2 /\1_1 /' \
+    -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_swap /\1_2 /' \
+    "$cases/law.params" > "$dir/swapped.params"
+for run in law:$cases/law.params swapped:$dir/swapped.params small_d:$cases/small_d.params; do
+  name=${run%%:*} params=${run#*:}
+  model_case=$name; [ "$name" = swapped ] && model_case=law
+  vvp -n "$dir/tb.vvp" +cuelc_params="$params" +model_case=$model_case > "$dir/$name.log" 2>&1
+  status=$?
+  grep '^FAIL ' "$dir/$name.log"
+  if [ $status -eq 0 ] && grep -q '^cuelc_model_tb: PASS$' "$dir/$name.log" \
+      && ! grep -q '^FAIL ' "$dir/$name.log"; then
+    pass "$name: $(grep '^checks = ' "$dir/$name.log")"
+  else
+    fail "$name: exit $status, no PASS verdict (log: $dir/$name.log)"
+  fi
+done
+
+# BAD PARAMETER FILES
+# Each variant differs from law.params in one line and must stop the model at time zero.
+sed '/^r_l /d' "$cases/law.params" > "$dir/missing_key.params"
+sed 's/^r_l .*/r_l 370 ohm/' "$cases/law.params" > "$dir/garbled.params"
+sed 's/^l_tank .*/l_tank/' "$cases/law.params" > "$dir/no_value.params"
+{ cat "$cases/law.params"; echo "vdd 1.7"; } > "$dir/twice.params"
+{ cat "$cases/law.params"; echo "iss_32 4e-3"; } > "$dir/unknown_key.params"
+sed 's/^fit_code_2 .*/fit_code_2 0/' "$cases/law.params" > "$dir/fit_conflict.params"
+for run in "absent:cannot open parameter file" "missing_key:missing key r_l" \
+    "garbled:unparsed line 'r_l 370 ohm'" "no_value:unparsed line 'l_tank" \
+    "twice:key vdd given twice" "unknown_key:unknown key iss_32" \
+    "fit_conflict:fit_amp_1 0.44 V and fit_amp_2 0.81 V at one code 0"; do
+  name=${run%%:*} message=${run#*:}
+  vvp -n "$dir/tb.vvp" +cuelc_params="$dir/$name.params" +model_case=law > "$dir/$name.log" 2>&1
+  status=$?
+  if [ $status -ne 0 ] && grep -q "^FATAL: .*$message" "$dir/$name.log" \
+      && ! grep -q '^cuelc_model_tb: PASS$' "$dir/$name.log"; then
+    pass "$name: exit $status, $(grep -m 1 -o 'cuelc_model: .*' "$dir/$name.log")"
+  else
+    fail "$name: exit $status, no fatal '$message' (log: $dir/$name.log)"
+  fi
+done
+vvp -n "$dir/tb.vvp" +model_case=law > "$dir/no_plusarg.log" 2>&1
+status=$?
+if [ $status -ne 0 ] && grep -q '^FATAL: .*give +cuelc_params=PATH' "$dir/no_plusarg.log"; then
+  pass "no_plusarg: exit $status"
+else
+  fail "no_plusarg: exit $status, no fatal (log: $dir/no_plusarg.log)"
+fi
+
+# DELIBERATE TEST BUGS
+# Each is applied to a copy of model/, where the law case must run to its end and print FAIL.
+for patch in "$@"; do
+  slip=$(basename "$patch" .patch)
+  copy=$dir/$slip
+  mkdir -p "$copy"
+  cp -r model "$copy/"
+  if [ ! -f "$patch" ] || ! patch -s -p1 -d "$copy" < "$patch"; then
+    fail "slip $slip: patch does not apply"; continue
+  fi
+  if ! iverilog -g2012 -o "$copy/tb.vvp" "$copy/model/cuelc_model.sv" "$bench"; then
+    fail "slip $slip: the bench does not build"; continue
+  fi
+  vvp -n "$copy/tb.vvp" +cuelc_params="$cases/law.params" +model_case=law > "$copy/run.log" 2>&1
+  if grep -q '^cuelc_model_tb: FAIL$' "$copy/run.log"; then
+    pass "slip $slip caught: $(grep -c '^FAIL ' "$copy/run.log") checks fail, first $(grep -m 1 '^FAIL ' "$copy/run.log")"
+  else
+    fail "slip $slip not caught (log: $copy/run.log)"
+  fi
+done
+
+echo "model-test: $passed passed, $failed failed"
+[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
