@@ -1,0 +1,88 @@
+// Trim search of cuelc_trim run against the real-number model.
+`timescale 1ns / 1ps
+
+module trim_on_model;
+
+  localparam real PERIOD      = 100.0;  // ns, 10 MHz
+  localparam int  CYCLE_LIMIT = 20;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  logic       clkb;
+  logic [4:0] code, fuse_data;
+  logic       busy, done, fuse_wr, cmp;
+  real        amp_v, freq_hz, det_v;
+  logic       tail_low, pair_triode, a_high, valid;
+  int         valid_codes;
+
+  always #(PERIOD / 2.0) clk = ~clk;
+  assign clkb = ~clk;
+
+  cuelc_trim trim (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .start     (start),
+      .cmp       (cmp),
+      .fuse_code (5'd0),
+      .fuse_valid(1'b0),
+      .code      (code),
+      .busy      (busy),
+      .done      (done),
+      .fuse_data (fuse_data),
+      .fuse_wr   (fuse_wr)
+  );
+
+  cuelc_model model (
+      .en         (1'b1),
+      .code       (code),
+      .clkb       (clkb),
+      .amp_v      (amp_v),
+      .freq_hz    (freq_hz),
+      .det_v      (det_v),
+      .cmp        (cmp),
+      .tail_low   (tail_low),
+      .pair_triode(pair_triode),
+      .a_high     (a_high),
+      .valid      (valid)
+  );
+
+  // TRIALS
+  // The logic samples cmp on the rise after each trial code, before it moves the code on.
+  always @(posedge clk)
+    if (rst_n && busy) begin
+      $display("trial_code = %0d", code);
+      $display("decision = %0d", cmp);
+    end
+
+  // SEARCH
+  initial begin
+    wait (model.loaded);
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+
+    for (int cycle = 0; !done; cycle++) begin
+      if (cycle >= CYCLE_LIMIT)
+        $fatal(1, "trim_on_model: no done within %0d cycles of start", CYCLE_LIMIT);
+      @(negedge clk);
+    end
+    if ($isunknown(code)) $fatal(1, "trim_on_model: done with an unknown code");
+
+    $display("model_code = %0d", code);
+    $display("model_amp_mv = %.3f", 1e3 * model.amplitude_at(int'(code)));
+
+    // EVERY CODE
+    valid_codes = 0;
+    for (int c = 0; c < 32; c++) begin
+      $display("model_code_amp_mv = %.3f", 1e3 * model.amplitude_at(c));
+      $display("model_code_f_ghz = %.4f", 1e-9 * model.frequency());
+      $display("model_code_valid = %0d", model.valid_at(c));
+      if (model.valid_at(c)) valid_codes++;
+    end
+    $display("valid_codes = %0d", valid_codes);
+    $finish;
+  end
+
+endmodule
