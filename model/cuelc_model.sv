@@ -126,10 +126,10 @@ module cuelc_model (
       fields = $sscanf(body, "%s %g %s", name, number, extra);
       if (fields > 0) begin
         if (fields == 1)
-          $fatal(1, "cuelc_model: %s line %0d: unparsed line '%s', no number after the key",
+          $fatal(1, "cuelc_model: %s line %0d: unparsed line '%s', want a name and a number",
                  path, line_number, body);
         if (fields == 3)
-          $fatal(1, "cuelc_model: %s line %0d: unparsed line '%s', '%s' after the value",
+          $fatal(1, "cuelc_model: %s line %0d: unparsed line '%s', '%s' after the number",
                  path, line_number, body, extra);
         if (key_index(name) < 0)
           $fatal(1, "cuelc_model: %s line %0d: unknown key %s", path, line_number, name);
@@ -163,6 +163,15 @@ module cuelc_model (
     return value[key_index(name)];
   endfunction
 
+  // TABLE BY CODE
+  function automatic real iss(input int c);
+    return value[ISS + c];
+  endfunction
+
+  function automatic real vgs(input int c);  // pair V_GS at I_D = iss / 2
+    return value[VTANK + c] - value[VTAIL + c];
+  endfunction
+
   // SQUARE LAW
   // sqrt(I_D) = sqrt(k/2) (V_GS - V_T) through two points
   task automatic square_law(input string device, input real vgs_1, input real id_1,
@@ -189,13 +198,11 @@ module cuelc_model (
   // DERIVATION
   task automatic derive();
     for (int c = 0; c < CODES; c++)
-      if (value[ISS + c] <= 0.0) $fatal(1, "cuelc_model: %s must be positive", key_name[ISS + c]);
+      if (iss(c) <= 0.0) $fatal(1, "cuelc_model: %s must be positive", key_name[ISS + c]);
     if (value[R_L] <= 0.0 || value[L_TANK] <= 0.0 || value[C_TANK] <= 0.0)
       $fatal(1, "cuelc_model: r_l, l_tank and c_tank must be positive");
 
-    square_law("pair", value[VTANK] - value[VTAIL], value[ISS] / 2.0,
-               value[VTANK + CODES - 1] - value[VTAIL + CODES - 1], value[ISS + CODES - 1] / 2.0,
-               pair_k, pair_vt);
+    square_law("pair", vgs(0), iss(0) / 2.0, vgs(CODES - 1), iss(CODES - 1) / 2.0, pair_k, pair_vt);
     square_law("dac", value[DAC_VGS_LO], value[DAC_I_LO], value[DAC_VGS_HI], value[DAC_I_HI],
                dac_k, dac_vt);
     dac_vdsat = $sqrt(2.0 * value[DAC_I_NOM] / dac_k);
@@ -216,18 +223,18 @@ module cuelc_model (
 
   // CLIPPED-SINUSOID LAW
   function automatic real swing_at(input int c);  // V_s
-    return $sqrt(2.0 * value[ISS + c] / pair_k);
+    return $sqrt(2.0 * iss(c) / pair_k);
   endfunction
 
   function automatic real law_d(input int c);
-    return PI * swing_at(c) / (value[ISS + c] * value[R_L]);
+    return PI * swing_at(c) / (iss(c) * value[R_L]);
   endfunction
 
   function automatic bit has_root(input real d);
     return d > 0.0 && (12.0 * d) ** 2 <= 512.0;
   endfunction
 
-  // a^3/3 - 2a + d = 0, the root in 0..$sqrt(2)
+  // a^3/3 - 2a + d = 0, the root in 0..sqrt(2)
   function automatic real cubic_root(input real d);
     real theta;
     theta = $atan2($sqrt(512.0 - (12.0 * d) ** 2), 12.0 * d);
@@ -273,7 +280,8 @@ module cuelc_model (
     return value[VTAIL + c] < dac_vdsat + MARGIN;
   endfunction
 
-  // The on device's drain falls by V_p/2 as its gate rises by V_p/2, so it reaches triode at V_p = V_T.
+  // The on device's drain falls by V_p/2 as its gate rises by V_p/2, so it reaches triode
+  // at V_p = V_T whatever the tail potential.
   function automatic bit pair_triode_at(input int c);
     return amplitude_at(c) > pair_vt - MARGIN;
   endfunction

@@ -47,7 +47,7 @@ sed 's/^l_tank .*/l_tank/' "$cases/law.params" > "$dir/no_value.params"
 { cat "$cases/law.params"; echo "iss_32 4e-3"; } > "$dir/unknown_key.params"
 sed 's/^fit_code_2 .*/fit_code_2 0/' "$cases/law.params" > "$dir/fit_conflict.params"
 for run in "absent:cannot open parameter file" "missing_key:missing key r_l" \
-    "garbled:unparsed line 'r_l 370 ohm'" "no_value:unparsed line 'l_tank" \
+    "garbled:unparsed line 'r_l 370 ohm'" "no_value:unparsed line 'l_tank', want a name and a number" \
     "twice:key vdd given twice" "unknown_key:unknown key iss_32" \
     "fit_conflict:fit_amp_1 0.44 V and fit_amp_2 0.81 V at one code 0"; do
   name=${run%%:*} message=${run#*:}
