@@ -27,8 +27,10 @@ $(TRIM_TOP): $(MODEL_SRC) rtl/cuelc_trim.sv model/trim_on_model.sv
 # cuelc_trim around the model; fails on a non-zero failure count or a missing one.
 logic-bench:
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -o $(LOGIC_DIR)/cuelc_trim_tb.vvp $(MODEL_SRC) rtl/cuelc_trim.sv tests/logic/cuelc_trim_tb.sv
-	vvp -n $(LOGIC_DIR)/cuelc_trim_tb.vvp +cuelc_params=$(LOGIC_PARAMS) > $(LOGIC_DIR)/cuelc_trim_tb.log 2>&1 \
+	iverilog -g2012 -o $(LOGIC_DIR)/cuelc_trim_tb.vvp \
+	  $(MODEL_SRC) rtl/cuelc_trim.sv tests/logic/cuelc_trim_tb.sv
+	vvp -n $(LOGIC_DIR)/cuelc_trim_tb.vvp +cuelc_params=$(LOGIC_PARAMS) \
+	  > $(LOGIC_DIR)/cuelc_trim_tb.log 2>&1 \
 	  || { cat $(LOGIC_DIR)/cuelc_trim_tb.log; echo "logic-bench: the bench did not finish"; exit 1; }
 	@grep -E '^(FAIL |checks = |failures = )' $(LOGIC_DIR)/cuelc_trim_tb.log
 	@grep -q '^failures = 0$$' $(LOGIC_DIR)/cuelc_trim_tb.log \

@@ -4,8 +4,8 @@
 module cuelc_model (
     input  logic       en,
     input  logic [4:0] code,
-    input  logic       clkb,         // comparator clock: decides on its rise, holds in between (SR latch)
-    output real        amp_v,        // differential peak of the tank at the present code (0 when en = 0)
+    input  logic       clkb,         // comparator decides on its rise, holds between (SR latch)
+    output real        amp_v,        // tank differential peak at the present code, 0 when en = 0
     output real        freq_hz,
     output real        det_v,        // detector reading det - rep
     output logic       cmp,          // 1 when the amplitude is above target

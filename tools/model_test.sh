@@ -83,7 +83,8 @@ for patch in "$@"; do
   fi
   vvp -n "$copy/tb.vvp" +cuelc_params="$cases/law.params" +model_case=law > "$copy/run.log" 2>&1
   if grep -q '^cuelc_model_tb: FAIL$' "$copy/run.log"; then
-    pass "slip $slip caught: $(grep -c '^FAIL ' "$copy/run.log") checks fail, first $(grep -m 1 '^FAIL ' "$copy/run.log")"
+    first=$(grep -m 1 '^FAIL ' "$copy/run.log")
+    pass "slip $slip caught: $(grep -c '^FAIL ' "$copy/run.log") checks fail, first $first"
   else
     fail "slip $slip not caught (log: $copy/run.log)"
   fi

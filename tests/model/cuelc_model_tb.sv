@@ -64,7 +64,8 @@ module cuelc_model_tb;
     check_bit("root at d = 1.885", model.has_root(1.885), 1'b1);
     check_bit("no root at d = 1.887", model.has_root(1.887), 1'b0);
 
-    // sqrt(I_D) 0.03 and 0.04 at V_GS 0.9 and 0.95 V: slope 0.2, k = 2 x 0.2^2, V_T = 0.9 - 0.03 / 0.2
+    // sqrt(I_D) 0.03 and 0.04 at V_GS 0.9 and 0.95 V: slope 0.2, k = 2 x 0.2^2,
+    // V_T = 0.9 - 0.03 / 0.2
     check_real("pair k", model.pair_k, 0.08, 1e-12);
     check_real("pair V_T", model.pair_vt, 0.75, 1e-12);
     // sqrt(I) 4e-3 and 8e-3 at 0.7 and 0.9 V: slope 0.02, k = 8e-4, V_T = 0.5,
@@ -191,7 +192,7 @@ module cuelc_model_tb;
     check_bit("a_high output at a = 0.7576", a_high, 1'b0);
     model.set_parameter({"fit_amp_", low}, 0.44);
 
-    // 0.1 mA at code 5: V_s = 0.05, d = pi 0.05 / (0.1 mA x 370) = 4.245, over 1.886 even with kappa
+    // 0.1 mA at code 5: V_s = 0.05, d = pi 0.05 / (0.1 mA x 370) = 4.245, past 1.886 with kappa
     model.set_parameter("iss_5", 1e-4);
     check_bit("a_high with no root", model.a_high_at(5), 1'b1);
     check_bit("valid with no root", model.valid_at(5), 1'b0);
