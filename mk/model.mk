@@ -24,7 +24,7 @@ $(TRIM_TOP): $(MODEL_SRC) rtl/cuelc_trim.sv model/trim_on_model.sv
 	iverilog -g2012 -o $@ $^
 
 # LOGIC BENCH
-# cuelc_trim around the model; fails on a non-zero failure count or a missing one.
+# cuelc_trim around the model. A failure count other than 0, or none, fails the rule.
 logic-bench:
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $(LOGIC_DIR)/cuelc_trim_tb.vvp \

@@ -127,7 +127,8 @@ its inverse, two cycles of reset and one start pulse, and stops with `$fatal` wh
 not come 20 cycles after start. It prints each trial code and decision, model_code,
 model_amp_mv, the amplitude, frequency and validity of every code, and valid_codes.
 `make trim-model` builds build/model/trim_on_model.vvp, which runs as
-`vvp build/model/trim_on_model.vvp +cuelc_params=FILE`.
+`vvp build/model/trim_on_model.vvp +cuelc_params=FILE`. With done never set, in a copy of
+rtl/cuelc_trim.sv, the top stopped with "no done within 20 cycles of start" and exit 1.
 
 On the logic bench's typed file tests/cases/logic/trim.params (not a simulated corner; the
 typical design's 1.5 mA + 80 uA tail, R_L 373 ohm, 380.8 mV at code 0 and about 21 mV a
