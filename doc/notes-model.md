@@ -30,6 +30,9 @@ dac_i_nom. The detector is a straight line det - rep = G V_p + offset through th
 points. On each rise of clkb the comparator sets cmp = (det - thr > cmp_offset) with
 det - thr = (det - rep) - thr_rep, and holds it until the next rise. cmp starts at 0.
 
+The amplitude and the reading follow a code change at once. The model has no time constant
+of the tank or of the detector's hold, whose settling the settle bench covers on transistors.
+
 ### Validity flags
 
 | flag | fires when |
