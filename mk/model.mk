@@ -8,7 +8,8 @@ LOGIC_PARAMS := tests/cases/logic/trim.params
 
 # MODEL KNOWN ANSWERS
 # Hand cases, bad parameter files and each deliberate test bug applied to a copy of model/.
-model-test: model-lint
+# The search top is built too, so a change to the model that breaks it shows here.
+model-test: model-lint $(TRIM_TOP)
 	@test -n "$(MODEL_SLIPS)" || { echo "model-test: no slips found"; exit 1; }
 	tools/model_test.sh build/model-test $(MODEL_SLIPS)
 
