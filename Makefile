@@ -13,8 +13,9 @@ include mk/mc.mk
 include mk/layout.mk
 include mk/benches.mk
 include mk/det-test.mk
+include mk/datasheet.mk
 
-test: logic-lib logic-test tools-test bench-test det-test signoff
+test: logic-lib logic-test tools-test bench-test det-test datasheet-test signoff
 
 signoff: logic-lib
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -29,12 +30,11 @@ corners: logic-lib
 hold: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold --corner $$k; done
 
-trim model-check datasheet:
+trim model-check:
 	@echo "make $@: not built yet: $(NOT_BUILT_$@)" >&2; exit 1
 
 NOT_BUILT_trim := the trim search on the model needs model/cuelc_model.sv and benches/trim, which do not exist yet
 NOT_BUILT_model-check := the real-number model model/cuelc_model.sv and its model_check bench do not exist yet
-NOT_BUILT_datasheet := the datasheet generator does not exist yet; the README's results table stands in
 
 clean:
 	rm -rf build

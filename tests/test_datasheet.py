@@ -1,0 +1,278 @@
+import os
+import shutil
+import struct
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOOL = os.environ.get("DATASHEET_TOOL", os.path.join(ROOT, "tools", "datasheet.py"))
+CASE = os.path.join("tests", "cases", "datasheet")
+RUN = os.path.join(CASE, "cuelc")
+CONFIG = os.path.join(CASE, "cuelc.toml")
+LAYOUT = os.path.join("doc", "layout.png")
+PLOTS = {"amplitude.png": (640, 400), "frequency.png": (640, 400), "detector.png": (640, 400),
+         "trim.png": (640, 400)}
+
+CORNERS = "tt_1v8_25, ss_1v7_m40 and ff_1v9_105"
+SAMPLED = f"{CORNERS} with 2 mismatch samples at each"
+
+RESULTS = {
+    "freq": ["Frequency at every code", "`freq.f_ghz`", "at least 2.2, at most 2.7", "2.58", "ff_1v9_105",
+             "2.33", "2.58", "GHz", "met on the schematic", "extracted"],
+    "amp_trim_mc": ["Peak after trim under mismatch", "`trim.amp_mv`", "at least 450, at most 550", "527.75",
+                    "ff_1v9_105 sample 1", "468.25", "527.75", "mV", "met on the schematic", "extracted"],
+    "amp_mid": ["Peak at code 16", "`freq.amp_mid_mv`", "no limit", "720.5", "tt_1v8_25", "690.25", "801.75",
+                "mV", "measured on the schematic (stretch)", "extracted"],
+    "det_err": ["Detector reading error", "`detector.err_mv`", "at most 25", "21.125", "ss_1v7_m40", "6.25",
+                "21.125", "mV", "met on the schematic", "schematic"],
+    "logic_bench": ["Logic bench failures", "`logic.failures`", "at most 0", "-", "-", "-", "-", "-",
+                    "not measured", "RTL"],
+    "cmp_offset": ["Comparator offset under mismatch", "`comparator.offset_mv`", "at least -2.5, at most 2.5",
+                   "-1.875", "ff_1v9_105 sample 1", "-1.875", "0.75", "mV", "met on the schematic", "schematic"],
+    "settle": ["Settling after a code step", "`settle.settle_mv`", "at most 3", "2.9154", "ss_1v7_m40", "2.6453",
+               "2.9154", "mV", "met on the schematic", "extracted"],
+}
+
+PARAMETERS = {
+    "Oscillation frequency, codes 0 to 31":
+        ["2.33 (ss_1v7_m40, code 7)", "2.45 to 2.4655", "2.58 (ff_1v9_105, code 20)", "GHz",
+         f"freq bench at {CORNERS} (extracted)"],
+    "Differential peak before trim, codes 0 to 31":
+        ["390 (ss_1v7_m40, code 3)", "400 to 1020", "1061 (ff_1v9_105, code 31)", "mV",
+         f"freq bench at {CORNERS} (extracted)"],
+    "Differential peak before trim, code 16":
+        ["690.25 (ss_1v7_m40)", "720.5", "801.75 (ff_1v9_105)", "mV", f"freq bench at {CORNERS} (extracted)"],
+    "Enable to 90% of the final peak, code 0":
+        ["17.25 (ss_1v7_m40)", "-", "17.25 (ss_1v7_m40)", "ns", "startup bench at ss_1v7_m40 (extracted)"],
+    "Frequency pushing": ["-", "5.5", "-", "MHz/V", "pushing bench at tt_1v8_25 (extracted)"],
+    "Code picked by the search on the model":
+        ["2 (ff_1v9_105 sample 1)", "4 to 6", "8 (ss_1v7_m40 sample 1)", "-", f"trim bench at {SAMPLED} (extracted)"],
+    "Differential peak after trim, transistors at the picked code":
+        ["468.25 (ss_1v7_m40 sample 1)", "491.75 to 503.25", "527.75 (ff_1v9_105 sample 1)", "mV",
+         f"trim bench at {SAMPLED} (extracted)"],
+    "Differential peak of the model at the picked code":
+        ["476.5 (ss_1v7_m40 sample 1)", "495.5 to 505.0", "519.5 (ff_1v9_105 sample 1)", "mV",
+         f"trim bench at {SAMPLED} (model)"],
+    "Model amplitude against transistors, codes the model marks valid":
+        ["-", "1.25 to 3.5", "-", "%", "model_check bench at tt_1v8_25 (extracted)"],
+    "Code found by the search with the logic in the loop":
+        ["4 (ff_1v9_105)", "5", "6 (ss_1v7_m40)", "-", f"function bench at {CORNERS} (extracted)"],
+    "Differential peak after the search with the logic in the loop":
+        ["470.25 (ss_1v7_m40)", "497.5", "505.5 (ff_1v9_105)", "mV", f"function bench at {CORNERS} (extracted)"],
+    "Supply power at the searched code":
+        ["4.75 (ss_1v7_m40)", "5.75", "6.85 (ff_1v9_105)", "mW", f"function bench at {CORNERS} (extracted)"],
+    "Differential peak, code searched at 1.8 V and 25 C, held at 1.7 V and -40 C":
+        ["516.5 (ff_1v9_105)", "520.25", "531.5 (ss_1v7_m40)", "mV", f"hold bench at {CORNERS} (extracted)"],
+    "Differential peak, code searched at 1.8 V and 25 C, held at 1.9 V and 105 C":
+        ["455.75 (ff_1v9_105)", "472.0", "480.5 (ss_1v7_m40)", "mV", f"hold bench at {CORNERS} (extracted)"],
+    "Tank amplitude 50 ns after a code step against its settled value":
+        ["2.645300e+00 (ff_1v9_105)", "2.870000e+00", "2.915400e+00 (ss_1v7_m40)", "mV",
+         f"settle bench at {CORNERS} (extracted)"],
+    "Detector gain":
+        ["0.3154 (ff_1v9_105)", "0.33245", "0.3451 (ss_1v7_m40)", "V/V", f"detector bench at {CORNERS} (schematic)"],
+    "Detector offset":
+        ["-17.18 (ss_1v7_m40)", "-14.151", "-9.25 (ff_1v9_105)", "mV", f"detector bench at {CORNERS} (schematic)"],
+    "Detector reading error, worst over 300 to 700 mV":
+        ["6.25 (ff_1v9_105)", "9.75", "21.125 (ss_1v7_m40)", "mV", f"detector bench at {CORNERS} (schematic)"],
+    "Trip amplitude at the tank under mismatch":
+        ["491.75 (ss_1v7_m40 sample 2)", "505.75 to 512.25", "525.75 (ff_1v9_105 sample 1)", "mV",
+         f"trip bench, 2 mismatch samples at each of {CORNERS} (schematic)"],
+    "Comparator input offset under mismatch":
+        ["-1.875 (ff_1v9_105 sample 1)", "-1.25 to 0.5", "0.75 (ss_1v7_m40 sample 2)", "mV",
+         f"comparator bench, 2 mismatch samples at each of {CORNERS} (schematic)"],
+    "Comparator decision time":
+        ["1.8087 (ss_1v7_m40)", "-", "1.8087 (ss_1v7_m40)", "ns", "comparator bench at ss_1v7_m40 (schematic)"],
+    "Buffer differential peak at the mixer input":
+        ["576.5 (ff_1v9_105)", "669.25", "757.25 (ss_1v7_m40)", "mV", f"buf bench at {CORNERS} (schematic)"],
+}
+
+
+def generate(run, out, config=CONFIG, layout=LAYOUT):
+    return subprocess.run([sys.executable, TOOL, run, "--config", config, "--out", out, "--layout", layout],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def tables(text):
+    found, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            current = line[3:]
+        elif line.startswith("| ") and current:
+            cells = [cell.strip() for cell in line.strip()[1:-1].split("|")]
+            found.setdefault(current, {})[cells[0]] = cells[1:]
+    return found
+
+
+def png_size(path):
+    with open(path, "rb") as handle:
+        head = handle.read(24)
+    if head[:8] != b"\x89PNG\r\n\x1a\n":
+        return None
+    return struct.unpack(">II", head[16:24])
+
+
+class Generated(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.out = os.path.join(cls.folder, "datasheet.md")
+        cls.result = generate(RUN, cls.out)
+        with open(cls.out) if os.path.isfile(cls.out) else open(os.devnull) as handle:
+            cls.text = handle.read()
+        cls.tables = tables(cls.text)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def test_exit_and_sections(self):
+        self.assertEqual(self.result.returncode, 0, self.result.stderr)
+        lines = self.text.splitlines()
+        self.assertEqual(lines[0], "# cuelc datasheet")
+        self.assertEqual(lines[2], f"This datasheet is generated by tools/datasheet.py from the run in {RUN} "
+                                   "and must not be edited by hand.")
+        for heading in ("## Results", "## Key parameters", "## Plots"):
+            self.assertIn(heading, lines)
+
+    def test_every_result_row(self):
+        rows = self.tables.get("Results", {})
+        self.assertEqual(len(rows), 19)
+        self.assertEqual(rows.get("row"), ["description", "figure", "limit", "worst", "where", "least", "greatest",
+                                           "unit", "state", "view"])
+        for name, cells in RESULTS.items():
+            self.assertEqual(rows.get(name), cells, name)
+
+    def test_key_parameters(self):
+        rows = self.tables.get("Key parameters", {})
+        self.assertEqual(rows.get("parameter"), ["min", "typ", "max", "unit", "run"])
+        for label, cells in PARAMETERS.items():
+            self.assertEqual(rows.get(label), cells, label)
+
+    def test_plots(self):
+        for name, size in PLOTS.items():
+            path = os.path.join(self.folder, "datasheet", name)
+            self.assertTrue(os.path.isfile(path), name)
+            self.assertEqual(png_size(path), size, name)
+            self.assertGreater(os.path.getsize(path), 10_000, name)
+            self.assertLess(os.path.getsize(path), 100_000, name)
+            self.assertIn(f"(datasheet/{name})", self.text)
+        self.assertIn(f"]({os.path.relpath(os.path.join(ROOT, LAYOUT), self.folder)})", self.text)
+
+    def test_captions_name_run_and_view(self):
+        self.assertIn(f"Differential peak against the tail code at {CORNERS}. The lines with dots are the freq "
+                      "bench (amp_code_mv) on transistors with the extracted core, and the dashed lines are the "
+                      "model (model_code_amp_mv of the trim bench)", self.text)
+        self.assertIn(f"against the drive at {CORNERS} (detector bench, schematic)", self.text)
+        self.assertIn("limit of +-25 mV", self.text)
+        self.assertIn(f"trim bench at {SAMPLED}, extracted core", self.text)
+        self.assertIn("the 450 to 550 mV window", self.text)
+
+
+class Refused(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.run = os.path.join(self.folder, "cuelc")
+        shutil.copytree(os.path.join(ROOT, RUN), self.run)
+        self.out = os.path.join(self.folder, "datasheet.md")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def log(self, bench, run):
+        return os.path.join(self.run, "spec", bench, run, "run.log")
+
+    def edit(self, path, old, new, count=1):
+        with open(path) as handle:
+            text = handle.read()
+        self.assertEqual(text.count(old) >= count, True, f"{old!r} not in {path}")
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new, count))
+
+    def refused(self, *words, **options):
+        result = generate(self.run, self.out, **options)
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        for word in words:
+            self.assertIn(word, result.stderr)
+        self.assertFalse(os.path.exists(self.out))
+        self.assertFalse(os.path.exists(os.path.join(self.folder, "datasheet")))
+
+    def test_missing_sample_log(self):
+        os.remove(self.log("trim", "ff_1v9_105_sample_2"))
+        self.refused("trim/ff_1v9_105_sample_2/run.log: missing")
+
+    def test_missing_corner_log(self):
+        shutil.rmtree(os.path.dirname(self.log("detector", "ss_1v7_m40")))
+        self.refused("detector/ss_1v7_m40/run.log: missing")
+
+    def test_missing_figure(self):
+        self.edit(self.log("detector", "ff_1v9_105"), "err_500_mv = -4.5\n", "")
+        self.refused("detector/ff_1v9_105/run.log: no figure err_500_mv")
+
+    def test_missing_typed_figure(self):
+        self.edit(self.log("hold", "tt_1v8_25"), "amp_hot_mv = 472.0\n", "")
+        self.refused("hold/tt_1v8_25/run.log: no figure amp_hot_mv")
+
+    def test_short_list(self):
+        self.edit(self.log("freq", "ss_1v7_m40"), "f_ghz = 2.33\n", "")
+        self.refused("freq/ss_1v7_m40/run.log: f_ghz is printed 31 times, not 32")
+
+    def test_garbled_number(self):
+        self.edit(self.log("freq", "tt_1v8_25"), "f_ghz = 2.4505\n", "f_ghz = 2.45.05\n")
+        self.refused("freq/tt_1v8_25/run.log:", "garbled figure line: f_ghz = 2.45.05")
+
+    def test_not_a_number(self):
+        self.edit(self.log("buf", "ff_1v9_105"), "swing_mv = 576.5", "swing_mv = nan")
+        self.refused("buf/ff_1v9_105/run.log:", "garbled figure line: swing_mv = nan")
+
+    def test_trailing_text(self):
+        self.edit(self.log("trip", "ss_1v7_m40_sample_2"), "trip_mv = 491.75", "trip_mv = 491.75 mV")
+        self.refused("trip/ss_1v7_m40_sample_2/run.log:", "garbled figure line: trip_mv = 491.75 mV")
+
+    def test_empty_value(self):
+        self.edit(self.log("trim", "ss_1v7_m40_sample_1"), "amp_mv = 468.25", "amp_mv = ")
+        self.refused("trim/ss_1v7_m40_sample_1/run.log:", "garbled figure line: amp_mv")
+
+    def test_model_valid_not_binary(self):
+        self.edit(self.log("trim", "tt_1v8_25"), "model_code_valid = 1", "model_code_valid = 2")
+        self.refused("trim/tt_1v8_25/run.log: model_code_valid is not 0 or 1")
+
+    def test_model_marks_no_code_valid(self):
+        self.edit(self.log("trim", "ff_1v9_105"), "model_code_valid = 1", "model_code_valid = 0", 30)
+        self.refused("trim/ff_1v9_105/run.log: the model marks no code valid")
+
+    def test_changed_header(self):
+        self.edit(os.path.join(self.run, "spec", "table.md"), "| Worst |", "| Worst case |")
+        self.refused("table.md: the header is not | Row | Limit | Worst |")
+
+    def test_short_row(self):
+        self.edit(os.path.join(self.run, "spec", "table.md"), "| 5.5 | MHz/V |", "| MHz/V |")
+        self.refused("table.md:9: not a row of 8 cells")
+
+    def test_unknown_row(self):
+        self.edit(os.path.join(self.run, "spec", "table.md"), "| Buffer swing |", "| Buffer swing, loaded |")
+        self.refused("table.md:15: no row of tests/cases/datasheet/cuelc.toml is about: Buffer swing, loaded")
+
+    def test_missing_table(self):
+        os.remove(os.path.join(self.run, "spec", "table.md"))
+        self.refused("spec/table.md: missing")
+
+    def test_missing_run_folder(self):
+        shutil.rmtree(self.run)
+        self.refused(f"{self.run}: no such run folder")
+
+    def test_missing_config(self):
+        self.refused("absent.toml: no such configuration", config=os.path.join(self.folder, "absent.toml"))
+
+    def test_missing_layout(self):
+        self.refused("absent.png: missing (the layout picture)", layout=os.path.join(self.folder, "absent.png"))
+
+    def test_every_problem_named(self):
+        os.remove(self.log("pushing", "tt_1v8_25"))
+        self.edit(self.log("settle", "ff_1v9_105"), "settle_mv ", "settle_mv = 2.6453x ")
+        self.refused("pushing/tt_1v8_25/run.log: missing", "settle/ff_1v9_105/run.log:")
+
+
+if __name__ == "__main__":
+    unittest.main()
