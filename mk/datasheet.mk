@@ -19,7 +19,7 @@ $(VENV_STAMP): $(DATASHEET_REQUIREMENTS)
 	rm -rf $(VENV)
 	$(VENV_BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --no-cache-dir --disable-pip-version-check -q -r $<
-	$(VENV)/bin/python -c "import matplotlib; print('matplotlib', matplotlib.__version__)"
+	$(DATASHEET_PYTHON) -c "import matplotlib; print('matplotlib', matplotlib.__version__)"
 	touch $@
 
 # DATASHEET

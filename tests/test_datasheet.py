@@ -7,7 +7,7 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOOL = os.environ.get("DATASHEET_TOOL", os.path.join(ROOT, "tools", "datasheet.py"))
+TOOL = os.environ.get("DATASHEET_TOOL") or os.path.join(ROOT, "tools", "datasheet.py")
 CASE = os.path.join("tests", "cases", "datasheet")
 RUN = os.path.join(CASE, "cuelc")
 CONFIG = os.path.join(CASE, "cuelc.toml")
@@ -233,6 +233,10 @@ class Refused(unittest.TestCase):
     def test_empty_value(self):
         self.edit(self.log("trim", "ss_1v7_m40_sample_1"), "amp_mv = 468.25", "amp_mv = ")
         self.refused("trim/ss_1v7_m40_sample_1/run.log:", "garbled figure line: amp_mv")
+
+    def test_run_error(self):
+        self.edit(self.log("function", "ss_1v7_m40"), "code = 6\n", "Error: the search did not end\ncode = 6\n")
+        self.refused("function/ss_1v7_m40/run.log:", "the run reports Error: the search did not end")
 
     def test_model_valid_not_binary(self):
         self.edit(self.log("trim", "tt_1v8_25"), "model_code_valid = 1", "model_code_valid = 2")

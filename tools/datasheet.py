@@ -17,8 +17,7 @@ DETECTOR_DRIVES_MV = (300, 400, 500, 600, 700)
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CORNER_COLOURS = {"tt_1v8_25": "tab:green", "ss_1v7_m40": "tab:blue", "ff_1v9_105": "tab:red"}
 
-# The core is simulated from its extraction in every bench that holds it; the model's own
-# figures are named model_*.
+# VIEW OF EACH BENCH
 VIEWS = {
     "freq": "extracted", "trim": "extracted", "model_check": "extracted", "function": "extracted",
     "hold": "extracted", "settle": "extracted", "startup": "extracted", "pushing": "extracted",
@@ -31,6 +30,7 @@ FIGURE_LINE = re.compile(r"([A-Za-z_]\w*)\s*=\s*(.*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 MEASURE_TAIL = re.compile(r"(?:\s*[a-z]+=\s*\S+)*")
 SAMPLE_RUN = re.compile(r"(.+)_sample_(\d+)")
+RUN_ERROR = re.compile(r"error\b", re.IGNORECASE)
 
 NOMINAL, SAMPLES, EVERY = "nominal", "samples", "every"
 
@@ -203,6 +203,8 @@ class RunFolder:
             found = {}
             with open(path, errors="replace") as handle:
                 for number, line in enumerate(handle, 1):
+                    if RUN_ERROR.match(line.strip()):
+                        raise DatasheetError(f"{path}:{number}: the run reports {line.strip()}")
                     match = FIGURE_LINE.fullmatch(line.strip())
                     if match:
                         found.setdefault(match[1], []).append((number, match[2]))
@@ -486,9 +488,8 @@ def generate(folder, config_path, out, layout):
         text += [f"![{title}]({relative}/{name})", "", caption, ""]
     layout_link = os.path.relpath(layout, os.path.dirname(out) or ".")
     text += [f"![The drawn core]({layout_link})", "",
-             "The drawn core (layout/render.py from the core's layout, not from this run): the pair "
-             "between the two tank MIM halves, the tail DAC's unit array and device row, and the "
-             "DAC reservoir.", ""]
+             "The drawn core as layout/render.py draws it from the core's layout, which this run "
+             "did not make.", ""]
 
     os.makedirs(pictures, exist_ok=True)
     for name, _, _, data in plots:
