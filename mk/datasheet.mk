@@ -8,7 +8,7 @@ DATASHEET_RUN := build/signoff/cuelc
 DATASHEET_SLIPS := $(sort $(wildcard tests/cases/datasheet_*.patch))
 DATASHEET_TEST_DIR := build/datasheet-test
 
-# matplotlib keeps its font cache here rather than under HOME
+# matplotlib writes its font cache under HOME unless MPLCONFIGDIR points elsewhere.
 DATASHEET_PYTHON := MPLCONFIGDIR=$(CURDIR)/build/mplconfig $(VENV)/bin/python
 
 # PLOTTING ENVIRONMENT

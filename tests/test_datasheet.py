@@ -135,6 +135,7 @@ class Generated(unittest.TestCase):
                                    "and must not be edited by hand.")
         for heading in ("## Results", "## Key parameters", "## Plots"):
             self.assertIn(heading, lines)
+        self.assertIn('signoff says "on the schematic" of every row', self.text)
 
     def test_every_result_row(self):
         rows = self.tables.get("Results", {})
@@ -217,6 +218,10 @@ class Refused(unittest.TestCase):
     def test_short_list(self):
         self.edit(self.log("freq", "ss_1v7_m40"), "f_ghz = 2.33\n", "")
         self.refused("freq/ss_1v7_m40/run.log: f_ghz is printed 31 times, not 32")
+
+    def test_repeated_figure(self):
+        self.edit(self.log("hold", "ss_1v7_m40"), "amp_hot_mv = 480.5\n", "amp_hot_mv = 480.5\namp_hot_mv = 470.5\n")
+        self.refused("hold/ss_1v7_m40/run.log: amp_hot_mv is printed 2 times, not 1")
 
     def test_garbled_number(self):
         self.edit(self.log("freq", "tt_1v8_25"), "f_ghz = 2.4505\n", "f_ghz = 2.45.05\n")

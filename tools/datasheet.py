@@ -35,36 +35,37 @@ RUN_ERROR = re.compile(r"error\b", re.IGNORECASE)
 NOMINAL, SAMPLES, EVERY = "nominal", "samples", "every"
 
 # KEY PARAMETERS
-# label, bench, figure, unit, runs taken, whether the figure is printed once a code
+# label, bench, figure, unit, runs taken, times printed in a run (None for a list)
 PARAMETERS = [
-    ("Oscillation frequency, codes 0 to 31", "freq", "f_ghz", "GHz", NOMINAL, True),
-    ("Differential peak before trim, codes 0 to 31", "freq", "amp_code_mv", "mV", NOMINAL, True),
-    ("Differential peak before trim, code 16", "freq", "amp_mid_mv", "mV", NOMINAL, False),
-    ("Enable to 90% of the final peak, code 0", "startup", "t90_ns", "ns", NOMINAL, False),
-    ("Frequency pushing", "pushing", "mhz_per_v", "MHz/V", NOMINAL, False),
-    ("Code picked by the search on the model", "trim", "code", "-", EVERY, False),
-    ("Differential peak after trim, transistors at the picked code", "trim", "amp_mv", "mV", EVERY, False),
-    ("Differential peak of the model at the picked code", "trim", "model_amp_mv", "mV", EVERY, False),
-    ("Model amplitude against transistors, codes the model marks valid", "model_check", "err_pct", "%", NOMINAL, False),
-    ("Code found by the search with the logic in the loop", "function", "code", "-", NOMINAL, False),
+    ("Oscillation frequency, codes 0 to 31", "freq", "f_ghz", "GHz", NOMINAL, CODES),
+    ("Differential peak before trim, codes 0 to 31", "freq", "amp_code_mv", "mV", NOMINAL, CODES),
+    ("Differential peak before trim, code 16", "freq", "amp_mid_mv", "mV", NOMINAL, 1),
+    ("Enable to 90% of the final peak, code 0", "startup", "t90_ns", "ns", NOMINAL, 1),
+    ("Frequency pushing", "pushing", "mhz_per_v", "MHz/V", NOMINAL, 1),
+    ("Code picked by the search on the model", "trim", "code", "-", EVERY, 1),
+    ("Differential peak after trim, transistors at the picked code", "trim", "amp_mv", "mV", EVERY, 1),
+    ("Differential peak of the model at the picked code", "trim", "model_amp_mv", "mV", EVERY, 1),
+    ("Model amplitude against transistors, codes the model marks valid", "model_check", "err_pct", "%",
+     NOMINAL, None),
+    ("Code found by the search with the logic in the loop", "function", "code", "-", NOMINAL, 1),
     ("Differential peak after the search with the logic in the loop", "function", "amp_mv", "mV",
-     NOMINAL, False),
-    ("Frequency at the searched code", "function", "f_ghz", "GHz", NOMINAL, False),
-    ("Supply power at the searched code", "function", "power_mw", "mW", NOMINAL, False),
+     NOMINAL, 1),
+    ("Frequency at the searched code", "function", "f_ghz", "GHz", NOMINAL, 1),
+    ("Supply power at the searched code", "function", "power_mw", "mW", NOMINAL, 1),
     ("Differential peak, code searched at 1.8 V and 25 C, held at 1.7 V and -40 C", "hold",
-     "amp_cold_mv", "mV", NOMINAL, False),
+     "amp_cold_mv", "mV", NOMINAL, 1),
     ("Differential peak, code searched at 1.8 V and 25 C, held at 1.9 V and 105 C", "hold",
-     "amp_hot_mv", "mV", NOMINAL, False),
+     "amp_hot_mv", "mV", NOMINAL, 1),
     ("Tank amplitude 50 ns after a code step against its settled value", "settle", "settle_mv", "mV",
-     NOMINAL, False),
-    ("Detector gain", "detector", "gain", "V/V", NOMINAL, False),
-    ("Detector offset", "detector", "off_mv", "mV", NOMINAL, False),
-    ("Detector reading error, worst over 300 to 700 mV", "detector", "err_mv", "mV", NOMINAL, False),
-    ("Trip amplitude at the tank under mismatch", "trip", "trip_mv", "mV", SAMPLES, False),
-    ("Comparator input offset under mismatch", "comparator", "offset_mv", "mV", SAMPLES, False),
-    ("Comparator decision time", "comparator", "tdec_ns", "ns", NOMINAL, False),
-    ("Comparator input noise, rms estimate", "cmp_noise", "cmp_noise_mv", "mV", NOMINAL, False),
-    ("Buffer differential peak at the mixer input", "buf", "swing_mv", "mV", NOMINAL, False),
+     NOMINAL, 1),
+    ("Detector gain", "detector", "gain", "V/V", NOMINAL, 1),
+    ("Detector offset", "detector", "off_mv", "mV", NOMINAL, 1),
+    ("Detector reading error, worst over 300 to 700 mV", "detector", "err_mv", "mV", NOMINAL, 1),
+    ("Trip amplitude at the tank under mismatch", "trip", "trip_mv", "mV", SAMPLES, 1),
+    ("Comparator input offset under mismatch", "comparator", "offset_mv", "mV", SAMPLES, 1),
+    ("Comparator decision time", "comparator", "tdec_ns", "ns", NOMINAL, 1),
+    ("Comparator input noise, rms estimate", "cmp_noise", "cmp_noise_mv", "mV", NOMINAL, 1),
+    ("Buffer differential peak at the mixer input", "buf", "swing_mv", "mV", NOMINAL, 1),
 ]
 
 DESCRIPTION = (
@@ -266,13 +267,13 @@ def results(run, config):
 
 
 # KEY PARAMETERS
-def parameter(run, config, label, bench, name, unit, taken, by_code):
+def parameter(run, config, label, bench, name, unit, taken, printed):
     runs = select_runs(expected_runs(config, bench), taken)
     if not runs:
         raise DatasheetError(f"{config['path']}: the {bench} bench has no {taken} run for {name}")
     values = []
     for each in runs:
-        values += run.values(bench, each, name, CODES if by_code else None, by_code)
+        values += run.values(bench, each, name, printed, printed == CODES)
     typical = [value for value in values if corner_of(value.run) == TYPICAL]
     if not typical:
         typ = "-"
@@ -425,6 +426,14 @@ def plot_trim(run, config):
 
 
 # DATASHEET
+def schematic_note(table):
+    if not any("on the schematic" in row[9] and row[10] == "extracted" for row in table):
+        return []
+    return ["signoff says \"on the schematic\" of every row of a configuration in which a block has no "
+            "layout (here the lumped coil and the kit's cells), although the core in those benches is "
+            "its extraction.", ""]
+
+
 def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -471,6 +480,7 @@ def generate(folder, config_path, out, layout):
         "comes from its extraction and the other blocks from their schematics, schematic where no "
         "drawn block takes part, and model for the real-number model's own figures.",
         "",
+        *schematic_note(table),
         markdown_table(["row", "description", "figure", "limit", "worst", "where", "least", "greatest",
                         "unit", "state", "view"], table),
         "",

@@ -64,7 +64,7 @@ tests/cases/datasheet/, a run folder of made-up logs with its own configuration 
 two mismatch samples a corner). The values are unequal and placed so that the least and
 greatest of each parameter fall at different corners, inside the code range where possible, in
 both orders, with negative offsets. The test checks every key-parameter cell, the results cells
-of seven rows, the captions, and the size of each PNG. Twenty cases of missing and garbled inputs
+of seven rows, the captions, and the size of each PNG. Twenty-one cases of missing, repeated and garbled inputs
 must each end with a non-zero exit, a message naming the file or figure, and no output. Each
 deliberate test bug (tests/cases/datasheet_*.patch) is then applied to a copy of the generator,
 and the test must fail on that copy. The generator does no arithmetic on a figure, so there is
@@ -87,7 +87,7 @@ both.
 | `signoff sim signoff/cuelc.toml detector --corner tt_1v8_25` (to see the folder that sim leaves) | tt_1v8_25 | det_err 4.92694 mV, schematic |
 | tools/datasheet.py on a complete run of signoff/cuelc.toml made before the trim and model_check benches existed | all three | stops, naming trim/tt_1v8_25/run.log and model_check/tt_1v8_25/run.log as missing |
 | the same run, results table, key parameters other than trim and model_check, and detector.png | all three | written, with the figures that README.md lists (for example 2.32839 to 2.58132 GHz over the codes, detector error 4.92694 to 21.1235 mV) |
-| `make datasheet-test` | - | 25 tests pass, 10 deliberate test bugs caught |
+| `make datasheet-test` | - | 26 tests pass, 10 deliberate test bugs caught |
 
 A datasheet from a whole run needs the trim and model_check benches, which are not in
 signoff/cuelc.toml yet.
