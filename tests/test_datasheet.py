@@ -61,6 +61,8 @@ PARAMETERS = {
         ["4 (ff_1v9_105)", "5", "6 (ss_1v7_m40)", "-", f"function bench at {CORNERS} (extracted)"],
     "Differential peak after the search with the logic in the loop":
         ["470.25 (ss_1v7_m40)", "497.5", "505.5 (ff_1v9_105)", "mV", f"function bench at {CORNERS} (extracted)"],
+    "Frequency at the searched code":
+        ["2.3368 (ss_1v7_m40)", "2.4556", "2.5811 (ff_1v9_105)", "GHz", f"function bench at {CORNERS} (extracted)"],
     "Supply power at the searched code":
         ["4.75 (ss_1v7_m40)", "5.75", "6.85 (ff_1v9_105)", "mW", f"function bench at {CORNERS} (extracted)"],
     "Differential peak, code searched at 1.8 V and 25 C, held at 1.7 V and -40 C":
@@ -84,6 +86,8 @@ PARAMETERS = {
          f"comparator bench, 2 mismatch samples at each of {CORNERS} (schematic)"],
     "Comparator decision time":
         ["1.8087 (ss_1v7_m40)", "-", "1.8087 (ss_1v7_m40)", "ns", "comparator bench at ss_1v7_m40 (schematic)"],
+    "Comparator input noise, rms estimate":
+        ["0.128 (ss_1v7_m40)", "0.155", "0.191 (ff_1v9_105)", "mV", f"cmp_noise bench at {CORNERS} (schematic)"],
     "Buffer differential peak at the mixer input":
         ["576.5 (ff_1v9_105)", "669.25", "757.25 (ss_1v7_m40)", "mV", f"buf bench at {CORNERS} (schematic)"],
 }
@@ -148,6 +152,7 @@ class Generated(unittest.TestCase):
     def test_key_parameters(self):
         rows = self.tables.get("Key parameters", {})
         self.assertEqual(rows.get("parameter"), ["min", "typ", "max", "unit", "run"])
+        self.assertEqual(len(rows), len(PARAMETERS) + 1)
         for label, cells in PARAMETERS.items():
             self.assertEqual(rows.get(label), cells, label)
 

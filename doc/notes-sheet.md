@@ -64,8 +64,9 @@ tests/cases/datasheet/, a run folder of made-up logs with its own configuration 
 two mismatch samples a corner). The values are unequal and placed so that the least and
 greatest of each parameter fall at different corners, inside the code range where possible, in
 both orders, with negative offsets. The test checks every key-parameter cell, the results cells
-of seven rows, the captions, and the size of each PNG. Twenty-one cases of missing, repeated and garbled inputs
-must each end with a non-zero exit, a message naming the file or figure, and no output. Each
+of seven rows, the captions, and the size of each PNG. Twenty-one cases of missing, repeated
+and garbled inputs must each end with a non-zero exit, a message naming the file or figure, and
+no output. Each
 deliberate test bug (tests/cases/datasheet_*.patch) is then applied to a copy of the generator,
 and the test must fail on that copy. The generator does no arithmetic on a figure, so there is
 no factor of 2 to plant in it. The made-up values are distinct enough that a figure read from
