@@ -187,7 +187,8 @@ class Refused(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def log(self, bench, run):
-        return os.path.join(self.run, "spec", bench, run, "run.log")
+        log = "command.log" if bench in ("trim", "model_check") else "run.log"
+        return os.path.join(self.run, "spec", bench, run, log)
 
     def edit(self, path, old, new, count=1):
         with open(path) as handle:
@@ -206,7 +207,7 @@ class Refused(unittest.TestCase):
 
     def test_missing_sample_log(self):
         os.remove(self.log("trim", "ff_1v9_105_sample_2"))
-        self.refused("trim/ff_1v9_105_sample_2/run.log: missing")
+        self.refused("trim/ff_1v9_105_sample_2/command.log: missing")
 
     def test_missing_corner_log(self):
         shutil.rmtree(os.path.dirname(self.log("detector", "ss_1v7_m40")))
@@ -242,7 +243,7 @@ class Refused(unittest.TestCase):
 
     def test_empty_value(self):
         self.edit(self.log("trim", "ss_1v7_m40_sample_1"), "amp_mv = 468.25", "amp_mv = ")
-        self.refused("trim/ss_1v7_m40_sample_1/run.log:", "garbled figure line: amp_mv")
+        self.refused("trim/ss_1v7_m40_sample_1/command.log:", "garbled figure line: amp_mv")
 
     def test_run_error(self):
         self.edit(self.log("function", "ss_1v7_m40"), "code = 6\n", "Error: the search did not end\ncode = 6\n")
@@ -250,11 +251,11 @@ class Refused(unittest.TestCase):
 
     def test_model_valid_not_binary(self):
         self.edit(self.log("trim", "tt_1v8_25"), "model_code_valid = 1", "model_code_valid = 2")
-        self.refused("trim/tt_1v8_25/run.log: model_code_valid is not 0 or 1")
+        self.refused("trim/tt_1v8_25/command.log: model_code_valid is not 0 or 1")
 
     def test_model_marks_no_code_valid(self):
         self.edit(self.log("trim", "ff_1v9_105"), "model_code_valid = 1", "model_code_valid = 0", 30)
-        self.refused("trim/ff_1v9_105/run.log: the model marks no code valid")
+        self.refused("trim/ff_1v9_105/command.log: the model marks no code valid")
 
     def test_changed_header(self):
         self.edit(os.path.join(self.run, "spec", "table.md"), "| Worst |", "| Worst case |")

@@ -110,11 +110,15 @@ def load_config(path):
         corners += other["corners"]
         rows += other["rows"]
     corners += [corner["name"] for corner in data.get("corner", [])]
+    commands = set()
+    for include in [includes] if isinstance(includes, str) else includes:
+        commands |= load_config(include)["commands"]
+    commands |= {bench["name"] for bench in data.get("bench", []) if "command" in bench}
     for row in data.get("spec", []):
         if "name" not in row or "figure" not in row:
             raise DatasheetError(f"{path}: a [[spec]] row without a name or a figure")
         rows.append(row)
-    return {"path": path, "corners": corners, "rows": rows}
+    return {"path": path, "corners": corners, "rows": rows, "commands": commands}
 
 
 def bench_of(figure):
@@ -189,15 +193,20 @@ def join_words(words):
 
 # RUN LOGS
 class RunFolder:
-    def __init__(self, folder):
+    # A deck's run leaves run.log, a command bench's run command.log.
+    def __init__(self, folder, commands=()):
         self.folder = folder
+        self.commands = set(commands)
         self.logs = {}
+
+    def log(self, bench):
+        return "command.log" if bench in self.commands else "run.log"
 
     def path(self, *parts):
         return os.path.join(self.folder, "spec", *parts)
 
     def figures(self, bench, run):
-        path = self.path(bench, run, "run.log")
+        path = self.path(bench, run, self.log(bench))
         if path not in self.logs:
             if not os.path.isfile(path):
                 raise DatasheetError(f"{path}: missing (the {bench} bench at {run})")
@@ -322,10 +331,10 @@ def code_sweeps(run, config):
             raise DatasheetError(f"{config['path']}: the trim bench has no run at {corner}, the model's")
         valid = run.values("trim", corner, "model_code_valid", CODES)
         if any(value.number not in (0.0, 1.0) for value in valid):
-            raise DatasheetError(f"{run.path('trim', corner, 'run.log')}: model_code_valid is not 0 or 1")
+            raise DatasheetError(f"{run.path('trim', corner, run.log('trim'))}: model_code_valid is not 0 or 1")
         kept = [code for code in range(CODES) if valid[code].number == 1.0]
         if not kept:
-            raise DatasheetError(f"{run.path('trim', corner, 'run.log')}: the model marks no code valid")
+            raise DatasheetError(f"{run.path('trim', corner, run.log('trim'))}: the model marks no code valid")
         sweeps.append((corner, kept))
     return sweeps
 
@@ -443,8 +452,8 @@ def markdown_table(header, rows):
 def generate(folder, config_path, out, layout):
     if not os.path.isdir(folder):
         raise DatasheetError(f"{folder}: no such run folder")
-    run = RunFolder(folder)
     config = load_config(config_path)
+    run = RunFolder(folder, config["commands"])
     problems = []
 
     def attempt(step, *args):

@@ -1,5 +1,13 @@
 include = "tests/cases/datasheet/limits.toml"
 
+[[bench]]
+name = "trim"
+command = "benches/trim"
+
+[[bench]]
+name = "model_check"
+command = "benches/model_check"
+
 [[spec]]
 name = "cmp_tdec"
 figure = "comparator.tdec_ns"
