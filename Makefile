@@ -17,10 +17,11 @@ include mk/flow.mk
 include mk/reset.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/trim.mk
 
 test: logic-lib logic-test logic-reset tools-test bench-test det-test flow-test model-test datasheet-test signoff
 
-signoff: logic-lib
+signoff: logic-lib trim-model
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # WHOLE OSCILLATOR
@@ -32,12 +33,6 @@ corners: logic-lib
 
 hold: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold --corner $$k; done
-
-trim model-check:
-	@echo "make $@: not built yet: $(NOT_BUILT_$@)" >&2; exit 1
-
-NOT_BUILT_trim := the trim search on the model (make trim-model) needs benches/trim, which does not exist yet
-NOT_BUILT_model-check := the model_check bench, which compares model/cuelc_model.sv with transistors, does not exist yet
 
 clean:
 	rm -rf build
