@@ -38,7 +38,10 @@ would fail, and low where only the project's upkeep suffers.
        and comparator are sized for matching (D1).
      - G is printed by the detector bench at every corner. CI: G 0.3325 / 0.3451 / 0.3154 (tt / ss / ff).
        Own rows cmp_offset (six samples a corner, -1.87 to 0.61 mV against +-2.5) and trip
-       (D1).
+       (D1). The trim bench measures G and the comparator's offset in place at every
+       corner and sample, on the oscillating tank: G 0.3441 / 0.3590 / 0.3254, offset
+       -2.00 / -3.44 / -0.77 mV at det. amp_trim_mc, six samples a corner: 469.1 to
+       512.5 mV (limit 450 to 550). The budget table in the README is filled from runs.
    * - R3
      - high
      - Comparator kickback on a bare follower output, and det_err measured unloaded.
@@ -70,7 +73,10 @@ would fail, and low where only the project's upkeep suffers.
        no model flag fires.
      - Model flags for V_p above the pair's V_T less 50 mV and for a above 0.8, besides
        tail saturation.
-     - Not run yet. The model and model_check are not built (signoff/pending).
+     - model_check, tt_1v8_25 prints valid_codes and each code's error: codes 0 to 13
+       valid (pair_triode from code 14, 695 mV on the model), worst error 1.43% at code 0
+       (row model_err, limit 5%). ``make model-test`` checks each flag on a case where it
+       must fire and one where it must not.
    * - R8
      - high
      - Start-up at slow-cold took about 105 to 115 ns, because en charged the mirror gate.
@@ -174,21 +180,29 @@ would fail, and low where only the project's upkeep suffers.
      - The trim bench would carry the idle core through every characterisation, about
        141 CPU-minutes.
      - Reuse the oscillator's own transients and record CPU a sample.
-     - Not run yet. The trim bench is not built (signoff/pending).
+     - The two fit transients give the peaking term and the detector's two points; the
+       comparator's bisection runs 30 ns each. trim: about 200 CPU-s a sample, 21 runs
+       (doc/ci-time.md).
    * - E3
      - high
      - Every trim and model_check run would be voided by a device parameter that the
        extracted core does not have.
      - Validity flags from node voltages and terminal currents, each with a known-answer
        test.
-     - Not run yet. The model is not built (signoff/pending).
+     - The flags read the .op table (tail potential, tank potential and current at each
+       code) and the DAC diode at two currents. ``make model-test``: each flag fires and
+       stays quiet on a known case.
    * - E4
      - medium
      - A model-moving fault planted in the drawn core's schematic catches nothing,
        because the layout is simulated.
      - Plant it in a block still simulated as its schematic, caught by a row judged on
        the model.
-     - Not run yet. The fault needs the model (signoff/pending).
+     - [[fault]] top_buf_supply: the output buffer fed from the tank's strap in the top
+       cell (a schematic), caught by model_err (19.69% at tt on a patched copy, limit
+       5%). A first candidate, the detector on the
+       tank's strap, was not caught: the peaking term fitted at two codes absorbed the
+       offset it put into the tail currents (doc/notes.md).
    * - E5
      - medium
      - The model line of the trim budget was held by no row, the comparator's noise had
@@ -196,5 +210,5 @@ would fail, and low where only the project's upkeep suffers.
      - An own row on the model's error at the picked code, a .noise estimate of the
        comparator, and a 30-sample trip run in ``make mc``.
      - Stretch row cmp_noise: 0.128 to 0.191 mV rms at the input, an estimate from
-       .noise. The 30-sample trip run is in ``make mc``. The model-error row needs the model
-       and is not built (signoff/pending).
+       .noise. The 30-sample trip run is in ``make mc``. Own rows model_err_pick and
+       model_err_pick_mc: 0.005 to 1.59 mV at the picked code (limit 12.5).

@@ -10,8 +10,14 @@ pair, its MIM tank and the tail DAC) is drawn by a klayout.db script, checked by
 LVS, and simulated from its extracted layout in every bench. The search runs in the loop
 on transistors in ngspice through d_cosim and Verilator.
 
-The real-number model and its trim bench, the logic's own bench and flow, and the
-datasheet are not built yet (see "Open items").
+A real-number SystemVerilog model (model/cuelc_model.sv) follows the clipped-sinusoid
+amplitude law of Hen-ngam and Mahatanakul, "A Simple and Accurate Formula for Oscillating
+Amplitude of CMOS LC Differential Oscillator" (sections 3.2 and 4), and carries the
+detector's gain and offset and the comparator's offset. The trim bench characterises the
+whole circuit in place at each corner and mismatch sample, runs the search of cuelc_trim
+on the model in Icarus, and runs the picked code on transistors. The logic has a
+self-checking bench around the model, an Icarus reset test and the kit's stock OpenROAD
+flow. doc/datasheet.md is generated from a whole sign-off run by `make datasheet`.
 
 ```
               vdd ── ct ┐  cuelc_coil: lumped 2 nH differential, Q 12 (outside the core)
@@ -56,20 +62,28 @@ the other blocks from their schematics, "schematic" where no drawn block takes p
 | dac_law (core.toml) | dac.law_err_pct, codes 0, 1, 15, 16, 31 | -5 to 5 % | -1.773 (ss); -0.25 to -0.85 elsewhere | all three | extracted | met |
 | det_err_crossings (crossings.toml) | detector.err_mv | <= 25 mV | 11.44 | ss 1.7 V 105 C, res and cap high | schematic | met |
 | function_crossings (crossings.toml) | function.amp_mv | 450 to 550 mV | 484.39 (code 9) | ff 1.9 V 105 C, res and cap high | extracted | met |
-| amp_trim, amp_trim_mc, amp_trim_tight | trim.amp_mv | 450 to 550 (470 to 530) mV | - | - | - | not built (needs the model) |
-| model_err | model_check.err_pct | <= 5 % | - | - | - | not built |
-| logic_bench, logic_reset | logic.* | 0 | - | - | - | not built |
-| flow_violations, flow_setup, flow_hold | flow.* | 0, >= 0 ns | - | - | - | not built |
+| amp_trim | trim.amp_mv, code picked on the model, run on transistors | 450 to 550 mV | 470.84 (ss, code 5); 505.93 (ff, code 4), 498.10 (tt, code 5) | all three | extracted | met |
+| amp_trim_mc | trim.amp_mv, six mismatch samples a corner | 450 to 550 mV | 469.14 (ss, sample 1); ss 469.1 to 480.9, tt 483.3 to 505.0, ff 504.8 to 512.5 | all three | extracted | met |
+| amp_trim_tight (stretch) | trim.amp_mv, no mismatch | 470 to 530 mV | 470.84 (ss) | all three | extracted | met (printed) |
+| model_err | model_check.err_pct, every code the model marks valid (0 to 13) | <= 5 % | 1.43 (code 0) | tt_1v8_25 | model against extracted | met |
+| model_err_pick (own), model_err_pick_mc (own) | trim.model_err_mv, model against transistors at the picked code | <= 12.5 mV | 1.59 (ff, sample 2); ss 0.005 to 0.094, tt 0.41 to 0.79 | all three, six samples each | model against extracted | met |
+| same_chip (own) | trim.same_chip_ppm, tail current of the picked-code run against the characterisation's | <= 10 ppm | 2.75 (ss, sample 1) | all three, six samples each | extracted | met |
+| logic_bench | logic.failures, self-checking bench around the model | 0 | 0 of 1221 checks | no analog corner | RTL in Icarus | met |
+| logic_reset | logic.reset_unknowns, Icarus reset test | 0 | 0 of 24 checks | no analog corner | RTL in Icarus | met |
+| flow_violations, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns | 0; >= 0 ns; >= 0 ns | 0; 2.735 ns (slow); 0.115 ns (fast) | the flow's slow and fast corners, 5% derate | routed | met |
 
 signoff prints the rows of signoff/cuelc.toml and signoff/crossings.toml as "met on the
 schematic", because the lumped coil and the kit's standard cells in those decks have no
 layout. The core in them is its extraction. signoff/core.toml ends SIGNOFF PASS with DRC,
 LVS and extraction of the drawn core (15510 um2, 1570 fF of wiring).
 
-Two planted faults ([[fault]] entries) are caught: the detector's replica pasted from a
-det follower line (tests/faults/det_replica.patch) by det_err at every corner, and a DAC
-unit wired to the wrong leg in the layout script (tests/faults/layout_dac_unit.patch) by
-LVS. The planted wiring slips of the d_cosim bit-order deck are caught by
+Four planted faults ([[fault]] entries) are caught: the detector's replica pasted from a
+det follower line (tests/faults/det_replica.patch) by det_err at every corner; a DAC unit
+wired to the wrong leg in the layout script (tests/faults/layout_dac_unit.patch) by LVS;
+the comparator's sense inverted in the trim logic (tests/faults/logic_cmp_sense.patch) by
+logic_bench (471 of 1221 checks fail); and the output buffer fed from the tank's supply
+strap in the top cell (tests/faults/top_buf_supply.patch), which moves the model's tail
+currents and is caught by model_err. The planted wiring slips of the d_cosim bit-order deck are caught by
 `make logic-test`, and the measurement scripts' deliberate test bugs by `make bench-test`
 and `make det-test`. `signoff run signoff/cuelc.toml` ends SIGNOFF OPEN: every row that
 fails is on signoff/pending.
@@ -93,7 +107,7 @@ state today.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/cuelc.toml | models | the whole macro at tt_1v8_25, ss_1v7_m40 and ff_1v9_105, every locked row, the own rows and the detector fault; the core from its extraction |
+| signoff/cuelc.toml | models | the whole macro at tt_1v8_25, ss_1v7_m40 and ff_1v9_105, every locked row, the own rows, the trim on the model, the model against transistors, the logic's bench, reset test and flow, and the detector, logic and model faults; the core from its extraction |
 | signoff/core.toml | analog | the drawn core: DRC, LVS, extraction, the tail DAC's law at the three corners, the planted layout fault |
 | signoff/crossings.toml | models | the crossings of the specification's ranges where a row once failed (doc/crossings.md) |
 
@@ -107,11 +121,17 @@ state today.
 fingers of its extracted netlist before the sign-off runs. Other targets: `make corners`
 (the whole oscillator at the three corners), `make hold` (the fused-code hold bench),
 `make mc` (fixed-seed mismatch, doc/mc.md), `make layout` (the core drawn and checked),
-`make layout-png`. `make trim`, `make model-check` and `make datasheet` stop with a
-message naming what is missing.
+`make layout-png`, `make trim CORNER=ss_1v7_m40` (the trim on the model at one corner; it
+prints the trials and the code), `make model-check` (the model against transistors at
+typical), `make flow` (the stock OpenROAD flow of cuelc_trim into build/flow) and
+`make datasheet` (doc/datasheet.md and its plots from the last `signoff run
+signoff/cuelc.toml`, in build/signoff/cuelc).
 
-Tools on PATH: ngspice 45 (XSPICE, d_cosim, vlnggen), Verilator 5, Yosys (read_slang),
-Magic, netgen, KLayout with its Python module, signoff; the sky130A kit under $PDK_ROOT.
+Tools on PATH: ngspice 45 (XSPICE, d_cosim, vlnggen), Verilator 5, Icarus Verilog 13,
+Yosys (read_slang), OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Magic,
+netgen, KLayout with its Python module, signoff; the sky130A kit under $PDK_ROOT.
+matplotlib, which the datasheet generator imports, is installed from PyPI into build/venv
+by `make venv` (pinned in tools/datasheet-requirements.txt).
 
 ## Signal interface (top cell cuelc, spice/cuelc.spice)
 
@@ -160,8 +180,19 @@ from its extraction.
 | buffer swing at the mixer input | 576.57 (ff) | 669.27 | 757.29 (ss) | mV | buf, all corners, schematic |
 | settling 50 ns after a code step | 2.645 (ff) | 2.870 | 2.915 (ss) | mV | settle, all corners, extracted |
 | tail current law error, codes 0, 1, 15, 16, 31 | -1.773 (ss) | -0.85 to -0.76 | -0.25 (ff) | % | dac, core.toml, extracted |
+| code picked on the model, no mismatch | 4 (ff) | 5 | 5 (ss) | - | trim, all corners, extracted |
+| differential peak at the code picked on the model | 470.84 (ss) | 498.10 | 505.93 (ff) | mV | trim, all corners, extracted |
+| same, six mismatch samples a corner | 469.14 (ss) | 483.34 to 504.97 | 512.45 (ff) | mV | trim, all corners, extracted |
+| model's error at the picked code | 0.005 (ss) | 0.41 to 0.79 | 1.59 (ff) | mV | trim, all corners and samples, model against extracted |
+| model's error over its valid codes (0 to 13) | - | 1.43 | - | % | model_check, tt_1v8_25, model against extracted |
+| codes the model marks valid | 9 (ff, 0 to 8) | 14 (0 to 13) | 19 (ss, 0 to 18) | - | trim, all corners, model (the pair's triode flag ends each range) |
+| detector gain G in place, on the oscillating tank | 0.3254 (ff) | 0.3441 | 0.3590 (ss) | - | trim, all corners, extracted |
+| comparator offset in the loop (det - thr where the decision flips, tank running) | -3.44 (ss) | -2.00 | -0.77 (ff) | mV | trim, all corners, extracted |
+| trip on the model (in-place detector and comparator) | 487.1 (ss) | 501.3 | 516.5 (ff) | mV | trim, all corners, model |
 | core area, drawn | - | 15510 | - | um2 | signoff/core.toml |
 | search time: 5 trials and the result, 6 cycles of the 10 MHz clock | - | 600 | - | ns | cuelc_trim; `make logic-test` checks each trial cycle |
+| trim logic: worst setup and hold slack, routed, 5% derate | 0.115 (hold, fast) | - | 2.735 (setup, slow) | ns | flow, the flow's slow (1.60 V, -40 C) and fast (1.95 V, 100 C) Liberty |
+| trim logic: cells after routing, fill and taps aside | - | 133 | - | - | `make flow` (31 of them hold buffers) |
 
 ## Trim-error budget
 
@@ -177,11 +208,12 @@ largest code whose amplitude is below the trip.
 | comparator and follower offsets, 3 sigma | 12.6 | trip, 30 mismatch samples at each corner (`make mc`, doc/mc.md) |
 | comparator noise, 3 sigma | 1.4 | cmp_noise, tt: 0.155 mV rms at the input, an estimate from .noise (the comparator is clocked) |
 | decision error in the loop | 8 | function, all corners and crossings: decisions that disagree with det - thr by up to 2.6 mV at det (doc/crossings.md) |
-| model error at the picked code | 12.5 | design allowance; the model is not built yet |
+| model error at the picked code | 1.6 | trim, all corners and six samples each: 0.005 to 1.59 mV (own rows model_err_pick and model_err_pick_mc, limit 12.5) |
 | drift after fusing (code searched at 1.8 V, 25 C, then held) | -31 / +35 | hold, all corners, extracted: tt 497.7 -> 472.1 / 528.3 mV, ss 483.6 -> 459.2 / 512.6, ff 484.8 -> 455.9 / 516.6 (1.9 V, 105 C / 1.7 V, -40 C); -24 to -31 / +29 to +35 over the mismatch samples of `make mc` |
 
-The linear sum is about 96 mV and the root-sum-square about 44 mV, against +-50 mV. The rows that judge the trim (function, amp_hold, later amp_trim and
-amp_trim_mc) are simulated, not taken from this table. The drift after fusing is the
+The linear sum is about 85 mV and the root-sum-square about 42 mV, against +-50 mV. The
+rows that judge the trim (function, amp_hold, amp_trim and amp_trim_mc) are simulated,
+not taken from this table. The drift after fusing is the
 largest term, and the trip's window row (trip) holds the detector-side terms that it sees.
 
 ## Files
@@ -191,29 +223,31 @@ largest term, and the trip's window row (trip) holds the detector-side terms tha
 | spice/ | one subcircuit a file: cuelc_osc, cuelc_dac, cuelc_core, cuelc_coil, cuelc_det, cuelc_cmp, cuelc_buf, top cell cuelc |
 | layout/ | core.py draws cuelc_core with klayout.db; render.py makes doc/layout.png |
 | rtl/ | cuelc_trim.sv (the search), cuelc_trim_wrap.v (one-vector wrapper for d_cosim) |
-| benches/ | plain ngspice decks, one a bench; benches/lib/ the bench-side sources and the measurement scripts |
+| model/ | cuelc_model.sv (the real-number model), trim_on_model.sv (the search of cuelc_trim on the model) |
+| flow/ | the stock OpenROAD flow of cuelc_trim: run.sh, config.mk, cuelc_trim.sdc, corner_slack.tcl, report.py (reads the flow's reports) |
+| benches/ | plain ngspice decks, one a bench, and the command benches trim, model_check, logic and flow; benches/lib/ the bench-side sources, the whole-circuit netlist of the command benches (chip.spice) and the measurement scripts |
 | signoff/ | cuelc.toml, core.toml, crossings.toml, cuelc.limits.toml (locked copy), pending (open items) |
-| tools/ | merge_fingers.py, which merges the fingers of Magic's netlist into one device each; slip_test.sh, which runs a known-answer deck and then each of its deliberate test bugs |
-| mk/ | make fragments: logic, layout, extraction, bench and detector tests, mismatch run |
-| tests/ | test_merge_fingers.py; cases/ the known-answer decks and their deliberate test bugs; faults/ the planted faults |
-| doc/ | design_review.rst (review table), notes.md (sizing and design failures), crossings.md, mc.md, ci-time.md, layout.png |
+| tools/ | merge_fingers.py, which merges the fingers of Magic's netlist into one device each; slip_test.sh, which runs a known-answer deck and then each of its deliberate test bugs; model_test.sh, the model's known-answer run; datasheet.py, which writes doc/datasheet.md |
+| mk/ | make fragments: logic, layout, extraction, bench and detector tests, mismatch run, model, trim, reset test, flow, datasheet |
+| tests/ | test_merge_fingers.py, test_datasheet.py; model/ and logic/ the model's test bench, the logic bench and the reset test; cases/ the known-answer inputs and their deliberate test bugs; faults/ the planted faults |
+| doc/ | design_review.rst (review table), notes.md (sizing and design failures), datasheet.md and datasheet/ (generated), crossings.md, mc.md, ci-time.md, layout.png |
 
 ## Open items
 
 signoff/pending lists each open item with its reason, and CI prints it. In short:
 
-- Not built yet: the real-number model (model/cuelc_model.sv) and its model_check bench;
-  the trim bench on the model at every corner and mismatch sample (rows amp_trim,
-  amp_trim_mc, amp_trim_tight); the logic's self-checking bench and Icarus reset test; the
-  stock OpenROAD flow on cuelc_trim; the model and logic faults; `make datasheet` (these
-  tables stand in).
 - The trim-error budget's linear sum exceeds +-50 mV. The drift after fusing grew to
   -31 / +35 mV with the extracted core and the resized detector, and the held code gives
   455.9 mV at ff, 1.9 V, 105 C (454.5 mV in the worst mismatch sample of `make mc`), a few
   mV inside the limit.
-- Two decisions of the search disagree with the sign of det - thr by 1.4 and 2.6 mV at det
-  (function at ss_1v7_m40 and at the crossing ss 1.7 V -40 C with res and cap low). At
-  ss_1v7_m40 the search ends one code low (470.3 mV). The cause is not traced yet.
+- The comparator decides in the loop about 2 mV low at det (-2.0 / -3.4 / -0.8 mV at tt /
+  ss / ff, measured by the trim bench with the tank running). The cause is not traced; det,
+  which holds its peak, and thr, a plain follower, shed the comparator's kick at different
+  rates, which is the likely one. The trip on the model is therefore 501 /
+  487 / 517 mV against 510 / 495 / 523 mV in the trip bench, and at ss_1v7_m40 both the
+  search on transistors and the search on the model end one code low (470.3 and 470.8 mV).
+  With the tank idle, det is a plain follower, and one whole-circuit sample at typical
+  then decided against the sign of det - thr at up to 13 mV (doc/notes.md, trim bench).
 - The code range: with the extracted core 500 mV falls near codes 4 to 5 at typical, and
   at the cold crossings with the capacitors low code 0 already gives 486 to 495 mV. What
   would recentre the range, an architecture change, is in doc/mc.md.

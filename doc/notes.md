@@ -927,3 +927,466 @@ with the same figures.
   comparison with a scalar. Cause: vector(N) holds 0 to N-1. Fix: every entry of a
   vector(N) is written before it is read (trim_code, settle, pushing), and zeros are made
   as vector(N)*0. One attempt.
+
+## Real-number model and logic bench
+
+### The model
+
+model/cuelc_model.sv stands in for the oscillator, the peak detector and the comparator in
+chip simulation and in the trim search. It is real-number SystemVerilog for Icarus
+(`iverilog -g2012`) and passes `verilator --lint-only -Wall` with one waiver, for dac_vt,
+which only benches read.
+
+The amplitude follows the clipped-sinusoid law of Hen-ngam and Mahatanakul, "A Simple and
+Accurate Formula for Oscillating Amplitude of CMOS LC Differential Oscillator", sections 3.2
+and 4. At each code the model takes V_s = sqrt(2 I_ss / k) and d = pi V_s / (I_ss R_L),
+solves a^3/3 - 2a + d/kappa = 0 for the root between 0 and sqrt(2) in the closed form
+a = 2 sqrt(2) cos(theta/3 + pi/3) with theta = atan2(sqrt(512 - (12d)^2), 12d), and gives
+V_p = V_s / a. The frequency is 1 / (2 pi sqrt(L C)) at every code.
+
+kappa scales the fundamental of the pair's current, I_fund = kappa (2 - a^2/3) I_ss / pi. It
+carries the current peaks that the pair's and the tail's capacitance allow, which put the
+transistors 8 to 10% above (2/pi) I_ss R_L. At a fit code the transistor amplitude fixes
+a = V_s / V_p, and kappa = d / (2a - a^3/3) makes that a the root, so the model meets the fit
+amplitude exactly. kappa is linear in code between the two fit codes and holds the nearer end
+value outside them, because a line drawn through two short transients would otherwise be
+extrapolated over up to 31 codes. With one fit code (or the same code given twice with the
+same amplitude) kappa is constant.
+
+The pair's k and V_T come from the square law sqrt(I_D) = sqrt(k/2) (V_GS - V_T) through
+codes 0 and 31 of the .op table, with I_D = iss/2 and V_GS = vtank - vtail. The DAC's k and
+V_T come the same way from its diode at two currents, and its V_dsat is sqrt(2 I / k) at
+dac_i_nom. The detector is a straight line det - rep = G V_p + offset through the two driven
+points. On each rise of clkb the comparator sets cmp = (det - thr > cmp_offset) with
+det - thr = (det - rep) - thr_rep, and holds it until the next rise. cmp starts at 0.
+
+The amplitude and the reading follow a code change at once. The model has no time constant
+of the tank or of the detector's hold, whose settling the settle bench covers on transistors.
+
+#### Validity flags
+
+| flag | fires when |
+|---|---|
+| tail_low | vtail at the code is below the DAC's V_dsat + 50 mV |
+| pair_triode | V_p is above the pair's V_T - 50 mV |
+| a_high | a > 0.8, or d/kappa > 4 sqrt(2)/3 = 1.886 so that the cubic has no root (V_p is then given as 0) |
+| valid | none of the above |
+
+pair_triode compares the differential peak with V_T directly. The on device's drain falls by
+V_p/2 while its gate rises by V_p/2 from the same tank potential, so V_DS = V_GS - V_T at
+V_p = V_T whatever the tail potential. No flag reads a device parameter, only the node
+voltages and currents of the parameter file (review E3). While code or en is unknown the
+flags are unknown and amp_v is 0.
+
+#### Ports
+
+| port | dir | meaning |
+|---|---|---|
+| en | in | 0 gives amp_v = 0 |
+| code[4:0] | in | tail code |
+| clkb | in | comparator clock, decides on its rise |
+| amp_v | out, real | differential peak at the present code (V) |
+| freq_hz | out, real | oscillation frequency (Hz) |
+| det_v | out, real | det - rep (V) |
+| cmp | out | 1 when the amplitude is above target |
+| tail_low, pair_triode, a_high, valid | out | flags of the present code |
+
+#### Parameter file
+
+The file is named by `+cuelc_params=PATH` and read at time zero, one `name value` pair a line
+in SI units, with `#` starting a comment. The keys are iss_N, vtail_N and vtank_N for N = 0 to
+31, vdd, dac_vgs_lo, dac_i_lo, dac_vgs_hi, dac_i_hi, dac_i_nom, r_l, l_tank, c_tank,
+fit_code_1, fit_amp_1, fit_code_2, fit_amp_2, det_amp_1, det_read_1, det_amp_2, det_read_2,
+thr_rep and cmp_offset. vdd is read and kept but enters no equation. The model stops with
+`$fatal` and a message naming the file, line and key on a missing plusarg or file, a missing,
+repeated or unknown key, a line that is not one name and one number, a fit code that is not
+an integer 0 to 31, two fit amplitudes that differ at one code, a fit amplitude below
+V_s / sqrt(2), equal detector amplitudes, and a square law whose current falls as V_GS rises.
+
+#### Calls for benches
+
+| call | gives |
+|---|---|
+| amplitude_at(c), ratio_at(c), swing_at(c), kappa_at(c) | V_p, a, V_s and kappa at code c |
+| frequency() | Hz |
+| tail_low_at(c), pair_triode_at(c), a_high_at(c), valid_at(c) | the flags at code c |
+| reading(v) | det - rep at amplitude v |
+| target_amplitude() | the amplitude at which cmp flips |
+| cubic_root(d), has_root(d) | the law's root at d, and whether there is one |
+| parameter_value(name) | a key's value |
+| set_parameter(name, value) | overrides one key and derives everything again |
+| pair_k, pair_vt, dac_k, dac_vt, dac_vdsat, det_gain, det_offset, loaded | derived values, and 1 once the file is read |
+
+Each set_parameter call derives everything again and checks it, so a sequence of overrides
+must stay consistent at every step (moving a fit point onto the other one's code with a
+different amplitude stops the run).
+
+### Known-answer tests
+
+`make model-test` lints the model and runs tools/model_test.sh, which builds
+tests/model/cuelc_model_tb.sv and runs it on hand cases in tests/cases/model/. law.params
+puts codes 0 and 31 on a square law with k = 0.08 A/V^2 and V_T = 0.75 V, the DAC diode on
+k = 8e-4 A/V^2, V_T = 0.5 V and V_dsat = 0.3 V, and the detector on G = 0.35 and an offset of
+20 mV, with unequal fit and detector points. The interior amplitudes in the test were worked
+from the same numbers with a bisection root of the cubic, not with the closed form. The
+swapped file is law.params with every point 1 and point 2 exchanged, made by the script,
+and must give the same answers. small_d.params has k = 800 A/V^2, so d is near 0.01 and
+V_p must equal (2/pi) I_ss R_L within 1e-5.
+
+The bad parameter files are law.params with one line changed by the script, and each must
+end the run with a non-zero exit and the expected `$fatal` message. Each deliberate test bug
+is applied to a copy of model/ and the law case must run to its end and print FAIL.
+
+Figures from `make model-test` (Icarus 13.0, the model alone, no corner):
+
+| case | result |
+|---|---|
+| law | 68 checks pass |
+| swapped | 68 checks pass |
+| small_d | 7 checks pass |
+| absent file, missing r_l, `r_l 370 ohm`, `l_tank` with no value, vdd twice, iss_32, fit amplitudes 0.44 and 0.81 V both at code 0, no plusarg | each stops with its message, exit 1 |
+| model_swing_no_two (V_s = sqrt(I_ss / k)) | caught, 21 checks fail, first V_s at code 5 0.1591 against 0.225 V |
+| model_cubic_sign (kappa fit with + a^3/3) | caught, 26 checks fail, first the amplitude at fit code 0 0.4041 against 0.44 V |
+| model_det_swapped (offset from det_read_1 and det_amp_2) | caught, 8 checks fail, first the offset -0.12 against 0.02 V |
+
+The closing line was `model-test: 14 passed, 0 failed`. The V_s slip drops the factor of 2
+under the root, a factor of sqrt(2) in V_s. It does not move the fit codes (kappa absorbs
+it), so V_s, a and the codes between the fit codes catch it.
+
+### Search on the model
+
+model/trim_on_model.sv runs rtl/cuelc_trim.sv against the model with clk at 10 MHz and clkb
+its inverse, two cycles of reset and one start pulse, and stops with `$fatal` when done has
+not come 20 cycles after start. It prints each trial code and decision, model_code,
+model_amp_mv, the amplitude, frequency and validity of every code, and valid_codes.
+`make trim-model` builds build/model/trim_on_model.vvp, which runs as
+`vvp build/model/trim_on_model.vvp +cuelc_params=FILE`. With done never set, in a copy of
+rtl/cuelc_trim.sv, the top stopped with "no done within 20 cycles of start" and exit 1.
+
+On the logic bench's typed file tests/cases/logic/trim.params (not a simulated corner; the
+typical design's 1.5 mA + 80 uA tail, R_L 373 ohm, 380.8 mV at code 0 and about 21 mV a
+code, the trip at 508.5 mV) the search tried 16, 8, 4, 6 and 7 with decisions 1, 1, 0, 0, 1
+and picked code 6 at 506.033 mV, with 23 valid codes (pair_triode from code 23 on).
+
+### Logic bench
+
+tests/logic/cuelc_trim_tb.sv runs cuelc_trim around the model on tests/cases/logic/trim.params
+and moves the target by overriding thr_rep. It checks the reset values of every output
+(unknown bits fail), the five trial codes MSB first, each decision against the model's
+amplitude at that trial code and the target, done, busy, the picked code, fuse_data and a
+single one-cycle fuse_wr pulse, and the picked code against the highest code whose
+amplitude is not above target. The targets are the file's own, one midway between every
+pair of neighbouring codes (so every code from 0 to 30 is picked), one 50 mV above code 31
+and one 50 mV below code 0. Starts given on trials 2 to 5 must leave the search unchanged,
+a start held high for 12 cycles must give one search, and a reset after trials 1 to 4 must
+bring every output to its reset value at once, write no fuse, and be followed by a correct
+fresh search. fuse_valid with fuse_code 10110, given together with a start, must load the
+code with done set, and over the next 8 cycles (fuse_valid released after 4) start no
+search and write no fuse. The bench prints one line
+for each failed check, then `checks = N` and `failures = N`, and `make logic-bench` fails
+when the count is not 0 or the bench does not finish.
+
+| run | checks | failures |
+|---|---|---|
+| `make logic-bench` | 1221 | 0 |
+| same, with tests/faults/logic_cmp_sense.patch applied (`patch -p1`) to a copy of the tree | 1221 | 471 |
+
+The planted fault inverts the comparator's sense in rtl/cuelc_trim.sv. The first failures
+it gave were the second trial of the file's target (code 24 against 8) and the picked codes.
+Other slips, applied to copies of rtl/cuelc_trim.sv and not committed, were each caught:
+the trial bit shifted up instead of down (457 failures), start accepted while busy (37), a
+fuse write on bypass (1), fuse_data left out of reset (5), start taken by level instead of
+edge (1, by the held start), fuse_valid losing to start (3) and busy never released (604).
+
+## Trim logic: flow and reset test
+
+### Flow
+
+The trim logic goes through the kit's stock OpenROAD flow (ORFS, sky130hd platform) without
+any change to the flow itself. `flow/run.sh OUTDIR` runs the flow's own Makefile with
+`flow/config.mk`, and every working folder of the flow (logs, objects, reports, results) is
+put under OUTDIR, so nothing is written into the flow's installation or the repository.
+`make flow` runs it into build/flow/ through the flow bench, and the sign-off tool runs the
+same bench into its own folder.
+
+Synthesis maps on the platform's typical Liberty. Every later step repairs timing at two
+corners, and the router's own DRC and antenna repair close the layout. The kit has no slow
+view at 1.7 V, so the slow corner is taken at 1.60 V and -40 C, below the analog slow corner.
+The fast corner is 1.95 V and 100 C, the kit's nearest view to 1.9 V and 105 C.
+
+| setting | value |
+|---|---|
+| slow Liberty | sky130_fd_sc_hd__ss_n40C_1v60 |
+| fast Liberty | sky130_fd_sc_hd__ff_100C_1v95 |
+| die, core (um) | 70 x 70, about 59 x 59 |
+| placement density | 0.5 |
+| setup and hold repair margin | 0.1 ns |
+| router seed (OR_SEED) | 42 |
+| threads (NUM_CORES) | nproc, or the caller's NUM_CORES |
+
+The stock final report gives one worst setup slack over both corners and one worst hold
+path. A hook of the flow (POST_FINAL_REPORT_TCL, flow/corner_slack.tcl) therefore appends to
+that report the time unit, each corner's worst setup and hold paths to 1 ps, and the overall
+worst setup and hold slacks, in the report's own section format.
+
+#### Constraints
+
+clk is 10 MHz (100 ns). Cells and nets carry a 5% derate, early 0.95 and late 1.05, and the
+clock an uncertainty of 0.25 ns. Inputs are driven by a buf_2 and outputs load 10 fF.
+
+| port | input or output delay (ns) | reason |
+|---|---|---|
+| cmp | 50, min and max | The comparator decides while clk is low and its latch holds while clk is high, so cmp changes only after the fall. |
+| rst_n, start, fuse_valid, fuse_code | max 20, min 0 | System logic on the same clock. |
+| code | max 95, min 0 | The tank's 50 ns settling budget counts from the rise, so code must reach the DAC buffers within 5 ns of it. |
+| busy, done, fuse_data, fuse_wr | max 20, min 0 | System logic on the same clock. |
+
+#### Result
+
+Made by `make flow` in a fresh clone of the branch (commit de74071) with an empty HOME and
+NUM_CORES=3, on this machine. An earlier clone and `signoff sim signoff/cuelc.toml flow
+--corner tt_1v8_25` gave the same three figures, in 62 s and 67 s of wall time.
+
+| figure | value |
+|---|---|
+| violations (routing DRC, antenna nets, setup and hold counts) | 0 |
+| setup_slack_ns, worst of slow and fast | 2.735 (code[2] at slow; 4.064 at fast) |
+| hold_slack_ns, worst of slow and fast | 0.115 (trial[4] at fast; 0.895 at slow) |
+| cells after routing, without fill and taps | 133, of which 31 hold buffers |
+| wall time, 3 threads | 61 s |
+| CPU time (user + system) | 77 s |
+
+Setup is bound by the 5 ns allowed to code after the rise. The 31 hold buffers (dlygate4sd3)
+come from the zero minimum input delay of the system inputs against the clock tree's latency,
+the 0.25 ns uncertainty and the 0.1 ns margin at the fast corner. The routed GDS also passes
+the platform's KLayout deck (sky130hd.lydrc, run on one thread from a copy in build/) with no
+item.
+
+#### Reading the reports
+
+flow/report.py reads the final report (6_finish.rpt) and the route log (5_2_route.log) and
+prints the three figures of the flow bench. Slacks are scaled by the time unit of the report.
+The per-corner worst must agree with the overall worst to 1.5 ps, and each slack's sign must
+match its MET or VIOLATED. A missing section, a path without a slack or a corner, and a route
+log that does not reach the end of detailed routing each stop the reader with a message.
+
+`make flow-test` runs the reader on report excerpts in tests/cases/flow/, each with its
+expected figures or the message it must stop with.
+
+| case | what it shows |
+|---|---|
+| slow_setup_worse | setup 2.735 at slow against 4.064 at fast, hold worse at fast |
+| fast_setup_worse | setup 1.874 at fast against 3.512 at slow, worse path second, hold worse at slow |
+| negative_setup | -0.412 ns read with its sign, three setup violations counted |
+| picoseconds | a report in ps gives the same figures in ns |
+| counted_violations | last routing count (4) plus last antenna net count (2) plus one hold violation |
+| garbled_slack, sign_lost | a slack that is no number, or lost its minus sign, fails |
+| cut_report, corner_missing, units_missing | a cut report, a corner's section missing or no time unit fails |
+| worst_disagrees | per-corner worst unequal to the overall worst fails |
+| route_unfinished | a route log without the end of detailed routing fails |
+
+Each of these slips, applied by hand to a copy of the reader, made at least one case disagree:
+the best corner or the first or last path taken in place of the worst, the time unit ignored,
+a factor of 2, slack taken as its magnitude, the first routing or antenna count taken in
+place of the last, and the antenna or timing counts left out.
+
+### Reset test
+
+tests/logic/cuelc_trim_reset_tb.sv runs in Icarus (iverilog -g2012). It holds rst_n low with
+every input known, releases it and runs a search for eight cycles. It then starts a second
+search, asserts rst_n in the middle of it with start, cmp, fuse_code and fuse_valid at x, and
+releases it and searches again with known inputs. Each check counts the output bits (code,
+busy, done, fuse_data, fuse_wr) that are not 0 or 1. Checks fall in the middle of clk's low
+half, and one follows each assertion by 1 ns to see the asynchronous clear.
+
+`make logic-reset` fails unless the design gives reset_unknowns = 0, and it applies each
+tests/cases/reset_*.patch to a copy of the RTL and fails unless that copy gives unknowns.
+
+| run | reset_unknowns | checks |
+|---|---|---|
+| rtl/cuelc_trim.sv | 0 | 24 |
+| reset_fuse_data_unreset (fuse_data left out of the reset branch) | 55 | 24 |
+
+The slip's 55 are the five fuse_data bits at the four checks in reset and the seven after
+release until the first search writes them.
+
+### Failures met
+
+- The first flow run with the per-corner hook stopped at the final report with STA-0564.
+  report_units takes no output redirection, so it is now written into the report between
+  sta::redirect_file_append_begin and sta::redirect_file_end.
+
+## Datasheet generator
+
+doc/datasheet.md is written by tools/datasheet.py from one sign-off run folder, by default
+build/signoff/cuelc after `signoff run signoff/cuelc.toml`. `make datasheet` runs it, and
+stops with a message when that run is missing. The plots go to doc/datasheet/ as PNG files of
+640 by 400 pixels at 100 dpi, 20 to 60 kB each on the test run. The datasheet is generated, so it is
+not kept in the repository by hand.
+
+### What it reads
+
+The results table is spec/table.md of the run, row for row and cell for cell. signoff writes a
+row's `about` text in the Row column, so the generator reads the configuration
+(signoff/cuelc.toml and the limits file it includes) to find each row's name and figure. A row
+whose text matches no `about`, a changed header or a row of the wrong width stops it.
+
+The key parameters and the plots come from the run logs, spec/BENCH/RUN/run.log. The runs that
+must exist for a bench follow from the configuration. A row without `corners` asks for every
+corner, and a row with `samples = N` asks for CORNER_sample_1 to CORNER_sample_N at each of its
+corners. So trip has sample runs only, and comparator has its nominal ss_1v7_m40 run and the
+samples. A figure is taken from a line `name = number`, also where ngspice's measure output
+follows the number (`from=`, `to=`, `at=`). The number is printed in the datasheet as the log
+wrote it. Any other text after the number, a number that does not parse (nan included), a list
+of the wrong length (32 for the per-code figures) or a log line that begins with "Error" stops
+the generator. It collects every missing or garbled input of the run, prints each with its file
+and figure, and writes nothing.
+
+Typical is tt_1v8_25, nominal and samples alike. Min and max are over every run that the
+parameter takes, with the run and, for the per-code figures, the code. They are left empty
+where every value comes from the typical corner, and typical is left empty where the bench has
+no typical run (startup, the decision time at ss_1v7_m40).
+
+### Views
+
+| benches | view |
+|---|---|
+| freq, trim, model_check, function, hold, settle, startup, pushing | extracted |
+| detector, comparator, trip, cmp_noise, buf | schematic |
+| any figure named model_* | model |
+| logic | RTL |
+| flow | routed |
+
+A bench that is not in this table stops the generator, so that a new bench cannot take a view by
+default. signoff's own state for the rows of signoff/cuelc.toml reads "on the schematic" because
+the coil and the kit's cells have no layout, and the datasheet prints that state unchanged
+beside the view.
+
+### Plots
+
+| file | inputs | view |
+|---|---|---|
+| amplitude.png | freq.amp_code_mv and trim.model_code_amp_mv at the nominal corners, the model at the codes where model_code_valid is 1 | extracted and model |
+| frequency.png | freq.f_ghz and trim.model_code_f_ghz, likewise | extracted and model |
+| detector.png | detector.err_300_mv to err_700_mv at the nominal corners, against the det_err limit | schematic |
+| trim.png | trim.amp_mv at every corner and sample, against the amp_trim window | extracted |
+
+The layout picture is doc/layout.png, linked from the datasheet. A model_code_valid other than
+0 or 1, or a corner at which the model marks no code valid, stops the generator rather than
+drawing an empty model curve.
+
+### Known-answer test
+
+`make datasheet-test` (part of `make test`) runs tests/test_datasheet.py on
+tests/cases/datasheet/, a run folder of made-up logs with its own configuration (three corners,
+two mismatch samples a corner). The values are unequal and placed so that the least and
+greatest of each parameter fall at different corners, inside the code range where possible, in
+both orders, with negative offsets. The test checks every key-parameter cell, the results cells
+of seven rows, the captions, and the size of each PNG. Twenty-one cases of missing, repeated
+and garbled inputs must each end with a non-zero exit, a message naming the file or figure, and
+no output. Each
+deliberate test bug (tests/cases/datasheet_*.patch) is then applied to a copy of the generator,
+and the test must fail on that copy. The generator does no arithmetic on a figure, so there is
+no factor of 2 to plant in it. The made-up values are distinct enough that a figure read from
+the wrong bench, corner or sample shows in the cells.
+
+### Python environment
+
+matplotlib 3.11.2 and the packages that pip pulls in for it are pinned in
+tools/datasheet-requirements.txt and installed by `make venv` into build/venv from PyPI, without
+pip's cache, so that a clone with an empty HOME can build it. matplotlib's font cache goes to build/mplconfig. The
+environment was built from the machine's python3 (3.11.7) and, in a separate folder, from
+/usr/bin/python3 (3.13.5), which needs Debian's python3-venv. The known-answer test passed on
+both.
+
+### Runs
+
+| command | corner | result |
+|---|---|---|
+| `signoff sim signoff/cuelc.toml detector --corner tt_1v8_25` (to see the folder that sim leaves) | tt_1v8_25 | det_err 4.92694 mV, schematic |
+| tools/datasheet.py on a complete run of signoff/cuelc.toml made before the trim and model_check benches existed | all three | stops, naming trim/tt_1v8_25/run.log and model_check/tt_1v8_25/run.log as missing |
+| the same run, results table, key parameters other than trim and model_check, and detector.png | all three | written, with the figures that README.md lists (for example 2.32839 to 2.58132 GHz over the codes, detector error 4.92694 to 21.1235 mV) |
+| `make datasheet-test` | - | 26 tests pass, 10 deliberate test bugs caught |
+
+
+## Trim and model_check benches
+
+Both are command benches that simulate one whole-circuit netlist, benches/lib/chip.spice:
+the top cell cuelc with its references, the clock, the kick, the mixer-input load, a
+current source across the tank for .ac, and bench sources for the code and the enable.
+benches/lib/chip.sh writes chip.cir (signoff's header and cells, the kit's inv_2 and buf_2,
+the top cell and the bench library) once for a corner or sample, and every deck of that run
+includes it unchanged. The analyses change only parameters (alterparam with reset) and
+sources (alter), so ngspice draws the same mismatch in every run of a sample. The
+picked-code run repeats the .op at its code and prints same_chip_ppm, its tail current
+against the characterisation's. The own row same_chip holds it to 10 ppm, the rounding of
+the echoed table. A different draw moves a tail current by about 0.1 to 1%.
+
+### Characterisation in place (benches/lib/chip_char)
+
+| step | analysis | gives |
+|---|---|---|
+| tail table | .dc of the code source, 0 to 31 | iss (current through the tank's 1 ohm strap, the pair's only DC path), vtail, vtank at each code |
+| DAC diode | .op with 40 uA more into iref | dac_vgs at two currents |
+| tank | .ac with the tail off, 2.0 to 2.9 GHz | r_l (real part at zero phase), Q from the 3 dB points, then C and L |
+| fit codes | from the table | the codes nearest 450 and 560 mV by 1.09 (2/pi) I_ss R_L, which bracket the target |
+| oscillator | tran 48 ns at each fit code from .ic near the peak | fit amplitude, det - rep, thr - rep (mean of 43 to 48 ns) |
+| comparator | six tran of 30 ns at the first fit code, clock's first fall at 25 ns | the det - thr at which the decision flips (bisection of vthr over 12 mV) |
+
+The .ic sets the coil's current from a differential step of peak/Q (as in the freq bench),
+the tank at its own DC potential from the table, det near its expected level, and the
+detector's gates at 0.89 of the tank's step. Started at vbd, the gates' coupling capacitors
+held vic/2 of extra charge, which bled through the 34 kohm bias for about 50 ns and kept
+det - rep moving by a few mV (seen at tt: 0.1534 V rising and 0.1521 V falling at 40 ns
+from two starts). With the gates started right, det - rep settles to 0.1 mV by 45 ns. A run
+that is not settled (amplitude within 1% between 38 to 43 and 43 to 48 ns, det - rep within
+0.5 mV) is run once more from where it ended; a second miss fails the bench.
+
+The kick has a step parameter: with the tank idle it is off and its 10 ps breakpoints are
+lifted, which took an idle 100 ns run from 38 s to 1 s.
+
+### Comparator offset
+
+The first cut bisected vbd with the tank idle and the clock at 10 MHz, as the plan had it.
+At typical it gave -3.2 mV at det, and in sample 4 the decision followed no sign: at
+det - thr of -27.7, -19.1, -13.1, -8.9, -5.4, -2.0, -0.3, +1.4, +4.8, +9.1, +15.1 and
++23.7 mV it read 0, 0, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, the same on a rerun. The same sample
+with the tank running at code 5 decided by the sign at -11.8, -7.5, +6.2 and +10.5 mV.
+With the tank idle det is a plain follower whose two devices conduct all the time, while in
+the search it holds the peak, so the idle bisection measured another circuit. The
+bisection now runs with the tank oscillating at the first fit code and moves vthr; the
+clock's first fall is brought to 25 ns so that each step is a 30 ns run. Results (at det):
+-2.00 / -3.44 / -0.77 mV at tt / ss / ff, and -1.2 to -2.3 mV over the six samples at tt.
+The trip on the model, (thr_rep + offset - det offset) / G, is 501.3 / 487.1 / 516.5 mV.
+
+### Results (signoff sim, extracted core)
+
+| corner | fit codes | G | r_l (ohm) | valid codes | code | model (mV) | transistors (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_1v8_25 | 3, 9 | 0.3441 | 366.9 | 0 to 13 | 5 | 497.48 | 498.10 |
+| ss_1v7_m40 | 5, 12 | 0.3590 | 429.2 | 0 to 18 | 5 | 470.86 | 470.84 |
+| ff_1v9_105 | 1, 7 | 0.3254 | 320.7 | 0 to 8 | 4 | 504.43 | 505.93 |
+
+From `signoff sim signoff/cuelc.toml trim --corner C` (the row samples ran with it). Six
+samples a corner: tt 483.34 to 504.97 mV (codes 4 and 5), ss 469.14 to 480.95 mV (code 5),
+ff 504.79 to 512.45 mV (code 4). The model's error at the picked code is 0.005 to 1.59 mV.
+model_check at tt (`signoff sim signoff/cuelc.toml model_check --corner tt_1v8_25`) ran
+the 14 valid codes on transistors: errors from +1.43% at code 0 to -0.48% at code 13, and
+within 0.16% between the fit codes 3 and 9. The model's frequency, from L and C with the
+tail off, is 2.4470 GHz at tt against 2.4454 to 2.4585 GHz on transistors.
+
+CPU: seven trim runs at tt (nominal and six samples, side by side) took 21 minutes of CPU,
+about 180 s a run; fourteen at ss and ff took 47 minutes with other runs on the machine.
+model_check took 583 s.
+
+### Design failures
+
+- Symptom: the first fault planted for the model, the detector fed from the tank's supply
+  strap, was not caught (model error at the picked code 0.97 mV at tt). Cause: the tail
+  currents read through the strap gain a constant 0.26 mA, and kappa, fitted at two codes
+  on transistors, absorbs it. Fix: the planted fault feeds the output buffer (1 mA) from
+  the strap instead. The fit codes then fall to 0 and 1, and the error grows away from
+  them to -19.7% at code 18 (model_check at tt on a patched copy: model_err 19.69%).
+- Symptom: under that fault the first fit run did not settle (det - rep 0.1158 then
+  0.1148 V at code 0). Cause: the start, made from the strap's current, lay 65% above the
+  peak. Fix: an unsettled run is run once more from where it ended.
