@@ -99,8 +99,10 @@ would fail, and low where only the project's upkeep suffers.
      - A whole sign-off run would take 55 to 150 minutes on 2 cores.
      - At most 150 CPU-minutes a run. Cheap characterisation, few extracted devices,
        faults on short rows.
-     - doc/ci-time.md: each bench's runs x simulated ns x seconds. CI: CI (``.ci/run`` on a clean clone of bed0a03, 8 cores): 26:31 wall,
-       6408 CPU-s, with every row that CI ran before still in it.
+     - doc/ci-time.md: each bench's runs x simulated ns x seconds. CI (``.ci/run`` on a clean
+       clone of 4b246a5, 8 cores): 45:25 for ``make test``, the runs of cuelc.toml about
+       166 CPU-minutes, over the 150 aimed at (the trim bench's 21 runs take 3821 s). Open:
+       the trim's comparator bisection is the part to shorten.
    * - S1
      - high
      - A part is trimmed once at 1.8 V and 25 C and its code fused, but every search ran

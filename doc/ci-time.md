@@ -59,3 +59,38 @@ The longest run, hold at one corner, sets the floor with any number of cores. On
 the new run's bench CPU time, about 6500 s, would take about 55 minutes (an estimate from
 these figures; no 2-core run was made), inside the 120-minute limit, and the whole run is
 inside the 150 CPU-minutes of review R11.
+
+## Run with the model, the trim and the logic (commit 4b246a5)
+
+`.ci/run` on a clean clone of commit 4b246a5 in a `mktemp -d` folder (HOME empty, 8 cores)
+passed in 2725 s (45:25) for `make test`. `make mc` ran beside it at nice 19 from another
+clone, so this run did not have the machine to itself. Seconds below are each run's wall
+time from its command line to its log, from the run folders of that CI run.
+
+| bench | corners x samples | runs a corner x simulated ns | s a run | s, all runs |
+|---|---|---|---|---|
+| trim (new) | 3 x (nominal + 6 samples) | .dc, .op, .ac; 2 x 48 ns; 6 x 30 ns; 1 x 48 ns; Icarus search | 177 to 191 | 3821 |
+| model_check (new) | tt_1v8_25 | as trim's characterisation, then 14 x 48 ns | 529 | 529 |
+| logic (new) | no corners | Icarus: logic bench and reset test | under 1 | 0 |
+| flow (new) | no corners | the stock OpenROAD flow on 2 cores | 71 | 71 |
+| freq | 3 | 32 x 20 ns | 180 to 184 | 545 |
+| function | 3 | 1 x 702 ns | 348 to 352 | 1050 |
+| hold | 3 | 1 x 700 ns + 2 x 300 ns | 662 to 674 | 2000 |
+| settle | 3 | 6 x 50 ns + 1 x 660 ns | 257 to 263 | 781 |
+| comparator | 19 | as before | 19 to 24 | 398 |
+| trip | 18 | 1 x 960 ns | 27 to 30 | 519 |
+| detector, startup, pushing, buf, cmp_noise | as before | as before | 0 to 58 | 242 |
+
+| check of signoff/cuelc.toml | wall |
+|---|---|
+| spec (25 rows) | 1541 s |
+| faults (det_replica, logic_cmp_sense, top_buf_supply) | 728 s |
+
+The runs of cuelc.toml add up to about 9,960 s, about 166 CPU-minutes, above the 150 of
+review R11; the faults add about 700 s, most of it the model fault's model_check. Two
+runs set the floor with any number of cores: hold (674 s) and model_check (529 s, and again
+under the model fault). On 2 cores the whole run would take about 95 minutes from these
+figures (an estimate; no 2-core run was made), inside the 120-minute limit and over the
+30-minute aim. The trim bench is the largest share, and its six comparator runs are 180 of the
+324 ns that each sample simulates.
+
