@@ -91,7 +91,8 @@ signoff/pending then held one project item, the datasheet, which was generated f
 run and committed after it.
 
 Under mismatch (`make mc`, six fixed seeds a corner, doc/mc.md) the closed loop gives
-468.6 to 511.8 mV and the fused code 454.5 to 542.0 mV, and the trip's 3 sigma over 30
+468.6 to 511.8 mV, the trim on the model 469.1 to 512.5 mV and the fused code 454.5 to
+542.0 mV, and the trip's 3 sigma over 30
 seeds is 11.7 to 12.6 mV. The crossings of the specification's ranges are in
 doc/crossings.md.
 

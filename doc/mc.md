@@ -1,12 +1,19 @@
-# Mismatch: the closed loop, the fused code and the trip
+# Mismatch: the closed loop, the fused code, the trim on the model and the trip
 
 `make mc` runs fixed-seed mismatch samples (seeds 1 to N, MC_MM_SWITCH = 1) at the three
 locked corners side by side: the function bench (the search on transistors with the trim
-logic in the loop) and the hold bench (the code searched at 1.8 V and 25 C, fused, and held
-at 1.7 V, -40 C and 1.9 V, 105 C) with six samples, and the trip bench with 30. The core is
-simulated from its merged extraction, the other blocks from their schematics. Every sample's
-figures are collected in build/mc/samples.txt. The tables below are from the run of
-`make mc` started at commit b5b01b0, whose circuits, benches and layout script are those of the CI run at bed0a03 (later commits change comments, tests and documents only), on the circuit as committed with this file.
+logic in the loop), the hold bench (the code searched at 1.8 V and 25 C, fused, and held
+at 1.7 V, -40 C and 1.9 V, 105 C) and the trim bench (the search on the model, the picked
+code on transistors) with six samples, and the trip bench with 30. The core is simulated
+from its merged extraction, the other blocks from their schematics. Every sample's figures
+are collected in build/mc/samples.txt.
+
+The function, hold and trip tables below are from the run of `make mc` started at commit
+b5b01b0. The trim table is from `make mc` on a clean clone of commit 70c9298, run alone on
+the machine until its trip step, which shared the cores with a CI run; its function, hold
+and trip samples gave the same figures as the tables from b5b01b0, to the digits shown. An
+earlier `make mc` started at nice 19 beside a CI run failed: six hold samples at tt and
+two at ss stopped at signoff's 30-minute time-out while CI held the cores.
 
 ## Closed loop (function bench)
 
@@ -26,6 +33,30 @@ Every sample meets the limit. The least is 468.58 mV (ss_1v7_m40, sample 1). At 
 samples 4 and 5 end at code 4 (482 mV) and the others at code 5 (496 to 501 mV): the trip
 lies near code 5's amplitude there. At ss_1v7_m40 every sample ends at code 5, where
 code 6 would give about 491 mV (doc/crossings.md).
+
+## Trim on the model (trim bench)
+
+Limit 450 to 550 mV (rows amp_trim and amp_trim_mc judge these runs in CI, with the same
+seeds). Each run characterises its own chip in place, searches on the model and runs the
+picked code on transistors. Columns: code, model (mV), transistors (mV).
+
+| sample | tt_1v8_25 | ss_1v7_m40 | ff_1v9_105 |
+|---|---|---|---|
+| nominal | 5, 497.48, 498.10 | 5, 470.86, 470.84 | 4, 504.43, 505.93 |
+| 1 | 5, 495.90, 496.68 | 5, 469.16, 469.14 | 4, 503.28, 504.79 |
+| 2 | 5, 497.16, 497.74 | 5, 470.52, 470.43 | 4, 504.00, 505.59 |
+| 3 | 5, 497.45, 498.11 | 5, 470.93, 470.94 | 4, 504.42, 505.84 |
+| 4 | 5, 504.33, 504.97 | 5, 479.31, 479.25 | 4, 510.51, 511.49 |
+| 5 | 4, 482.93, 483.34 | 5, 480.95, 480.93 | 4, 511.42, 512.45 |
+| 6 | 5, 500.60, 501.24 | 5, 474.67, 474.69 | 4, 506.90, 508.42 |
+
+Every sample meets the limit; the least is 469.14 mV (ss_1v7_m40, sample 1), 0.9 mV below
+the stretch row's 470 mV, which judges only the nominal runs. The model's error at the
+picked code is 0.005 to 1.59 mV. At ss_1v7_m40 the search on the model ends at code 5 as
+the search on transistors does: the comparator's offset in the loop, measured in place
+(-2.7 to -3.7 mV at det over the nominal run and the six samples), puts the trip on the model near 487 mV,
+below code 6's amplitude. A sample of the trim bench is another chip than the same seed of
+the function bench (another netlist), so the two tables do not compare sample by sample.
 
 ## Fused code (hold bench)
 
