@@ -1,5 +1,3 @@
-# Shared by the command benches that simulate benches/lib/chip.spice (sourced, bash).
-
 # ONE NETLIST FOR EVERY RUN
 # chip.cir holds the whole circuit of one corner and sample; every deck includes it unchanged.
 chip_setup() {
