@@ -5,7 +5,7 @@ chip_setup() {
   dir=${SIGNOFF_DIR:-${1:?no SIGNOFF_DIR and no folder given}}
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
   search=$root/build/model/trim_on_model.vvp
-  [ -f "$search" ] || { echo "Error: $search is missing (make model-lib)" >&2; exit 1; }
+  [ -f "$search" ] || { echo "Error: $search is missing (make trim-model)" >&2; exit 1; }
   mkdir -p "$dir"
   cd "$dir"
   printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > .spiceinit
