@@ -94,3 +94,24 @@ figures (an estimate; no 2-core run was made), inside the 120-minute limit and o
 30-minute aim. The trim bench is the largest share, and its six comparator runs are 180 of the
 324 ns that each sample simulates.
 
+
+## Plan for the tuning benches (estimates made before they were written)
+
+The estimates scale the 4b246a5 run by simulated time: the core, coil and tank simulate
+at about 0.28 s a ns (freq: 32 x 20 ns in 180 s), the whole circuit at about 0.5 s a ns
+(function: 702 ns in 350 s), and a .ac over the 16 bands costs a few seconds. The band
+bank and varactor add a few devices, which we count at about 10% on every run.
+
+| bench | runs x simulated ns | CPU-s, all corners | change |
+|---|---|---|---|
+| band pick in every oscillator bench | 16 x .ac, one first transient reused | about 60 | new |
+| tune (3 corners and 5 crossings) | 32 x .ac, 1 x 20 ns, 1 x 70 ns staircase, 1 x 40 ns carry | about 350 | new |
+| phase_noise (tt) | 1 x 70 ns with impulses, 1 x 70 ns reference, 1 ps step | about 150 | new |
+| channels, on the trim bench | 2 x 48 ns picked-code runs at nominal, three corners | about 170 | new |
+| hold, channels | 2 x 150 ns held at the channel settings | about 450 | new |
+| trim comparator bisection | 6 x 30 ns to 6 x 17 ns, window +-6 to +-12 mV | -950 | shorter |
+| hold, held runs | 2 x 300 ns to 2 x 150 ns | -450 | shorter |
+| model_check | frequency at bands 0, 5, 7, 8, 10, 15 at three vtune, .ac with one offset transient | about 60 | new |
+
+With the 10% for the bank, the whole run would stay near 9,900 CPU-s (165 CPU-minutes),
+so these cuts alone do not reach 150 CPU-minutes; what the run took is recorded below.
