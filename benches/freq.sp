@@ -27,13 +27,18 @@ Xkick tp tn cuelc_kick
 * detector and buffer inputs
 Cl_tp tp 0 93f
 Cl_tn tn 0 93f
+.include lib/tuning.spice
 
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
-save v(tp) v(tn) i(vct) v(xdut.tail)
 let failures = 0
+
+* BAND FOR 2.45 GHZ AT VTUNE 0.85 V
+band_pick vband 2.45e9
+alterparam band = $&band_pick_band
+save v(tp) v(tn) i(vct) v(xdut.tail)
 
 * EACH CODE
 let c = 0
@@ -71,6 +76,17 @@ while c < 32
   meas tran vtl avg v(xdut.tail) from=16n to=20n
   meas tran vtmin min v(xdut.tail) from=16n to=20n
 
+  * the first transient's offset from the .ac may move the band once; code 0 runs again
+  if c = 0 & band_ran < 0 & osc_hz > 0
+    band_offset 2.45e9 $&osc_hz
+    if band_moved
+      echo "band moved from $&band_ran to $&band_pick_band: code 0 runs again"
+      alterparam band = $&band_pick_band
+      destroy all
+      continue
+    end
+  end
+
   let amp1 = osc_amp_first
   let amp2 = osc_amp_last
   let drift = osc_drift
@@ -100,5 +116,6 @@ end
 if failures > 0
   echo "Error: $&failures codes failed"
 end
+echo "band = $&band_pick_band"
 .endc
 .end

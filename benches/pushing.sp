@@ -30,11 +30,21 @@ Xkick tp tn cuelc_kick
 * detector and buffer inputs
 Cl_tp tp 0 93f
 Cl_tn tn 0 93f
+.include lib/tuning.spice
 
 .ic v(tp)={vdd + dv + v_ic/2} v(tn)={vdd + dv - v_ic/2}
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
+
+let vs_offset = vector(2)
+let vs_offset[0] = -0.05
+let vs_offset[1] = 0.05
+
+* BAND FOR 2.45 GHZ AT VTUNE 0.85 V
+* picked at the first supply and kept for both
+band_pick vband 2.45e9
+alterparam band = $&band_pick_band
 save v(tp) v(tn) i(vct)
 let fr = vector(2)
 let vs = vector(2)
@@ -42,8 +52,9 @@ let ok = 0
 
 * EACH SUPPLY
 let k = 0
-foreach offset -0.05 0.05
-  alterparam dv = $offset
+while k < 2
+  let offset = vs_offset[k]
+  alterparam dv = $&offset
   reset
   tran 5p 30n 0 5p
   let vd = v(tp) - v(tn)
@@ -51,6 +62,19 @@ foreach offset -0.05 0.05
   * peak, settling and frequency
   osc_settled vd 10n 20n 20n 30n 0.1 0.02
   osc_freq vd 12n 40
+
+  * the first run's offset from the .ac may move the band once; it runs again
+  if k = 0 & band_ran < 0
+    if osc_hz > 0
+      band_offset 2.45e9 $&osc_hz
+      if band_moved
+        echo "band moved from $&band_ran to $&band_pick_band"
+        alterparam band = $&band_pick_band
+        destroy all
+        continue
+      end
+    end
+  end
   let isup = -1
   meas tran isup avg i(vct) from=20n to=30n
 
@@ -58,10 +82,10 @@ foreach offset -0.05 0.05
   let amp2 = osc_amp_last
   let drift = osc_drift
   if amp1 < 0 | amp2 < 0 | osc_hz < 0 | isup < 0
-    echo "Error: supply offset $offset V: a measure found nothing (no oscillation in the window)"
+    echo "Error: supply offset $&offset V: a measure found nothing (no oscillation in the window)"
   else
     if osc_settled = 0
-      echo "Error: supply offset $offset V: not started and settled: peak $&amp1 V then $&amp2 V"
+      echo "Error: supply offset $&offset V: not started and settled: peak $&amp1 V then $&amp2 V"
     else
       let fr[k] = osc_hz
       let vs[k] = @vsup[dc]
@@ -76,6 +100,7 @@ foreach offset -0.05 0.05
   let k = k + 1
   destroy all
 end
+echo "band = $&band_pick_band"
 
 * PUSHING
 if ok < 2

@@ -42,11 +42,16 @@ Xkick tp tn cuelc_kick
 * detector and buffer inputs
 Cl_tp tp 0 93f
 Cl_tn tn 0 93f
+.include lib/tuning.spice
 
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
+
+* BAND FOR 2.45 GHZ AT VTUNE 0.85 V
+band_pick vband 2.45e9
+alterparam band = $&band_pick_band
 save v(tp) v(tn) v(iref)
 let codes = vector(7)
 let codes[0] = 0
@@ -70,6 +75,20 @@ while k < 6
   tran 5p 50n 0 5p
   let vd = v(tp) - v(tn)
   osc_settled vd 46n 48n 48n 50n 0.1 0.005
+
+  * the first run's offset from the .ac may move the band once; it runs again
+  if k = 0 & band_ran < 0
+    osc_freq vd 30n 40
+    if osc_hz > 0
+      band_offset 2.45e9 $&osc_hz
+      if band_moved
+        echo "band moved from $&band_ran to $&band_pick_band: the first reference runs again"
+        alterparam band = $&band_pick_band
+        destroy all
+        continue
+      end
+    end
+  end
   let amp1 = osc_amp_first
   let amp2 = osc_amp_last
   let drift = osc_drift
@@ -151,5 +170,6 @@ if failures > 0 | osc_worst < 0
 else
   echo "settle_mv = $&osc_worst"
 end
+echo "band = $&band_pick_band"
 .endc
 .end

@@ -21,11 +21,37 @@ Xkick tp tn cuelc_kick sigma={ksig}
 * detector and buffer inputs
 Cl_tp tp 0 93f
 Cl_tn tn 0 93f
+.include lib/tuning.spice
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
-save v(tp) v(tn) i(vct) v(xen.a)
-tran 5p 120n 0 5p
+
+* BAND FOR 2.45 GHZ AT VTUNE 0.85 V
+* The .ac sees the tank with the tail off (en rises at 2 ns). The run's offset may move the
+* band once, and the run is then repeated at the band picked.
+band_pick vband 2.45e9
+alterparam band = $&band_pick_band
+let run = 0
+while run < 2
+  reset
+  save v(tp) v(tn) i(vct) v(xen.a)
+  tran 5p 120n 0 5p
+  let vd = v(tp) - v(tn)
+  let run = 2
+  if band_ran < 0
+    osc_freq vd 100n 40
+    if osc_hz > 0
+      band_offset 2.45e9 $&osc_hz
+      if band_moved
+        echo "band moved from $&band_ran to $&band_pick_band: the start-up runs again"
+        alterparam band = $&band_pick_band
+        destroy all
+        let run = 1
+      end
+    end
+  end
+end
+echo "band = $&band_pick_band"
 let vd = v(tp) - v(tn)
 let itail = i(vct)
 let vhalf = @vsup[dc]/2

@@ -15,7 +15,7 @@ chip_setup() {
   {
     echo "* cuelc whole circuit, one sample"
     for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$dir/kit_cells.spice" \
-             "$root/spice/cuelc.spice" "$root"/benches/lib/{iref,detref,ibuf,clk,kick,mixer,chip}.spice; do
+             "$root/spice/cuelc_tune.spice" "$root/spice/cuelc.spice" "$root"/benches/lib/{iref,detref,ibuf,clk,kick,mixer,band,chip}.spice; do
       [ -f "$f" ] || { echo "Error: $f is missing" >&2; exit 1; }
       echo ".include $f"
     done
@@ -32,6 +32,7 @@ chip_deck() {
   echo "setcs sourcepath = ( \$sourcepath $root/benches/lib )"
   echo "let chip_vdd = $SIGNOFF_VDD"
   echo "let chip_iref = $iref"
+  [ -z "${chip_band:-}" ] || echo "alterparam band = $chip_band"
   cat
   echo ".endc"
   echo ".end"
@@ -55,6 +56,9 @@ chip_search() {
   chip_deck "characterisation in place" > char.sp <<<"chip_char"
   chip_run char
   grep '^model_param ' char.log | sed 's/^model_param //' > cuelc_params.txt
+  chip_band=$(awk '$1 == "chip_band" { print $2 }' char.log)
+  [[ $chip_band =~ ^[0-9]+$ ]] && [ "$chip_band" -le 15 ] \
+    || { echo "Error: char.log names no band (chip_band '$chip_band')" >&2; exit 1; }
   [ "$(wc -l < cuelc_params.txt)" -ge 100 ] || { echo "Error: too few model parameters in char.log" >&2; exit 1; }
   vvp -n "$search" +cuelc_params=cuelc_params.txt > search.log 2>&1 \
     || { tail -20 search.log; echo "Error: the search on the model failed" >&2; exit 1; }

@@ -3,11 +3,12 @@
 * mismatch in every run; analyses change only the parameters below.
 .param code=0 en_lvl=1 vbd_v=1.45 iref_add=0 vthr_v=1.632 clk_fall=50n
 .param vic=0 vtk=1.8 det_ic=0.7 ksig=2.78u kstep=10p
+.param band=0 vtune_v=0.85
 
 Vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-Xdut vdd 0 en clk b4 b3 b2 b1 b0 iref idet ibuf vbd vthr lop lon cmp tp tn cuelc
+Xdut vdd 0 en clk b4 b3 b2 b1 b0 k3 k2 k1 k0 vtune iref idet ibuf vbd vthr lop lon cmp tp tn cuelc
 
 * REFERENCES
 * iref_add steps the DAC's diode current for its V_GS at a second current
@@ -34,6 +35,12 @@ Xd1 b1_s b1 vdd 0 cuelc_drv
 Xd0 b0_s b0 vdd 0 cuelc_drv
 Ven en_s 0 {en_lvl*vdd}
 Xden en_s en vdd 0 cuelc_drv
+
+* BAND AND TUNING VOLTAGE
+* one source carries the band, so alter steps it in a .ac without a reset
+Vband band_v 0 {band}
+Xband band_v k3 k2 k1 k0 vdd 0 cuelc_band
+Xvtune vtune 0 cuelc_vtune v={vtune_v}
 
 * CLOCK, KICK AND LOADS
 * as lib/clk.spice, with the first fall at clk_fall

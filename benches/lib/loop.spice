@@ -1,3 +1,4 @@
+.include spice/cuelc_tune.spice
 .include spice/cuelc.spice
 .include benches/lib/iref.spice
 .include benches/lib/detref.spice
@@ -5,11 +6,12 @@
 .include benches/lib/clk.spice
 .include benches/lib/kick.spice
 .include benches/lib/mixer.spice
+.include benches/lib/band.spice
 
 Vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-Xdut vdd 0 en clk b4 b3 b2 b1 b0 iref idet ibuf vbd vthr lop lon cmp tp tn cuelc
+Xdut vdd 0 en clk b4 b3 b2 b1 b0 k3 k2 k1 k0 vtune iref idet ibuf vbd vthr lop lon cmp tp tn cuelc
 
 * REFERENCES
 Xiref iref vdd cuelc_iref
@@ -22,6 +24,13 @@ Xvthr vthr 0 detref_vthr
 Ven ens 0 pulse(0 {vdd} 10n 100p 100p 1 2)
 Ren ens en 50
 Xclk clk 0 clk10m
+
+* BAND AND TUNING VOLTAGE
+* band_pick alters vband; Iac is its probe of the tank and is zero in every transient
+Vband band_v 0 0
+Xband band_v k3 k2 k1 k0 vdd 0 cuelc_band
+Xvtune vtune 0 cuelc_vtune
+Iac tp tn dc 0 ac 1
 
 * KICK AND MIXER LOAD
 Xkick tp tn cuelc_kick

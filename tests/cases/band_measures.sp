@@ -49,13 +49,21 @@ bench_check pick_offset_up band_pick_band 8 0.1
 band_choose 2.45e9 -30e6
 bench_check pick_offset_down band_pick_band 6 0.1
 
+* OFFSET FROM A TRANSIENT
+* band 7 run at 2480 MHz: 32.91 MHz above its .ac, so band 8 is nearer 2.45 GHz
+band_choose 2.45e9 0
+band_offset 2.45e9 2480e6
+bench_check offset_band band_pick_band 8 0.1
+bench_check offset_moved band_moved 1 0.1
+bench_check offset_hz band_offset_hz 32.91e6 0.05e6
+
 * MISSING RESONANCE
 * a tank with no resonance in the window must leave no pick
 let band_f_ac = band_f_ac * 0 - 1
 band_choose 2.45e9 0
 bench_check no_resonance_no_pick band_pick_band -1 0.1
 
-if check_failures = 0 & check_passes = 8
+if check_failures = 0 & check_passes = 11
   echo "band_measures: PASS"
 else
   echo "band_measures: FAIL"
