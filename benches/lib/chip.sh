@@ -9,9 +9,9 @@ chip_setup() {
   mkdir -p "$dir"
   cd "$dir"
   printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > .spiceinit
-  awk '/^\.subckt sky130_fd_sc_hd__(inv_2|buf_2) /,/^\.ends/' \
+  awk '/^\.subckt sky130_fd_sc_hd__(inv_1|inv_2|buf_2) /,/^\.ends/' \
     "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > kit_cells.spice
-  [ "$(grep -c '^\.subckt' kit_cells.spice)" = 2 ] || { echo "Error: the kit's inv_2 and buf_2 were not found" >&2; exit 1; }
+  [ "$(grep -c "^\.subckt" kit_cells.spice)" = 3 ] || { echo "Error: the kit's inv_1, inv_2 and buf_2 were not found" >&2; exit 1; }
   {
     echo "* cuelc whole circuit, one sample"
     for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$dir/kit_cells.spice" \

@@ -40,6 +40,11 @@ bench_check band_f_7 band_f_ac[7] 2447.09e6 0.5e6
 bench_check band_f_8 band_f_ac[8] 2421.47e6 0.5e6
 bench_check band_f_15 band_f_ac[15] 2262.13e6 0.5e6
 
+* PARALLEL RESISTANCE
+* 370 ohm at every band
+bench_check band_r_0 band_rl_ac[0] 370 0.5
+bench_check band_r_15 band_rl_ac[15] 370 0.5
+
 * PICKS
 * 2.45 GHz is nearest band 7; a transient 30 MHz above its .ac moves the pick to band 8,
 * one 30 MHz below to band 6
@@ -63,7 +68,7 @@ let band_f_ac = band_f_ac * 0 - 1
 band_choose 2.45e9 0
 bench_check no_resonance_no_pick band_pick_band -1 0.1
 
-if check_failures = 0 & check_passes = 11
+if check_failures = 0 & check_passes = 13
   echo "band_measures: PASS"
 else
   echo "band_measures: FAIL"
