@@ -4,7 +4,7 @@ VLNG_DIR  := build/vlng
 VLNG_LIB  := $(VLNG_DIR)/cuelc_trim_wrap.so
 TRIM_SRC  := rtl/cuelc_trim_wrap.v rtl/cuelc_trim.sv
 TRIM_DECK := tests/cases/trim_bitorder.sp
-TRIM_SLIPS := trim_bitorder_reversed trim_clkrst_swapped
+TRIM_SLIPS := trim_bitorder_reversed trim_clkrst_swapped trim_band_before_fuse
 
 logic-lib: $(VLNG_LIB)
 

@@ -5,6 +5,8 @@ module cuelc_model (
     input  logic       en,
     input  logic [4:0] code,
     input  logic       clkb,         // comparator decides on its rise, holds between (SR latch)
+    input  logic [3:0] band,         // bank code k3..k0, 0 is the highest frequency
+    input  real        vtune,        // varactor control (V)
     output real        amp_v,        // tank differential peak at the present code, 0 when en = 0
     output real        freq_hz,
     output real        det_v,        // detector reading det - rep
@@ -12,13 +14,19 @@ module cuelc_model (
     output logic       tail_low,
     output logic       pair_triode,
     output logic       a_high,
-    output logic       valid
+    output logic       valid,
+    output logic       tune_outside  // band unknown or vtune outside 0.4 to 1.3 V
 );
 
   localparam int  CODES   = 32;
   localparam real PI      = 3.14159265358979323846;
   localparam real MARGIN  = 0.05;  // V, kept by the tail_low and pair_triode flags
   localparam real A_LIMIT = 0.8;   // the quadratic fundamental holds up to here
+  localparam int  BANDS   = 16;
+  localparam int  BITS    = 4;
+  localparam int  VAR_POINTS = 16;  // at most, from var_vtune_0 up
+  localparam real VTUNE_LOW  = 0.4;
+  localparam real VTUNE_HIGH = 1.3;
 
   // PARAMETER KEYS
   localparam int ISS        = 0;
@@ -43,10 +51,16 @@ module cuelc_model (
   localparam int DET_READ_2 = VDD + 16;
   localparam int THR_REP    = VDD + 17;
   localparam int CMP_OFFSET = VDD + 18;
-  localparam int KEYS       = VDD + 19;
+  localparam int C_FIXED    = VDD + 19;  // band keys from here on, optional
+  localparam int C_BIT      = C_FIXED + 1;
+  localparam int VAR_VTUNE  = C_BIT + BITS;
+  localparam int VAR_C      = VAR_VTUNE + VAR_POINTS;
+  localparam int R_L_BAND   = VAR_C + VAR_POINTS;
+  localparam int KEYS       = R_L_BAND + BANDS;
 
   string key_name [KEYS];
   real   value    [KEYS];
+  int    given_on [KEYS];  // line of each key in the file, 0 when absent
 
   // DERIVED CONSTANTS
   real pair_k, pair_vt;           // square law through codes 0 and 31
@@ -58,6 +72,9 @@ module cuelc_model (
   int  fit_code_1, fit_code_2;
   bit  loaded = 1'b0;
   int  revision = 0;              // counts loads and overrides
+  bit  has_tank = 1'b0;           // c_fixed, c_bit_N and the varactor points given
+  bit  has_loss = 1'b0;           // r_l_band_N given
+  int  var_points = 0;
 
   // KEY NAMES
   initial begin
@@ -85,6 +102,13 @@ module cuelc_model (
     key_name[DET_READ_2] = "det_read_2";
     key_name[THR_REP]    = "thr_rep";
     key_name[CMP_OFFSET] = "cmp_offset";
+    key_name[C_FIXED]    = "c_fixed";
+    for (int k = 0; k < BITS; k++) key_name[C_BIT + k] = $sformatf("c_bit_%0d", k);
+    for (int p = 0; p < VAR_POINTS; p++) begin
+      key_name[VAR_VTUNE + p] = $sformatf("var_vtune_%0d", p);
+      key_name[VAR_C + p]     = $sformatf("var_c_%0d", p);
+    end
+    for (int b = 0; b < BANDS; b++) key_name[R_L_BAND + b] = $sformatf("r_l_band_%0d", b);
     load_parameters();
   end
 
@@ -98,7 +122,6 @@ module cuelc_model (
   task automatic load_parameters();
     string path, line, body, name, extra;
     int    fd, fields, cut, line_number;
-    int    given_on [KEYS];
     real   number;
 
     if (!$value$plusargs("cuelc_params=%s", path))
@@ -142,17 +165,62 @@ module cuelc_model (
     end
     $fclose(fd);
 
-    for (int i = 0; i < KEYS; i++)
+    for (int i = 0; i < C_FIXED; i++)
       if (given_on[i] == 0) $fatal(1, "cuelc_model: %s: missing key %s", path, key_name[i]);
+
+    // BAND KEYS
+    // Each group is all or none. Without it the single c_tank or r_l applies at every band.
+    has_tank = group_given(C_FIXED, R_L_BAND);
+    if (has_tank) begin
+      for (int i = C_FIXED; i < VAR_VTUNE; i++)
+        if (given_on[i] == 0) missing_in_group(path, key_name[i], C_FIXED);
+      var_points = 0;
+      while (var_points < VAR_POINTS && given_on[VAR_VTUNE + var_points] != 0) var_points++;
+      for (int p = 0; p < VAR_POINTS; p++) begin
+        if (p < var_points && given_on[VAR_C + p] == 0)
+          missing_in_group(path, key_name[VAR_C + p], C_FIXED);
+        if (p >= var_points && (given_on[VAR_VTUNE + p] != 0 || given_on[VAR_C + p] != 0))
+          missing_in_group(path, key_name[VAR_VTUNE + var_points], C_FIXED);
+      end
+      if (var_points < 2)
+        missing_in_group(path, key_name[VAR_VTUNE + var_points], C_FIXED);
+    end
+    has_loss = group_given(R_L_BAND, KEYS);
+    if (has_loss)
+      for (int i = R_L_BAND; i < KEYS; i++)
+        if (given_on[i] == 0) missing_in_group(path, key_name[i], R_L_BAND);
 
     derive();
     loaded = 1'b1;
     revision++;
   endtask
 
+  function automatic bit group_given(input int from, input int to);
+    for (int i = from; i < to; i++)
+      if (given_on[i] != 0) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  task automatic missing_in_group(input string path, input string missing, input int from);
+    int seen;
+    seen = from;
+    while (given_on[seen] == 0) seen++;
+    $fatal(1, "cuelc_model: %s: missing key %s (%s is given on line %0d, so its group must be)",
+           path, missing, key_name[seen], given_on[seen]);
+  endtask
+
+  function automatic bit in_use(input int i);
+    if (i >= R_L_BAND) return has_loss;
+    if (i >= VAR_VTUNE) return has_tank && (i - VAR_VTUNE) % VAR_POINTS < var_points;
+    if (i >= C_FIXED) return has_tank;
+    return 1'b1;
+  endfunction
+
   // OVERRIDES
   task automatic set_parameter(input string name, input real number);
     if (key_index(name) < 0) $fatal(1, "cuelc_model: set_parameter: unknown key %s", name);
+    if (!in_use(key_index(name)))
+      $fatal(1, "cuelc_model: set_parameter: %s is not in the parameter file", name);
     value[key_index(name)] = number;
     derive();
     revision++;
@@ -219,6 +287,26 @@ module cuelc_model (
              value[FIT_AMP_1], value[FIT_AMP_2], fit_code_1);
     kappa_1 = kappa_fit(fit_code_1, value[FIT_AMP_1]);
     kappa_2 = kappa_fit(fit_code_2, value[FIT_AMP_2]);
+
+    if (has_tank) begin
+      for (int i = C_FIXED; i < VAR_VTUNE; i++)
+        if (value[i] <= 0.0) $fatal(1, "cuelc_model: %s must be positive", key_name[i]);
+      for (int p = 0; p < var_points; p++) begin
+        if (value[VAR_C + p] <= 0.0)
+          $fatal(1, "cuelc_model: %s must be positive", key_name[VAR_C + p]);
+        if (p > 0 && value[VAR_VTUNE + p] <= value[VAR_VTUNE + p - 1])
+          $fatal(1, "cuelc_model: %s = %g V is not above %s = %g V", key_name[VAR_VTUNE + p],
+                 value[VAR_VTUNE + p], key_name[VAR_VTUNE + p - 1], value[VAR_VTUNE + p - 1]);
+      end
+      if (value[VAR_VTUNE] > VTUNE_LOW || value[VAR_VTUNE + var_points - 1] < VTUNE_HIGH)
+        $fatal(1, "cuelc_model: var_vtune_0 to %s (%g to %g V) must span vtune %g to %g V",
+               key_name[VAR_VTUNE + var_points - 1], value[VAR_VTUNE],
+               value[VAR_VTUNE + var_points - 1], VTUNE_LOW, VTUNE_HIGH);
+    end
+    if (has_loss)
+      for (int b = 0; b < BANDS; b++)
+        if (value[R_L_BAND + b] <= 0.0)
+          $fatal(1, "cuelc_model: %s must be positive", key_name[R_L_BAND + b]);
   endtask
 
   // CLIPPED-SINUSOID LAW
@@ -226,8 +314,30 @@ module cuelc_model (
     return $sqrt(2.0 * iss(c) / pair_k);
   endfunction
 
+  // The fit amplitudes were taken with the tank of r_l, so kappa is fitted with r_l. Any
+  // band's amplitude then uses that band's r_l_band_N.
+  function automatic real law_d_with(input int c, input real load);
+    return PI * swing_at(c) / (iss(c) * load);
+  endfunction
+
+  function automatic real load_at(input int b);  // R_L
+    return has_loss ? value[R_L_BAND + b] : value[R_L];
+  endfunction
+
+  function automatic int present_band();
+    if ($isunknown(band)) begin
+      if (has_tank || has_loss) $fatal(1, "cuelc_model: band is unknown");
+      return 0;
+    end
+    return int'(band);
+  endfunction
+
+  function automatic real law_d_in(input int c, input int b);
+    return law_d_with(c, load_at(b));
+  endfunction
+
   function automatic real law_d(input int c);
-    return PI * swing_at(c) / (iss(c) * value[R_L]);
+    return law_d_in(c, present_band());
   endfunction
 
   function automatic bit has_root(input real d);
@@ -248,7 +358,7 @@ module cuelc_model (
       $fatal(1, "cuelc_model: fit amplitude %g V at code %0d is below V_s / sqrt(2) = %g V",
              amplitude, c, swing_at(c) / $sqrt(2.0));
     a = swing_at(c) / amplitude;
-    return law_d(c) / (2.0 * a - a ** 3 / 3.0);
+    return law_d_with(c, value[R_L]) / (2.0 * a - a ** 3 / 3.0);
   endfunction
 
   // Outside the fit codes kappa holds its nearer end value.
@@ -261,18 +371,55 @@ module cuelc_model (
     return kappa_1 + t * (kappa_2 - kappa_1);
   endfunction
 
-  function automatic real ratio_at(input int c);  // a = V_s / V_p
-    if (!has_root(law_d(c) / kappa_at(c))) return 0.0;
-    return cubic_root(law_d(c) / kappa_at(c));
+  function automatic real ratio_in(input int c, input int b);  // a = V_s / V_p
+    if (!has_root(law_d_in(c, b) / kappa_at(c))) return 0.0;
+    return cubic_root(law_d_in(c, b) / kappa_at(c));
+  endfunction
+
+  function automatic real amplitude_in(input int c, input int b);
+    if (!has_root(law_d_in(c, b) / kappa_at(c))) return 0.0;
+    return swing_at(c) / ratio_in(c, b);
+  endfunction
+
+  function automatic real ratio_at(input int c);
+    return ratio_in(c, present_band());
   endfunction
 
   function automatic real amplitude_at(input int c);
-    if (!has_root(law_d(c) / kappa_at(c))) return 0.0;
-    return swing_at(c) / ratio_at(c);
+    return amplitude_in(c, present_band());
+  endfunction
+
+  // TANK CAPACITANCE
+  // Outside the varactor's points the end segment is extended, and tune_outside is raised.
+  function automatic real varactor_at(input real v);
+    int p;
+    p = 0;
+    while (p < var_points - 2 && v > value[VAR_VTUNE + p + 1]) p++;
+    return value[VAR_C + p] + (v - value[VAR_VTUNE + p])
+           * (value[VAR_C + p + 1] - value[VAR_C + p])
+           / (value[VAR_VTUNE + p + 1] - value[VAR_VTUNE + p]);
+  endfunction
+
+  function automatic real capacitance_at(input int b, input real v);
+    real c;
+    if (!has_tank) return value[C_TANK];
+    c = value[C_FIXED] + varactor_at(v);
+    for (int k = 0; k < BITS; k++)
+      if (b[k]) c += value[C_BIT + k];
+    return c;
+  endfunction
+
+  function automatic real frequency_at(input int b, input real v);
+    if (capacitance_at(b, v) <= 0.0) return 0.0;
+    return 1.0 / (2.0 * PI * $sqrt(value[L_TANK] * capacitance_at(b, v)));
   endfunction
 
   function automatic real frequency();
-    return 1.0 / (2.0 * PI * $sqrt(value[L_TANK] * value[C_TANK]));
+    return frequency_at(present_band(), vtune);
+  endfunction
+
+  function automatic bit tune_outside_at(input real v);
+    return $isunknown(band) || v < VTUNE_LOW || v > VTUNE_HIGH;
   endfunction
 
   // VALIDITY FLAGS
@@ -304,10 +451,24 @@ module cuelc_model (
   endfunction
 
   // OUTPUTS
-  always @(en, code, revision) begin
-    if (!loaded || $isunknown(en) || $isunknown(code)) begin
+  bit  reported;        // tune_outside message given for reported_vtune
+  real reported_vtune;
+
+  always @(en, code, band, vtune, revision) begin
+    tune_outside = tune_outside_at(vtune);
+    if (loaded && tune_outside && (!reported || vtune != reported_vtune)) begin
+      if ($isunknown(band)) $display("cuelc_model: at %0t ns band is unknown", $time);
+      else
+        $display("cuelc_model: at %0t ns vtune = %g V is outside %g to %g V", $time, vtune,
+                 VTUNE_LOW, VTUNE_HIGH);
+    end
+    reported       = loaded && tune_outside;
+    reported_vtune = vtune;
+
+    if (!loaded || $isunknown(en) || $isunknown(code) || $isunknown(band)) begin
       amp_v       = 0.0;
-      freq_hz     = loaded ? frequency() : 0.0;
+      freq_hz     = !loaded || ($isunknown(band) && has_tank) ? 0.0
+                    : frequency_at($isunknown(band) ? 0 : int'(band), vtune);
       det_v       = loaded ? reading(0.0) : 0.0;
       tail_low    = 1'bx;
       pair_triode = 1'bx;

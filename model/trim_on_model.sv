@@ -13,7 +13,9 @@ module trim_on_model;
   logic [4:0] code, fuse_data;
   logic       busy, done, fuse_wr, cmp;
   real        amp_v, freq_hz, det_v;
-  logic       tail_low, pair_triode, a_high, valid;
+  logic       tail_low, pair_triode, a_high, valid, tune_outside;
+  logic [3:0] band = 4'd0;
+  real        vtune = 0.85;
   int         valid_codes;
 
   always #(PERIOD / 2.0) clk = ~clk;
@@ -26,6 +28,7 @@ module trim_on_model;
       .cmp       (cmp),
       .fuse_code (5'd0),
       .fuse_valid(1'b0),
+      .band      (band),
       .code      (code),
       .busy      (busy),
       .done      (done),
@@ -37,6 +40,8 @@ module trim_on_model;
       .en         (1'b1),
       .code       (code),
       .clkb       (clkb),
+      .band       (band),
+      .vtune      (vtune),
       .amp_v      (amp_v),
       .freq_hz    (freq_hz),
       .det_v      (det_v),
@@ -44,7 +49,8 @@ module trim_on_model;
       .tail_low   (tail_low),
       .pair_triode(pair_triode),
       .a_high     (a_high),
-      .valid      (valid)
+      .valid      (valid),
+      .tune_outside(tune_outside)
   );
 
   // TRIALS
@@ -55,9 +61,26 @@ module trim_on_model;
       $display("decision = %0d", cmp);
     end
 
+  // BAND AND VTUNE
+  // +cuelc_band=B and +cuelc_vtune=V, band 0 and 0.85 V when not given
+  initial begin
+    int given_band;
+    if ($value$plusargs("cuelc_band=%d", given_band)) begin
+      if (given_band < 0 || given_band > 15)
+        $fatal(1, "trim_on_model: +cuelc_band=%0d is not a band 0..15", given_band);
+      band = 4'(given_band);
+    end
+    void'($value$plusargs("cuelc_vtune=%g", vtune));
+  end
+
   // SEARCH
   initial begin
     wait (model.loaded);
+    #1;
+    if (tune_outside)
+      $fatal(1, "trim_on_model: band %0d, vtune %g V is outside the tuning range", band, vtune);
+    $display("model_band = %0d", band);
+    $display("model_vtune = %.3f", vtune);
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     @(negedge clk) start = 1'b1;

@@ -1,18 +1,21 @@
-cuelc_trim through d_cosim: bit order, trial sequence, fuse write, bypass and reset
+cuelc_trim through d_cosim: bit order, trial sequence, fuse write, bypass, reset and band correction
 
 * The comparator is scripted as cmp = (code > thr), latched on the clk fall like the
 * StrongARM on clkb. thr = 12.5 ends the first search at 12, thr = 19.5 the second at 19,
-* which reads 25 if the bits were reversed.
+* which reads 25 if the bits were reversed. After a reset a third search ends at 12, and two
+* band changes move the threshold to 14.5 and then 11.5, so the correction steps up to 15 and
+* back to 14, then down to 11.
 
 * BENCH SOURCES
 Vclk   clk   0 PULSE(0 1.8 50n 100p 100p 49.9n 100n)
-* rst_n: low to 120 ns; low again at 2420 ns (asynchronous reset in mid-search)
-Vrst   rst_n 0 PWL(0 0 120n 0 120.1n 1.8 2420n 1.8 2420.1n 0)
-* start pulses: seen at the rises at 250, 1050, 1950 (ignored: bypass) and 2250 ns
+* rst_n: low to 120 ns; low again from 2420 to 2520 ns (asynchronous reset in mid-search)
+Vrst   rst_n 0 PWL(0 0 120n 0 120.1n 1.8 2420n 1.8 2420.1n 0 2520n 0 2520.1n 1.8)
+* start pulses: seen at the rises at 250, 1050, 1950 (ignored: bypass), 2250 and 2650 ns
 Vstart start 0 PWL(0 0 220n 0 220.1n 1.8 320n 1.8 320.1n 0
 +                  1020n 0 1020.1n 1.8 1120n 1.8 1120.1n 0
 +                  1920n 0 1920.1n 1.8 2020n 1.8 2020.1n 0
-+                  2220n 0 2220.1n 1.8 2320n 1.8 2320.1n 0)
++                  2220n 0 2220.1n 1.8 2320n 1.8 2320.1n 0
++                  2620n 0 2620.1n 1.8 2720n 1.8 2720.1n 0)
 * fuse_valid high from 1820 to 2200 ns with fuse_code = 00011
 Vfv    fv    0 PWL(0 0 1820n 0 1820.1n 1.8 2200n 1.8 2200.1n 0)
 Vfc4   fc4   0 0
@@ -20,19 +23,25 @@ Vfc3   fc3   0 0
 Vfc2   fc2   0 0
 Vfc1   fc1   0 1.8
 Vfc0   fc0   0 1.8
+* band k3..k0: 0000, then 0100 at 3220 ns and 0001 at 3820 ns
+Vk3    k3    0 0
+Vk2    k2    0 PWL(0 0 3220n 0 3220.1n 1.8 3820n 1.8 3820.1n 0)
+Vk1    k1    0 0
+Vk0    k0    0 PWL(0 0 3820n 0 3820.1n 1.8)
 * comparator threshold in code units
-Vthr   thr   0 PWL(0 12.5 1000n 12.5 1000.1n 19.5)
+Vthr   thr   0 PWL(0 12.5 1000n 12.5 1000.1n 19.5 2500n 19.5 2500.1n 12.5
++                  3220n 12.5 3220.1n 14.5 3820n 14.5 3820.1n 11.5)
 
 * ANALOG TO DIGITAL
 .model a2d adc_bridge(in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p)
-Aa2d [clk rst_n start cmpa fv fc4 fc3 fc2 fc1 fc0]
-+    [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] a2d
+Aa2d [clk rst_n start cmpa fv fc4 fc3 fc2 fc1 fc0 k3 k2 k1 k0]
++    [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0 d_k3 d_k2 d_k1 d_k0] a2d
 
 * THE LOGIC
-* d_cosim lists each vector MSB first: din {clk rst_n start cmp fuse_valid fuse_code},
+* d_cosim lists each vector MSB first: din {clk rst_n start cmp fuse_valid fuse_code band},
 * dout {code busy done fuse_wr fuse_data}.
 .model trim d_cosim simulation="build/vlng/cuelc_trim_wrap.so" delay=100p
-Atrim [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
+Atrim [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0 d_k3 d_k2 d_k1 d_k0]
 +     [d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_done d_fwr d_fd4 d_fd3 d_fd2 d_fd1 d_fd0] trim
 
 * DIGITAL TO ANALOG, 0 / 1.8 V
@@ -54,7 +63,7 @@ Ad2ac [d_cmpq] [cmpa] d2a
 
 .control
 set noaskquit
-tran 0.5n 2500n
+tran 0.5n 4400n
 
 let fails = 0
 let nchk = 0
@@ -208,8 +217,51 @@ else
   let fails = fails + 1
 end
 
+* BAND CORRECTION
+* The rise after each band change registers it; each later rise acts on the decision made at
+* the fall before it, one code a clock.
+compose ts values 3240n 3340n 3440n 3540n 3640n 3740n 3940n 4040n 4140n 4240n 4340n
+compose ecode values 12 12 13 14 15 14 14 13 12 11 11
+compose ebusy values 0 1 1 1 1 0 1 1 1 1 0
+let k = 0
+while k < 11
+  let tk = ts[k]
+  let ec = ecode[k]
+  let eb = ebusy[k]
+  let vc = -1
+  let vb = -1
+  let vd = -1
+  meas tran vc find v(codev) at=$&tk
+  meas tran vb find v(busy) at=$&tk
+  meas tran vd find v(done) at=$&tk
+  let db = vb gt 0.9
+  let dd = vd gt 0.9
+  let tn = tk * 1e9
+  let nchk = nchk + 1
+  if abs(vc - ec) < 0.1 & abs(db - eb) < 0.1 & abs(dd + eb - 1) < 0.1
+    echo "PASS correction t = $&tn ns: code = $&vc busy = $&db done = $&dd (want $&ec, busy $&eb)"
+  else
+    echo "FAIL correction t = $&tn ns: code = $&vc busy = $&db done = $&dd (want $&ec, busy $&eb)"
+    let fails = fails + 1
+  end
+  let k = k + 1
+end
+
+* the corrections write no fuse and keep fuse_data
+let vf = -1
+let wmax = -1
+meas tran vf find v(fdv) at=4340n
+meas tran wmax max v(fwr) from=3260n to=4400n
+let nchk = nchk + 1
+if abs(vf - 12) < 0.1 & wmax < 0.2
+  echo "PASS corrections: fuse_data = $&vf, fuse_wr max $&wmax"
+else
+  echo "FAIL corrections: fuse_data = $&vf, fuse_wr max $&wmax (want 12, 0)"
+  let fails = fails + 1
+end
+
 echo "checks = $&nchk failures = $&fails"
-if fails = 0 & nchk = 19
+if fails = 0 & nchk = 31
   echo "trim_bitorder: PASS"
 else
   echo "trim_bitorder: FAIL"
