@@ -19,7 +19,7 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max [expr {$period / 2}] [get_ports cmp]
 set_input_delay -clock clk -min [expr {$period / 2}] [get_ports cmp]
 
-set system_inputs [get_ports {rst_n start fuse_valid fuse_code[*]}]
+set system_inputs [get_ports {rst_n start fuse_valid fuse_code[*] band[*]}]
 set_input_delay -clock clk -max [expr {$period * 0.2}] $system_inputs
 set_input_delay -clock clk -min 0 $system_inputs
 

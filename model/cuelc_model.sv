@@ -457,9 +457,9 @@ module cuelc_model (
   always @(en, code, band, vtune, revision) begin
     tune_outside = tune_outside_at(vtune);
     if (loaded && tune_outside && (!reported || vtune != reported_vtune)) begin
-      if ($isunknown(band)) $display("cuelc_model: at %0t ns band is unknown", $time);
+      if ($isunknown(band)) $display("cuelc_model: at %.1f ns band is unknown", $realtime);
       else
-        $display("cuelc_model: at %0t ns vtune = %g V is outside %g to %g V", $time, vtune,
+        $display("cuelc_model: at %.1f ns vtune = %g V is outside %g to %g V", $realtime, vtune,
                  VTUNE_LOW, VTUNE_HIGH);
     end
     reported       = loaded && tune_outside;

@@ -24,7 +24,8 @@ sed -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_1 /\1_swap /' \
     -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_2 /\1_1 /' \
     -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_swap /\1_2 /' \
     "$cases/law.params" > "$dir/swapped.params"
-for run in law:$cases/law.params swapped:$dir/swapped.params small_d:$cases/small_d.params; do
+for run in law:$cases/law.params swapped:$dir/swapped.params small_d:$cases/small_d.params \
+    band:$cases/band.params; do
   name=${run%%:*} params=${run#*:}
   model_case=$name; [ "$name" = swapped ] && model_case=law
   vvp -n "$dir/tb.vvp" +cuelc_params="$params" +model_case=$model_case > "$dir/$name.log" 2>&1
@@ -37,6 +38,11 @@ for run in law:$cases/law.params swapped:$dir/swapped.params small_d:$cases/smal
     fail "$name: exit $status, no PASS verdict (log: $dir/$name.log)"
   fi
 done
+for message in "vtune = 0.39 V is outside 0.4 to 1.3 V" "vtune = 1.4 V is outside 0.4 to 1.3 V" \
+    "band is unknown"; do
+  if grep -q "^cuelc_model: at .* $message$" "$dir/band.log"; then pass "band: message '$message'"
+  else fail "band: no message '$message' (log: $dir/band.log)"; fi
+done
 
 # BAD PARAMETER FILES
 # Each variant differs from law.params in one line and must stop the model at time zero.
@@ -46,10 +52,25 @@ sed 's/^l_tank .*/l_tank/' "$cases/law.params" > "$dir/no_value.params"
 { cat "$cases/law.params"; echo "vdd 1.7"; } > "$dir/twice.params"
 { cat "$cases/law.params"; echo "iss_32 4e-3"; } > "$dir/unknown_key.params"
 sed 's/^fit_code_2 .*/fit_code_2 0/' "$cases/law.params" > "$dir/fit_conflict.params"
+# The band cases differ from band.params in one line.
+sed '/^c_bit_2 /d' "$cases/band.params" > "$dir/missing_bit.params"
+sed '/^r_l_band_9 /d' "$cases/band.params" > "$dir/missing_band_load.params"
+sed '/^var_c_1 /d' "$cases/band.params" > "$dir/missing_var_c.params"
+{ cat "$cases/band.params"; echo "var_vtune_4 1.5"; } > "$dir/var_gap.params"
+sed 's/^var_vtune_2 .*/var_vtune_2 0.6/' "$cases/band.params" > "$dir/var_order.params"
+sed 's/^var_vtune_0 .*/var_vtune_0 0.5/' "$cases/band.params" > "$dir/var_span.params"
+sed 's/^c_bit_3 .*/c_bit_3 0/' "$cases/band.params" > "$dir/bit_zero.params"
 for run in "absent:cannot open parameter file" "missing_key:missing key r_l" \
     "garbled:unparsed line 'r_l 370 ohm'" "no_value:unparsed line 'l_tank', want a name and a number" \
     "twice:key vdd given twice" "unknown_key:unknown key iss_32" \
-    "fit_conflict:fit_amp_1 0.44 V and fit_amp_2 0.81 V at one code 0"; do
+    "fit_conflict:fit_amp_1 0.44 V and fit_amp_2 0.81 V at one code 0" \
+    "missing_bit:missing key c_bit_2 (c_fixed is given on line" \
+    "missing_band_load:missing key r_l_band_9 (r_l_band_0 is given on line" \
+    "missing_var_c:missing key var_c_1 (c_fixed is given on line" \
+    "var_gap:missing key var_vtune_3" \
+    "var_order:var_vtune_2 = 0.6 V is not above var_vtune_1 = 0.7 V" \
+    "var_span:var_vtune_0 to var_vtune_2 (0.5 to 1.3 V) must span vtune 0.4 to 1.3 V" \
+    "bit_zero:c_bit_3 must be positive"; do
   name=${run%%:*} message=${run#*:}
   vvp -n "$dir/tb.vvp" +cuelc_params="$dir/$name.params" +model_case=law > "$dir/$name.log" 2>&1
   status=$?
@@ -69,7 +90,8 @@ else
 fi
 
 # DELIBERATE TEST BUGS
-# Each is applied to a copy of model/, where the law case must run to its end and print FAIL.
+# Each is applied to a copy of model/, where the law or the band case must run to its end and
+# print FAIL.
 for patch in "$@"; do
   slip=$(basename "$patch" .patch)
   copy=$dir/$slip
@@ -82,6 +104,7 @@ for patch in "$@"; do
     fail "slip $slip: the bench does not build"; continue
   fi
   vvp -n "$copy/tb.vvp" +cuelc_params="$cases/law.params" +model_case=law > "$copy/run.log" 2>&1
+  vvp -n "$copy/tb.vvp" +cuelc_params="$cases/band.params" +model_case=band >> "$copy/run.log" 2>&1
   if grep -q '^cuelc_model_tb: FAIL$' "$copy/run.log"; then
     first=$(grep -m 1 '^FAIL ' "$copy/run.log")
     pass "slip $slip caught: $(grep -c '^FAIL ' "$copy/run.log") checks fail, first $first"

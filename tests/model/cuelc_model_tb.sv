@@ -7,8 +7,10 @@ module cuelc_model_tb;
   logic       en = 1'b0;
   logic [4:0] code = 5'd0;
   logic       clkb = 1'b0;
+  logic [3:0] band = 4'd0;
+  real        vtune = 0.85;
   real        amp_v, freq_hz, det_v;
-  logic       cmp, tail_low, pair_triode, a_high, valid;
+  logic       cmp, tail_low, pair_triode, a_high, valid, tune_outside;
 
   cuelc_model model (.*);
 
@@ -102,6 +104,17 @@ module cuelc_model_tb;
 
     // 1 / (2 pi sqrt(2 nH x 2 pF))
     check_real("frequency", model.frequency(), 2516460605.2, 1.0);
+
+    // without band keys the band and vtune move nothing
+    band  = 4'd9;
+    vtune = 1.2;
+    #1;
+    check_real("frequency at band 9, vtune 1.2 V, no band keys", model.frequency(), 2516460605.2,
+               1.0);
+    check_real("amplitude at code 15, band 9, no band keys", model.amplitude_at(15),
+               0.6170915140, 1e-9);
+    band  = 4'd0;
+    vtune = 0.85;
 
     // gain (0.265 - 0.125) / (0.7 - 0.3), offset 0.125 - 0.35 x 0.3
     check_real("detector gain", model.det_gain, 0.35, 1e-12);
@@ -201,6 +214,80 @@ module cuelc_model_tb;
     check_bit("a_high at code 5", model.a_high_at(5), 1'b0);
   endtask
 
+  // BAND CASE
+  // band.params: law.params with the bank, the varactor and r_l_band_N = 385 - 5 N ohm
+  task automatic band_case();
+    check_bit("band keys read", model.has_tank && model.has_loss, 1'b1);
+
+    // varactor: 0.3 pF at 0.4 V, 0.25 pF at 0.7 V, 0.15 pF at 1.3 V, straight between
+    check_real("varactor at 0.4 V", model.varactor_at(0.4), 0.30e-12, 1e-18);
+    check_real("varactor at 0.55 V", model.varactor_at(0.55), 0.275e-12, 1e-18);
+    check_real("varactor at 0.7 V", model.varactor_at(0.7), 0.25e-12, 1e-18);
+    check_real("varactor at 1.0 V", model.varactor_at(1.0), 0.20e-12, 1e-18);
+    check_real("varactor at 1.3 V", model.varactor_at(1.3), 0.15e-12, 1e-18);
+
+    // 1 / (2 pi sqrt(2 nH x C)), C = 1.5 pF + bits + varactor
+    check_real("frequency at band 0, 0.85 V (1.725 pF)", model.frequency_at(0, 0.85),
+               2709633694.19, 1.0);
+    check_real("frequency at band 5, 0.85 V (1.975 pF)", model.frequency_at(5, 0.85),
+               2532337485.79, 1.0);
+    check_real("frequency at band 1, 0.4 V (1.85 pF)", model.frequency_at(1, 0.4),
+               2616491146.89, 1.0);
+    check_real("frequency at band 2, 0.4 V (1.9 pF)", model.frequency_at(2, 0.4),
+               2581834104.84, 1.0);
+    check_real("frequency at band 15, 1.3 V (2.4 pF)", model.frequency_at(15, 1.3),
+               2297203730.92, 1.0);
+    // the carry from band 7 (2.075 pF) to band 8 (2.125 pF)
+    check_real("band step 7 to 8 at 0.85 V", model.frequency_at(7, 0.85)
+               - model.frequency_at(8, 0.85), 29238471.92, 1.0);
+
+    band  = 4'd5;
+    vtune = 0.85;
+    present(0, 1'b1);
+    check_real("freq_hz at band 5, 0.85 V", freq_hz, 2532337485.79, 1.0);
+    check_bit("tune_outside at band 5, 0.85 V", tune_outside, 1'b0);
+
+    // amplitude at code 0: kappa from r_l = 370 ohm, so band 3 (370 ohm) meets fit_amp_1
+    check_real("amplitude at code 0, band 3", model.amplitude_in(0, 3), 0.44, 1e-12);
+    check_real("amplitude at code 0, band 0 (385 ohm)", model.amplitude_in(0, 0), 0.4593603717,
+               1e-9);
+    check_real("amplitude at code 0, band 15 (310 ohm)", model.amplitude_in(0, 15),
+               0.3614951224, 1e-9);
+    band = 4'd15;
+    present(0, 1'b1);
+    check_real("amp_v at code 0, band 15", amp_v, 0.3614951224, 1e-9);
+    check_real("amplitude_at follows the band input", model.amplitude_at(0), 0.3614951224, 1e-9);
+
+    // vtune range, 0.4 to 1.3 V; outside, the end segment goes on
+    band = 4'd0;
+    vtune = 0.4;
+    #1;
+    check_bit("tune_outside at 0.4 V", tune_outside, 1'b0);
+    vtune = 1.3;
+    #1;
+    check_bit("tune_outside at 1.3 V", tune_outside, 1'b0);
+    vtune = 0.39;
+    #1;
+    check_bit("tune_outside at 0.39 V", tune_outside, 1'b1);
+    vtune = 1.4;
+    #1;
+    check_bit("tune_outside at 1.4 V", tune_outside, 1'b1);
+    check_real("freq_hz at 1.4 V, not held at 1.3 V (1.6333 pF)", freq_hz, 2784631432.98, 1.0);
+    check_real("amp_v at 1.4 V still given", amp_v, 0.4593603717, 1e-9);
+    vtune = 0.85;
+    #1;
+    check_bit("tune_outside back at 0.85 V", tune_outside, 1'b0);
+
+    band = 4'bx01x;
+    #1;
+    check_bit("tune_outside with band unknown", tune_outside, 1'b1);
+    check_real("amp_v with band unknown", amp_v, 0.0, 0.0);
+    check_real("freq_hz with band unknown", freq_hz, 0.0, 0.0);
+    band = 4'd0;
+    #1;
+    check_bit("tune_outside with band 0", tune_outside, 1'b0);
+  endtask
+
   // SMALL D CASE
   // k = 800 A/V^2 leaves d near 0.01, where V_p = (2/pi) I_ss R_L to a few parts in 1e7.
   task automatic small_d_case();
@@ -219,10 +306,11 @@ module cuelc_model_tb;
   // RUN
   initial begin
     if (!$value$plusargs("model_case=%s", model_case))
-      $fatal(1, "cuelc_model_tb: no case, give +model_case=law or small_d");
+      $fatal(1, "cuelc_model_tb: no case, give +model_case=law, band or small_d");
     wait (model.loaded);
     #1;
     if (model_case == "law") law_case();
+    else if (model_case == "band") band_case();
     else if (model_case == "small_d") small_d_case();
     else $fatal(1, "cuelc_model_tb: unknown case %s", model_case);
 
