@@ -157,7 +157,9 @@ by `make venv` (pinned in tools/datasheet-requirements.txt).
 | tp, tn | inout | RF, 2.45 GHz | tank nodes (the coil connects here) |
 
 cuelc_trim (rtl/cuelc_trim.sv): clk, rst_n (asynchronous, active low), start, cmp,
-fuse_code[4:0], fuse_valid in; code[4:0], busy, done, fuse_data[4:0], fuse_wr out.
+fuse_code[4:0], fuse_valid, band[3:0] (the PLL's band code k3..k0) in; code[4:0], busy,
+done, fuse_data[4:0], fuse_wr out. A change of band after a search or a fuse load starts the
+channel correction (doc/notes.md).
 
 ## Key parameters
 
@@ -227,7 +229,7 @@ largest term, and the trip's window row (trip) holds the detector-side terms tha
 |---|---|
 | spice/ | one subcircuit a file: cuelc_osc, cuelc_dac, cuelc_core, cuelc_coil, cuelc_det, cuelc_cmp, cuelc_buf, top cell cuelc |
 | layout/ | core.py draws cuelc_core with klayout.db; render.py makes doc/layout.png |
-| rtl/ | cuelc_trim.sv (the search), cuelc_trim_wrap.v (one-vector wrapper for d_cosim) |
+| rtl/ | cuelc_trim.sv (the search and the channel correction), cuelc_trim_wrap.v (one-vector wrapper for d_cosim) |
 | model/ | cuelc_model.sv (the real-number model), trim_on_model.sv (the search of cuelc_trim on the model) |
 | flow/ | the stock OpenROAD flow of cuelc_trim: run.sh, config.mk, cuelc_trim.sdc, corner_slack.tcl, report.py (reads the flow's reports) |
 | benches/ | plain ngspice decks, one a bench, and the command benches trim, model_check, logic and flow; benches/lib/ the bench-side sources, the whole-circuit netlist of the command benches (chip.spice) and the measurement scripts |

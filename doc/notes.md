@@ -106,8 +106,10 @@ core written before that section are schematic figures of the first cut.
   half a period (50 ns) to settle before the comparator evaluates on clkb.
 - fuse_valid = 1 bypasses the search: code follows fuse_code, done = 1, no fuse_wr.
   rst_n is asynchronous, active low, and clears every output.
+- A band code that differs from the one registered at the last search, fuse load or
+  correction starts the channel correction (see "Channel correction" below).
 - The d_cosim wrapper gives Verilator one input vector {clk, rst_n, start, cmp,
-  fuse_valid, fuse_code} and one output vector {code, busy, done, fuse_wr, fuse_data}.
+  fuse_valid, fuse_code, band} and one output vector {code, busy, done, fuse_wr, fuse_data}.
   A d_cosim bracket list starts at each vector's most significant bit.
 
 ## Design failures
@@ -985,11 +987,14 @@ flags are unknown and amp_v is 0.
 | en | in | 0 gives amp_v = 0 |
 | code[4:0] | in | tail code |
 | clkb | in | comparator clock, decides on its rise |
+| band[3:0] | in | bank code k3..k0 |
+| vtune | in, real | varactor control (V) |
 | amp_v | out, real | differential peak at the present code (V) |
 | freq_hz | out, real | oscillation frequency (Hz) |
 | det_v | out, real | det - rep (V) |
 | cmp | out | 1 when the amplitude is above target |
 | tail_low, pair_triode, a_high, valid | out | flags of the present code |
+| tune_outside | out | band unknown, or vtune outside 0.4 to 1.3 V |
 
 #### Parameter file
 
@@ -997,7 +1002,8 @@ The file is named by `+cuelc_params=PATH` and read at time zero, one `name value
 in SI units, with `#` starting a comment. The keys are iss_N, vtail_N and vtank_N for N = 0 to
 31, vdd, dac_vgs_lo, dac_i_lo, dac_vgs_hi, dac_i_hi, dac_i_nom, r_l, l_tank, c_tank,
 fit_code_1, fit_amp_1, fit_code_2, fit_amp_2, det_amp_1, det_read_1, det_amp_2, det_read_2,
-thr_rep and cmp_offset. vdd is read and kept but enters no equation. The model stops with
+thr_rep and cmp_offset. vdd is read and kept but enters no equation. The band keys, which
+are optional, are described under "The model's band terms" below. The model stops with
 `$fatal` and a message naming the file, line and key on a missing plusarg or file, a missing,
 repeated or unknown key, a line that is not one name and one number, a fit code that is not
 an integer 0 to 31, two fit amplitudes that differ at one code, a fit amplitude below
@@ -1008,7 +1014,8 @@ V_s / sqrt(2), equal detector amplitudes, and a square law whose current falls a
 | call | gives |
 |---|---|
 | amplitude_at(c), ratio_at(c), swing_at(c), kappa_at(c) | V_p, a, V_s and kappa at code c |
-| frequency() | Hz |
+| frequency() | Hz at the present band and vtune |
+| amplitude_in(c, b), ratio_in(c, b), frequency_at(b, v), capacitance_at(b, v), varactor_at(v), load_at(b) | the same at band b and vtune v, the tank's capacitance, the varactor's, and R_L |
 | tail_low_at(c), pair_triode_at(c), a_high_at(c), valid_at(c) | the flags at code c |
 | reading(v) | det - rep at amplitude v |
 | target_amplitude() | the amplitude at which cmp flips |
@@ -1016,6 +1023,7 @@ V_s / sqrt(2), equal detector amplitudes, and a square law whose current falls a
 | parameter_value(name) | a key's value |
 | set_parameter(name, value) | overrides one key and derives everything again |
 | pair_k, pair_vt, dac_k, dac_vt, dac_vdsat, det_gain, det_offset, loaded | derived values, and 1 once the file is read |
+| has_tank, has_loss | 1 when the file gives the bank and varactor keys, or the R_L of each band |
 
 Each set_parameter call derives everything again and checks it, so a sequence of overrides
 must stay consistent at every step (moving a fit point onto the other one's code with a
@@ -1033,23 +1041,27 @@ swapped file is law.params with every point 1 and point 2 exchanged, made by the
 and must give the same answers. small_d.params has k = 800 A/V^2, so d is near 0.01 and
 V_p must equal (2/pi) I_ss R_L within 1e-5.
 
-The bad parameter files are law.params with one line changed by the script, and each must
-end the run with a non-zero exit and the expected `$fatal` message. Each deliberate test bug
-is applied to a copy of model/ and the law case must run to its end and print FAIL.
+The bad parameter files are law.params or band.params with one line changed by the script,
+and each must end the run with a non-zero exit and the expected `$fatal` message. Each
+deliberate test bug is applied to a copy of model/, and the law or the band case must run to
+its end and print FAIL.
 
 Figures from `make model-test` (Icarus 13.0, the model alone, no corner):
 
 | case | result |
 |---|---|
-| law | 68 checks pass |
-| swapped | 68 checks pass |
+| law | 70 checks pass |
+| swapped | 70 checks pass |
 | small_d | 7 checks pass |
+| band | 30 checks pass, and the three range messages are printed |
 | absent file, missing r_l, `r_l 370 ohm`, `l_tank` with no value, vdd twice, iss_32, fit amplitudes 0.44 and 0.81 V both at code 0, no plusarg | each stops with its message, exit 1 |
-| model_swing_no_two (V_s = sqrt(I_ss / k)) | caught, 21 checks fail, first V_s at code 5 0.1591 against 0.225 V |
-| model_cubic_sign (kappa fit with + a^3/3) | caught, 26 checks fail, first the amplitude at fit code 0 0.4041 against 0.44 V |
+| missing c_bit_2, r_l_band_9 or var_c_1, var_vtune_4 with no point 3, var_vtune_2 below var_vtune_1, var_vtune_0 at 0.5 V, c_bit_3 of 0 | each stops with its message, exit 1 |
+| model_swing_no_two (V_s = sqrt(I_ss / k)) | caught, 27 checks fail, first V_s at code 5 0.1591 against 0.225 V |
+| model_cubic_sign (kappa fit with + a^3/3) | caught, 33 checks fail, first the amplitude at fit code 0 0.4041 against 0.44 V |
 | model_det_swapped (offset from det_read_1 and det_amp_2) | caught, 8 checks fail, first the offset -0.12 against 0.02 V |
+| model_bank_reversed (k0 takes c_bit_3's weight and k3 c_bit_0's) | caught, 5 checks fail, first the frequency at band 5 2.3858 against 2.5323 GHz |
 
-The closing line was `model-test: 14 passed, 0 failed`. The V_s slip drops the factor of 2
+The closing line was `model-test: 26 passed, 0 failed`. The V_s slip drops the factor of 2
 under the root, a factor of sqrt(2) in V_s. It does not move the fit codes (kappa absorbs
 it), so V_s, a and the codes between the fit codes catch it.
 
@@ -1060,8 +1072,11 @@ its inverse, two cycles of reset and one start pulse, and stops with `$fatal` wh
 not come 20 cycles after start. It prints each trial code and decision, model_code,
 model_amp_mv, the amplitude, frequency and validity of every code, and valid_codes.
 `make trim-model` builds build/model/trim_on_model.vvp, which runs as
-`vvp build/model/trim_on_model.vvp +cuelc_params=FILE`. With done never set, in a copy of
-rtl/cuelc_trim.sv, the top stopped with "no done within 20 cycles of start" and exit 1.
+`vvp build/model/trim_on_model.vvp +cuelc_params=FILE`. `+cuelc_band=B` and
+`+cuelc_vtune=V` set the model's band and vtune (band 0 and 0.85 V when not given, printed as
+model_band and model_vtune), and a setting outside the tuning range stops it. With done
+never set, in a copy of rtl/cuelc_trim.sv, the top stopped with "no done within 20 cycles
+of start" and exit 1.
 
 On the logic bench's typed file tests/cases/logic/trim.params (not a simulated corner; the
 typical design's 1.5 mA + 80 uA tail, R_L 373 ohm, 380.8 mV at code 0 and about 21 mV a
@@ -1088,10 +1103,11 @@ when the count is not 0 or the bench does not finish.
 
 | run | checks | failures |
 |---|---|---|
-| `make logic-bench` | 1221 | 0 |
-| same, with tests/faults/logic_cmp_sense.patch applied (`patch -p1`) to a copy of the tree | 1221 | 471 |
+| `make logic-bench` | 2024 | 0 |
+| same, with tests/faults/logic_cmp_sense.patch applied (`git apply`) to a copy of the tree, benches/logic | 2714 | 520 |
 
-The planted fault inverts the comparator's sense in rtl/cuelc_trim.sv. The first failures
+The channel cases are described under "Channel correction" below. The planted fault
+inverts the comparator's sense in rtl/cuelc_trim.sv. The first failures
 it gave were the second trial of the file's target (code 24 against 8) and the picked codes.
 Other slips, applied to copies of rtl/cuelc_trim.sv and not committed, were each caught:
 the trial bit shifted up instead of down (457 failures), start accepted while busy (37), a
@@ -1195,26 +1211,244 @@ place of the last, and the antenna or timing counts left out.
 tests/logic/cuelc_trim_reset_tb.sv runs in Icarus (iverilog -g2012). It holds rst_n low with
 every input known, releases it and runs a search for eight cycles. It then starts a second
 search, asserts rst_n in the middle of it with start, cmp, fuse_code and fuse_valid at x, and
-releases it and searches again with known inputs. Each check counts the output bits (code,
-busy, done, fuse_data, fuse_wr) that are not 0 or 1. Checks fall in the middle of clk's low
-half, and one follows each assertion by 1 ns to see the asynchronous clear.
+releases it and searches again with known inputs. Last, a search is followed by a band
+change, rst_n is asserted while the correction steps the code up with every input at x
+(band too), and after release a search and a correction run with known inputs. Each check
+counts the output bits (code, busy, done, fuse_data, fuse_wr) and the correction's state
+bits (band_q, fuse_q, correcting, first, step_up, corrected) that are not 0 or 1. The state
+is counted because Icarus takes an unknown condition as false, so an unreset band_q would
+never reach an output there. Checks fall in the middle of clk's low half, and one follows
+each assertion by 1 ns to see the asynchronous clear.
 
 `make logic-reset` fails unless the design gives reset_unknowns = 0, and it applies each
 tests/cases/reset_*.patch to a copy of the RTL and fails unless that copy gives unknowns.
 
 | run | reset_unknowns | checks |
 |---|---|---|
-| rtl/cuelc_trim.sv | 0 | 24 |
-| reset_fuse_data_unreset (fuse_data left out of the reset branch) | 55 | 24 |
+| rtl/cuelc_trim.sv | 0 | 55 |
+| reset_fuse_data_unreset (fuse_data left out of the reset branch) | 55 | 55 |
+| reset_band_unreset (band_q left out of the reset branch) | 24 | 55 |
 
-The slip's 55 are the five fuse_data bits at the four checks in reset and the seven after
-release until the first search writes them.
+The first slip's 55 are the five fuse_data bits at the four checks in reset and the seven
+after release until the first search writes them. The second slip's 24 are the four band_q
+bits at the four checks in reset and the two after release, until the start of the first
+search registers the band.
 
 ### Failures met
 
 - The first flow run with the per-corner hook stopped at the final report with STA-0564.
   report_units takes no output redirection, so it is now written into the report between
   sta::redirect_file_append_begin and sta::redirect_file_end.
+
+## Channel correction (cuelc_trim)
+
+A code fused at 2.45 GHz moves by about -30 to -47 mV at 2.402 GHz and +19 to +31 mV at
+2.480 GHz, because the coil's R_p falls as f^2 toward the low channels and the bank's loss
+grows as bands switch on. cuelc_trim therefore corrects its code whenever the PLL changes
+the band code, with the comparator already in the loop and no full search.
+
+### Operation
+
+- After a search or a fuse load (done = 1), a band code that differs from the registered
+  one (band_q) starts a correction. band_q is taken at the start of every search, at every
+  fuse load and at the start of every correction.
+- The rise that sees the new band registers it and raises busy (done falls). The code is
+  not moved at that rise, because the decision sampled there was made at the fall before
+  the band changed.
+- From the next rise on, each rise acts on the decision made at the fall before it, with
+  the search's timing: the code changes on the rise, settles for 50 ns, the comparator
+  decides on the fall and cmp is sampled at the next rise. The first decision sets the
+  direction (cmp = 1 steps down, cmp = 0 steps up), one LSB a clock.
+- Stepping down, the correction ends at the first code whose decision is 0. Stepping up,
+  the first decision of 1 steps the code back one LSB and ends. Either way the code ends,
+  as the search's does, at the largest code whose decision is 0.
+- It stops at 0 when cmp = 1 there, and at 31 when cmp = 0 there.
+- busy falls and done rises at the rise that ends it. A correction never writes the fuse,
+  so fuse_wr stays low and fuse_data keeps the searched result.
+
+| correction | rises after the one that registers the band | codes the tank sees |
+|---|---|---|
+| up by n LSBs | n + 2 | from the start code to the end code + 1 |
+| down by n LSBs | n + 1 | from the start code to the end code |
+| no change | 2 | the start code and one above it |
+| up to 31 from code c (saturated) | 32 - c | c to 31 |
+| down to 0 from code c (saturated) | c + 1 | c to 0 |
+
+The tank never sees more than one LSB above the end code, against the 16-code first trial
+of a search.
+
+### Why it starts from the fused code
+
+Each correction starts from the code in use. After a search or a fuse load that is the
+fused code, which is already within a code of the target at the band it was searched at,
+so a channel change costs one to three steps and the amplitude stays near 500 mV while the
+PLL relocks. Later corrections go on from the corrected code rather than jumping back to
+the fused one, so no step ever exceeds one LSB. The decision is monotonic in code, so the
+end code does not depend on where the correction starts.
+
+### Special cases
+
+- A band change while busy is acted on only after the search or correction has ended,
+  because a correction needs done. A search then ends and writes its fuse as before, and a
+  correction follows at the next rise. A correction that sees the band move half-way ends
+  at the flip it finds, and the next correction settles the code at the new band.
+- A start edge takes precedence over a pending band change, and the new search registers
+  the band. A start while a correction runs is ignored, as one during a search is.
+- While fuse_valid is high and no correction has moved the code, the code follows
+  fuse_code every cycle as before. A band change then corrects the code, and the corrected
+  code is kept while fuse_valid stays high (register corrected). A new rise of fuse_valid
+  reloads fuse_code and registers the band present.
+- The fuses hold no band, so a fused code is taken as right for the band present at its
+  load. The system must load the fuses with the band of the production search (the band
+  the PLL picks for 2.45 GHz) and let the PLL move the band only after that.
+- band is sampled on clk like start and fuse_valid, so it must be synchronous to clk. The
+  SDC gives it the system inputs' input delay (20 ns max, 0 min).
+
+| register | bits | holds |
+|---|---|---|
+| band_q | 4 | band at the last search start, fuse load or correction start |
+| fuse_q | 1 | fuse_valid one clock earlier, to see its rise |
+| correcting | 1 | a correction is running |
+| first | 1 | the next decision is the correction's first |
+| step_up | 1 | direction of the correction |
+| corrected | 1 | a correction has moved the code while fuse_valid is high |
+
+Every register is cleared by rst_n.
+
+### Tests and results
+
+The logic bench (tests/logic/cuelc_trim_tb.sv) runs the channel cases after all the earlier
+ones, with the model's band input driven together with the logic's. The home band is 7 at
+vtune 0.85 V (2.455 GHz in trim.params). For a channel the bench picks the band whose
+frequency at 0.85 V is nearest and the vtune that reaches the channel, and checks that the
+model flags neither. A band change is made 10 ns after a fall, so each decision sees one
+band only. Through every correction it checks each decision against the model's amplitude
+at that code and band, a step of at most one LSB a rise in the direction the decision
+asks, a first step at the rise after the registering one, busy high and done low until the
+end, no fuse write and fuse_data kept. At the end it checks the code against the highest
+code not above target at the new band, that the tank saw no code outside the start and end
+codes plus one, and that the code then holds for three cycles.
+
+| case | result (`make logic-bench`, tests/cases/logic/trim.params) |
+|---|---|
+| search at band 7, the file's target (508.5 mV) | code 6, 506.0 mV |
+| 2.402 GHz after the search: band 9, vtune 0.735 V | code 6 gives 482.3 mV there, corrected to 7 in 3 rises; back at band 7, 6 again |
+| 2.480 GHz after the search: band 6, vtune 0.833 V | code 6 gives 518.6 mV there, corrected to 5 in 2 rises; back at band 7, 6 again |
+| 2.402 to 2.480 GHz and back, directly | one correction each |
+| the same after a fuse load of code 6, fuse_valid held high | the same codes; the corrected code is kept while fuse_valid stays high, and a new rise of fuse_valid at band 9 loads 6 with no correction |
+| saturation at 31: code 28 searched at band 7, then band 15 | 31 in 4 rises, then held |
+| saturation at 0: code 2 searched at band 7, then band 0 | 0 in 3 rises, then held |
+| band 12 given after the second trial of a search | the search ends with one fuse write, then the correction |
+| band 9, then band 4 given after the second decision of that correction | the correction ends, and a second one ends at band 4's code |
+| a search after the corrections | picks as before, and no correction follows at the same band |
+
+The whole bench gave checks = 2024, failures = 0, and `taskset -c 4,5 signoff sim
+signoff/cuelc.toml logic` gave failures 0 of 2024 checks and reset_unknowns 0 of 55 checks
+(no corner). The channel moves of one code each come from typed estimates, not from a
+simulated corner.
+
+The d_cosim deck (tests/cases/trim_bitorder.sp) adds a third search after the reset (code
+12) and two band changes, with the scripted comparator's threshold moved to 14.5 and then
+11.5 codes. It checks the code, busy and done at the rise that registers each band and at
+every following rise (12, 12, 13, 14, 15, 14, then 14, 13, 12, 11, 11), and that neither
+correction writes the fuse. `make logic-cosim` passed with 31 checks. The planted slips
+were each caught: outputs reversed (26 checks fail), clk and rst_n swapped (28), and the
+band listed ahead of fuse_code (trim_band_before_fuse, 11, first the bypass loading 0 for 3).
+
+`taskset -c 4,5 make flow` (NUM_CORES 2, the stock flow with band added to the SDC's
+system inputs) routed the new RTL with no violation.
+
+| figure | value |
+|---|---|
+| violations (routing DRC, antenna nets, setup and hold counts) | 0 |
+| setup_slack_ns, worst of slow and fast | 2.218 (code[2] at slow; 3.951 at fast) |
+| hold_slack_ns, worst of slow and fast | 0.099 (trial[0] at fast; 0.854 at slow) |
+| cells after synthesis (synth_stat.txt) | 155 |
+| instances in the routed netlist other than fill, tap and decap | 217, of which 35 dlygate hold buffers |
+
+Setup is still bound by the 5 ns allowed to code after the rise, now with the incrementer
+and decrementer in front of the code register. The hold slack sits at the 0.1 ns repair
+margin less 1 ps.
+
+## The model's band terms
+
+The model gives the frequency from L and the tank's capacitance at the present band and
+vtune, and the amplitude from the R_L of the present band. The keys are optional, in two
+groups, and a file without them behaves as before (c_tank and r_l at every band).
+
+| key | unit | meaning |
+|---|---|---|
+| c_fixed | F | differential capacitance of the tank's fixed part |
+| c_bit_0 .. c_bit_3 | F | capacitance that bank bit k0 .. k3 adds when on |
+| var_vtune_0 .. var_vtune_N | V | varactor points, rising, N at most 15, spanning at least 0.4 to 1.3 V |
+| var_c_0 .. var_c_N | F | varactor capacitance at each point |
+| r_l_band_0 .. r_l_band_15 | ohm | tank parallel resistance at each band |
+
+- C = c_fixed + the c_bit of every bit that is on + the varactor's capacitance at vtune,
+  straight between points, and f = 1 / (2 pi sqrt(l_tank C)).
+- The tank group (c_fixed, c_bit_N, var_*) and the loss group (r_l_band_N) are each all or
+  none. A key missing from a group that is given stops the model with a message naming it
+  and the first key of the group that is given. Every capacitance and resistance must be
+  positive, the points must rise, and they must span 0.4 to 1.3 V.
+- r_l and c_tank stay required. r_l is the R_L of the tank with which the fit amplitudes
+  were taken, so kappa is fitted with r_l, and the amplitude at band b uses r_l_band_b with
+  that kappa. This takes the pair's current peaks (kappa) as independent of the band, which
+  model_check at the bands it runs will have to confirm.
+- tune_outside rises, and a message with the time is printed once for each new value, when
+  vtune is outside 0.4 to 1.3 V or band has an unknown bit. Nothing is clamped. Outside the
+  points the end segment is extended, so the frequency keeps moving, and the amplitude is
+  still given. With band unknown and band keys given, amp_v and freq_hz are 0, the validity
+  flags unknown, and a call such as amplitude_at() stops the run.
+- trim_on_model takes the band and vtune from `+cuelc_band` and `+cuelc_vtune`.
+
+The logic bench's tests/cases/logic/trim.params carries hand estimates from the tuning
+budgets, not a run. The band step of about 25 MHz at 2.45 GHz is 43 fF differential, so the
+bits are 43, 86, 172 and 344 fF. The varactor spans 64 fF (0.262, 0.230 and 0.198 pF at 0.4,
+0.85 and 1.3 V), so neighbouring bands overlap by about a third of a band's span. c_fixed is
+1.570 pF, so band 7 at 0.85 V gives c_tank (2.455 GHz), and C_max / C_min is 1.40. R_L is
+the coil's share (404 ohm at 2.455 GHz, as f^2) in parallel with the on bank capacitors and
+the varactor at Q 40, which makes band 7 equal to r_l (373 ohm) and runs from 451 ohm at
+band 0 to 313 ohm at band 15. Which way the varactor moves with vtune is an assumption
+until the varactor is built.
+
+The known answers are in tests/cases/model/band.params (law.params with a 1.5 pF fixed part,
+bits of 0.05, 0.1, 0.2 and 0.4 pF, varactor points 0.30, 0.25 and 0.15 pF at 0.4, 0.7 and
+1.3 V, and r_l_band_N = 385 - 5N ohm, so band 3 has r_l). They were computed outside the
+model, the amplitudes with a bisection root of the cubic.
+
+| check | value |
+|---|---|
+| frequency at band 0, 0.85 V (1.725 pF) | 2.709634 GHz |
+| frequency at band 5, 0.85 V (1.975 pF), also on freq_hz | 2.532337 GHz |
+| frequencies at bands 1 and 2, 0.4 V (the bit weights) | 2.616491 and 2.581834 GHz |
+| band step 7 to 8 at 0.85 V (the carry) | 29.238 MHz |
+| varactor at 0.55 and 1.0 V (inside each segment) | 0.275 and 0.200 pF |
+| amplitude at code 0, band 3 (r_l_band_3 = r_l) | 0.44 V, the fit amplitude |
+| amplitude at code 0, bands 0 and 15 | 0.45936 and 0.36150 V |
+| vtune 0.4 and 1.3 V, then 0.39 and 1.4 V | tune_outside 0, 0, then 1, 1 with a message |
+| frequency at 1.4 V (the end segment extended, 1.6333 pF) | 2.784631 GHz |
+| band 4'bx01x | tune_outside 1, amp_v 0, freq_hz 0, a message |
+| law.params at band 9 and 1.2 V | the same frequency and amplitudes as at band 0 |
+
+### Failures met
+
+- **The logic bench did not compile** (syntax error at a task's local variable). Cause:
+  `before` is a SystemVerilog keyword. Fix: the variable is named from_code.
+- **The model did not elaborate in Icarus** when a function took the array of key lines as
+  an argument. Cause: Icarus passes no unpacked array to a function. Fix: the array is a
+  module variable.
+- **A search right after a band change found code 7 at its first trial.** Cause: the band
+  change had started a correction, and the start came while it was busy, so it was ignored
+  as designed. Fix: the bench waits for the correction before it starts a search.
+- **The no-excursion check failed at code 31.** Cause: the end code + 1 was cast to 5 bits
+  and wrapped to 0. Fix: the check compares integers.
+- **The d_cosim deck reported a fuse write during the corrections.** Cause: the window began
+  before the third search's one-cycle fuse_wr ended. Fix: it begins after that pulse.
+- **The range message gave 5000 ns for 5 ns.** Cause: %t prints in the precision's unit
+  (ps). Fix: $realtime with %.1f.
+- **The planted logic fault and the model slips applied only with an offset and fuzz** once
+  the lines had moved. Fix: each was regenerated from the current file with its first
+  lines kept, so it applies cleanly with `git apply`.
 
 ## Datasheet generator
 
