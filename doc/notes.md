@@ -1355,6 +1355,11 @@ correction writes the fuse. `make logic-cosim` passed with 31 checks. The plante
 were each caught: outputs reversed (26 checks fail), clk and rst_n swapped (28), and the
 band listed ahead of fuse_code (trim_band_before_fuse, 11, first the bypass loading 0 for 3).
 
+benches/lib/loop.spice passes k3..k0 to the logic, tied to 0 V there until the band
+sources drive them. With it, `taskset -c 4,5 signoff sim signoff/cuelc.toml function
+--corner tt_1v8_25` (extracted core, 9 min 42 s) ended at code 5 with 497.66 mV, 2.4556 GHz
+and 5.758 mW, the figures of the run before the band input was added.
+
 `taskset -c 4,5 make flow` (NUM_CORES 2, the stock flow with band added to the SDC's
 system inputs) routed the new RTL with no violation.
 
@@ -1365,6 +1370,9 @@ system inputs) routed the new RTL with no violation.
 | hold_slack_ns, worst of slow and fast | 0.099 (trial[0] at fast; 0.854 at slow) |
 | cells after synthesis (synth_stat.txt) | 155 |
 | instances in the routed netlist other than fill, tap and decap | 217, of which 35 dlygate hold buffers |
+
+`taskset -c 4,5 signoff sim signoff/cuelc.toml flow` gave the same three figures in 1 min
+50 s of wall time.
 
 Setup is still bound by the 5 ns allowed to code after the rise, now with the incrementer
 and decrementer in front of the code register. The hold slack sits at the 0.1 ns repair
