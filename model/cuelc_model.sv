@@ -292,8 +292,9 @@ module cuelc_model (
       for (int i = C_FIXED; i < VAR_VTUNE; i++)
         if (value[i] <= 0.0) $fatal(1, "cuelc_model: %s must be positive", key_name[i]);
       for (int p = 0; p < var_points; p++) begin
-        if (value[VAR_C + p] <= 0.0)
-          $fatal(1, "cuelc_model: %s must be positive", key_name[VAR_C + p]);
+        // the characterisation counts the varactor from its least point, so one point is 0
+        if (value[VAR_C + p] < 0.0)
+          $fatal(1, "cuelc_model: %s must not be negative", key_name[VAR_C + p]);
         if (p > 0 && value[VAR_VTUNE + p] <= value[VAR_VTUNE + p - 1])
           $fatal(1, "cuelc_model: %s = %g V is not above %s = %g V", key_name[VAR_VTUNE + p],
                  value[VAR_VTUNE + p], key_name[VAR_VTUNE + p - 1], value[VAR_VTUNE + p - 1]);
