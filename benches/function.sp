@@ -16,6 +16,7 @@ band_pick vband 2.45e9
 let run = 0
 while run < 2
   alter vband dc = $&band_pick_band
+  alter @vband[pwl] = [ 0 $&band_pick_band 1 $&band_pick_band ]
   tran 5p 702n 0 5p
   let vd = v(tp) - v(tn)
   let run = 2

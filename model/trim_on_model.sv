@@ -73,6 +73,37 @@ module trim_on_model;
     void'($value$plusargs("cuelc_vtune=%g", vtune));
   end
 
+  // CHANNEL CORRECTION
+  logic [4:0] searched;
+  logic [3:0] search_band;
+  int         channel_band;
+
+  task automatic settle_correction(input string name);
+    @(negedge clk);
+    @(negedge clk);
+    for (int cycle = 0; !done; cycle++) begin
+      if (cycle >= CYCLE_LIMIT)
+        $fatal(1, "trim_on_model: the %s correction did not end within %0d cycles", name, CYCLE_LIMIT);
+      @(negedge clk);
+    end
+  endtask
+
+  task automatic channel(input string name, input int to_band);
+    if (to_band < 0 || to_band > 15)
+      $fatal(1, "trim_on_model: channel band %0d is not a band 0..15", to_band);
+    @(negedge clk) band = 4'(to_band);
+    settle_correction(name);
+    if (tune_outside)
+      $fatal(1, "trim_on_model: band %0d, vtune %g V is outside the tuning range", band, vtune);
+    $display("channel_%s_band = %0d", name, to_band);
+    $display("channel_%s_f_ghz = %.4f", name, 1e-9 * model.frequency());
+    $display("channel_%s_code = %0d", name, code);
+    $display("channel_%s_fused_model_mv = %.3f", name, 1e3 * model.amplitude_at(int'(searched)));
+    $display("channel_%s_model_mv = %.3f", name, 1e3 * model.amplitude_at(int'(code)));
+    @(negedge clk) band = search_band;
+    settle_correction(name);
+  endtask
+
   // SEARCH
   initial begin
     wait (model.loaded);
@@ -105,6 +136,20 @@ module trim_on_model;
       if (model.valid_at(c)) valid_codes++;
     end
     $display("valid_codes = %0d", valid_codes);
+
+    // TUNING TABLE
+    // vtune 0.4, 0.85 and 1.3 V: the ends and middle of its range
+    for (int b = 0; b < 16; b++)
+      for (int p = 0; p < 3; p++)
+        $display("model_tune %0d %.2f %.6e", b, 0.4 + 0.45 * p, model.frequency_at(b, 0.4 + 0.45 * p));
+
+    // CHANNELS
+    // +cuelc_channel_low=B and +cuelc_channel_high=B: the searched code is corrected at each
+    // band in turn, from and back to the search's band
+    searched = code;
+    search_band = band;
+    if ($value$plusargs("cuelc_channel_low=%d", channel_band)) channel("low", channel_band);
+    if ($value$plusargs("cuelc_channel_high=%d", channel_band)) channel("high", channel_band);
     $finish;
   end
 

@@ -60,7 +60,12 @@ chip_search() {
   [[ $chip_band =~ ^[0-9]+$ ]] && [ "$chip_band" -le 15 ] \
     || { echo "Error: char.log names no band (chip_band '$chip_band')" >&2; exit 1; }
   [ "$(wc -l < cuelc_params.txt)" -ge 100 ] || { echo "Error: too few model parameters in char.log" >&2; exit 1; }
-  vvp -n "$search" +cuelc_params=cuelc_params.txt > search.log 2>&1 \
+  chip_band_low=$(awk '$1 == "chip_band_low" { print $2 }' char.log)
+  chip_band_high=$(awk '$1 == "chip_band_high" { print $2 }' char.log)
+  [[ $chip_band_low =~ ^[0-9]+$ && $chip_band_high =~ ^[0-9]+$ ]] \
+    || { echo "Error: char.log names no channel bands" >&2; exit 1; }
+  vvp -n "$search" +cuelc_params=cuelc_params.txt +cuelc_band="$chip_band" \
+    +cuelc_channel_low="$chip_band_low" +cuelc_channel_high="$chip_band_high" > search.log 2>&1 \
     || { tail -20 search.log; echo "Error: the search on the model failed" >&2; exit 1; }
   model_code=$(chip_value model_code search.log)
   model_mv=$(chip_value model_amp_mv search.log)

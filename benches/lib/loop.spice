@@ -26,8 +26,9 @@ Ren ens en 50
 Xclk clk 0 clk10m
 
 * BAND AND TUNING VOLTAGE
-* band_pick alters vband; Iac is its probe of the tank and is zero in every transient
-Vband band_v 0 0
+* band_pick alters vband's dc level, a transient its pwl; Iac is the .ac probe of the tank and
+* is zero in every transient
+Vband band_v 0 dc 0 pwl(0 0 1 0)
 Xband band_v k3 k2 k1 k0 vdd 0 cuelc_band
 Xvtune vtune 0 cuelc_vtune
 Iac tp tn dc 0 ac 1
