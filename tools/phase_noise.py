@@ -124,6 +124,28 @@ def harmonic_power(wave):
     return power
 
 
+# CYCLOSTATIONARY SOURCES
+def pair_densities(conductance, scale):
+    # Each conductance is (gm, gm + gmbs + gds) over a period. With the tail a current source,
+    # a device's channel noise reaches the tank as the share that the other device carries.
+    total = conductance[0][1] + conductance[1][1]
+    if np.any(total <= 0):
+        raise MeasureError("the pair conducts nothing at some phase")
+    return [scale * conductance[index][0] * (conductance[1 - index][1] / total) ** 2 for index in (0, 1)]
+
+
+def tail_noise(gamma, conductance, densities):
+    # Tail noise splits as the pair's conductances and drives the tank with half the
+    # difference. densities: at the offset, then at f0 to 4 f0 (used for every higher harmonic).
+    total = conductance[0][1] + conductance[1][1]
+    if np.any(total <= 0):
+        raise MeasureError("the pair conducts nothing at some phase")
+    steering = (conductance[0][1] - conductance[1][1]) / (2 * total)
+    power = harmonic_power(gamma * steering)
+    density = np.array([densities[min(order, len(densities) - 1)] for order in range(len(power))])
+    return np.sum(power * density), power[0] * density[0], steering
+
+
 # ISF AND NOISE
 def isf(ref, imp, params):
     period = need(params, "period", "the log")
@@ -244,6 +266,7 @@ def measure(args):
         loss += tune_conductance * amplitude ** 2 / 2
 
     pair_gamma = None
+    tail_offset = None
     if args.pair:
         noise = read_values(args.noise, "pn_noise")
         pair_gamma = need(noise, "pair_sid", "the noise log") / (kt4 * need(noise, "pair_gm", "the noise log"))
@@ -251,19 +274,13 @@ def measure(args):
         for device in args.pair:
             parts = [fold(time, column(ref, f"@{device}[{term}]", ref_path), steady) for term in ("gm", "gmbs", "gds")]
             conductance.append((parts[0], parts[0] + parts[1] + parts[2]))
-        total = conductance[0][1] + conductance[1][1]
-        if np.any(total <= 0):
-            raise MeasureError("the pair conducts nothing at some phase")
-        # a device's channel noise reaches the tank as the share the other device carries
-        for index, label in ((0, "pair_one"), (1, "pair_two")):
-            density = kt4 * pair_gamma * conductance[index][0] * (conductance[1 - index][1] / total) ** 2
-            sources.append((label, np.mean(gamma ** 2 * density), np.max(density), density / np.max(density)))
-        # tail noise splits as the pair's conductances; its odd part drives the tank
-        steering = (conductance[0][1] - conductance[1][1]) / (2 * total)
+        for index, density in enumerate(pair_densities(conductance, kt4 * pair_gamma)):
+            sources.append((f"pair_{('one', 'two')[index]}", np.mean(gamma ** 2 * density), np.max(density),
+                            np.sqrt(density / np.max(density))))
         tail = [need(noise, f"tail_{order}", "the noise log") for order in range(5)]
-        power = harmonic_power(gamma * steering)
-        density = np.array([tail[min(order, 4)] for order in range(len(power))])
-        sources.append(("tail", np.sum(power * density), tail[2], np.abs(steering) / np.max(np.abs(steering))))
+        value, at_offset, steering = tail_noise(gamma, conductance, tail)
+        sources.append(("tail", value, tail[2], np.abs(steering) / np.max(np.abs(steering))))
+        tail_offset = at_offset / value
 
     scale = 2 * q_max ** 2 * (2 * np.pi * args.offset) ** 2
     total = sum(item[1] for item in sources)
@@ -286,7 +303,7 @@ def measure(args):
                ("baseline_pct", baseline_share * 100), ("coil_series_ohm", resistance),
                ("tune_loss_us", tune_conductance * 1e6)]
     if pair_gamma is not None:
-        figures.append(("pair_gamma", pair_gamma))
+        figures += [("pair_gamma", pair_gamma), ("tail_at_offset_pct", tail_offset * 100)]
     for name, value, density, shape in sources:
         figures.append((f"gamma_eff_rms_{name}", math.sqrt(np.mean((gamma * shape) ** 2))))
         figures.append((f"density_{name}_a2hz", density))

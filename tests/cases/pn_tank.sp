@@ -3,17 +3,24 @@ cuelc pn_tank: ideal tank on a cubic negative resistor, the phase-noise bench's 
 .temp 27
 
 * TANK
-* 2 nH with 2.56 ohm in series and 2.11 pF: 2.450 GHz, Q 12, like the coil and core
-.param ind=2n cap=2.11p rser=2.56
-* g1 twice the tank loss R_s C/L; g3 sets the peak to sqrt(4 (g1 - R_s C/L)/(3 g3)) = 0.5 V
-.param gloss={rser*cap/ind} g1={2*gloss} g3={4*gloss/(3*0.25)}
+* 2 nH with 0.616 ohm in series and 2.11 pF: 2.450 GHz, Q 50. The series loss turns Gamma
+* by about 1/Q, so Q is higher than the coil's to keep Gamma a plain cosine.
+.param ind=2n cap=2.11p rser=0.616 peak=0.5
+* g1 four times the tank loss R_s C/L; g3 for the peak, from peak^2 = 4 (g1 - R_s C/L)/(3 g3)
+.param gloss={rser*cap/ind} g1={4*gloss} g3={4*(g1 - gloss)/(3*peak*peak)}
 Lt tp nl {ind}
 Rt nl tn {rser}
 Ct tp tn {cap}
 Bneg tp tn I = -{g1}*v(tp,tn) + {g3}*v(tp,tn)*v(tp,tn)*v(tp,tn)
-* DC reference for the floating tank; 1 Mohm a side is 0.07% of the tank's loss
+* DC reference for the floating tank; 1 Mohm a side is 0.3% of the tank's loss
 Rdcp tp 0 1meg
 Rdcn tn 0 1meg
+
+* SUPPLY
+* 1 mA from 1.8 V, the power that the figure of merit reads
+Vsup vdd 0 1.8
+Vsense vdd load 0
+Rload load 0 1.8k
 
 * IMPULSES
 .param pn_q=0 pn_t0=1n pn_dt=1n
@@ -22,14 +29,9 @@ Xpn tp tn cuelc_pn_impulses q={pn_q} t0={pn_t0} dt={pn_dt}
 .ic v(tp)=0.25 v(tn)=-0.25
 
 .control
-setcs sourcepath = ( $sourcepath ../../benches/lib )
+setcs sourcepath = ( $sourcepath benches/lib )
 set num_threads=1
-save v(tp) v(tn) v(nl) i(lt)
-set pn_write = ( v(tp) v(tn) v(nl) lt#branch )
-pn_isf 165n 1p 10n 20 10f
-echo "pn_tank_param ind = 2e-9"
-echo "pn_tank_param cap = 2.11e-12"
-echo "pn_tank_param rser = 2.56"
-echo "pn_tank_param temp = 27"
+set pn_write = ( v(tp) v(tn) v(nl) lt#branch vsense#branch )
+pn_isf 165n 2p 10n 20 10f
 .endc
 .end
