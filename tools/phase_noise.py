@@ -304,6 +304,8 @@ def measure(args):
                ("tune_loss_us", tune_conductance * 1e6)]
     if pair_gamma is not None:
         figures += [("pair_gamma", pair_gamma), ("tail_at_offset_pct", tail_offset * 100)]
+        tail_value = next(item[1] for item in sources if item[0] == "tail")
+        figures.append(("src_tail_harmonics_dbc", 10 * math.log10(tail_value * (1 - tail_offset) / scale)))
     for name, value, density, shape in sources:
         figures.append((f"gamma_eff_rms_{name}", math.sqrt(np.mean((gamma * shape) ** 2))))
         figures.append((f"density_{name}_a2hz", density))
@@ -329,12 +331,27 @@ def measure(args):
 
 
 # PAIR DEVICES IN THE NETLIST
-def pair_devices(path, top="cuelc_core"):
+def netlist_lines(path, depth=0):
+    # a schematic's .include lines are followed, so cuelc_osc is found inside cuelc_core
     try:
         with open(path) as handle:
             lines = logical_lines(handle.read())
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and depth < 4:
+            name = words[1].strip("'\"")
+            found += netlist_lines(os.path.join(os.path.dirname(path), name) if not os.path.isabs(name) else name,
+                                   depth + 1)
+        else:
+            found.append(line)
+    return found
+
+
+def pair_devices(path, top="cuelc_core"):
+    lines = netlist_lines(path)
     cells, name = {}, None
     for line in lines:
         words = line.split()
@@ -415,6 +432,9 @@ def main():
         print(f"{name} = {value:.6g}")
     if not args.tune:
         print("note: bank and varactor loss not in the tank (no cuelc_tune in the netlist), counted as 0")
+    if args.pair:
+        print("note: pair gamma from .noise of one device at the crossing; Leeson with F = 1 + gamma "
+              "(the tank's loss and the pair's channel noise), the loaded Q and carrier power from the tank's loss")
     for check in checks:
         print(f"Error: {check}", file=sys.stderr)
     return 1 if checks else 0
