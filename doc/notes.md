@@ -1390,3 +1390,138 @@ model_check took 583 s.
 - Symptom: under that fault the first fit run did not settle (det - rep 0.1158 then
   0.1148 V at code 0). Cause: the start, made from the strap's current, lay 65% above the
   peak. Fix: an unsettled run is run once more from where it ended.
+
+## Phase noise
+
+We estimate the phase noise at 1 MHz offset by the impulse sensitivity function (Hajimiri
+and Lee, "A General Theory of Phase Noise in Electrical Oscillators", the sections on the
+impulse sensitivity function and on cyclostationary noise sources). The bench,
+benches/phase_noise, runs the core on the coil at the trimmed code (code 5 at tt_1v8_25)
+as the pushing bench does, and judges the own row pn_1mhz (at most -110 dBc/Hz, typical
+only; the goal is -118). `signoff sim signoff/cuelc.toml phase_noise --corner tt_1v8_25`
+runs it.
+
+### Method
+
+- One reference transient with no impulse, then one transient with 18 charge impulses
+  between tp and tn (benches/lib/pn_isf, benches/lib/pn_impulses.spice). The impulse times
+  come from the reference's mean period: sixteen of 10 fC each at phases 0, 1/16, ... 15/16
+  of a period, then 20 fC and -10 fC at the phases of the first two, which check linearity.
+  Impulses are 20 periods and 1/16 apart, so each amplitude disturbance has decayed (time
+  constant about 1.7 ns) before the next.
+- tools/phase_noise.py matches each rising zero crossing of v(tp) - v(tn) in the impulse
+  run with the reference's. An impulse's phase shift is the change of the mean offset over
+  the last 4 periods before the next impulse, and its phase is read from the impulse run's
+  own crossings. Gamma = q_max x shift / charge. A harmonic fit (up to the 7th) of the 16
+  points gives Gamma(phi) on 256 phases.
+- q_max is half the peak-to-peak charge that the coil's differential current carries over a
+  period, folded over every period of the reference.
+- The run fails when 2q or -q give a Gamma more than 5% of the peak away from q, when an
+  impulse's phase still moves by more than 5% of the peak shift in its last 4 periods, or
+  when the runs differ by more than 2% of it before the first impulse.
+
+| source | density | noise-modulating function |
+|---|---|---|
+| coil | 4kT (R_p + R_n) (I_1/V_1)^2: each resistor's R from v x i in the reference (so the temperature coefficient is in), the series loss as a parallel conductance at f0 through the fundamental coil current I_1 and tank voltage V_1 | none |
+| bank and varactor | 4kT G, G the power into cuelc_tune over V_1^2/2 (`--tune`) | none |
+| pair, each device | 4kT gamma gm(phi), gamma from .noise of one pair device where both carry the tail current equally | its noise reaches the tank as the other device's share, g_s,other/(g_s1 + g_s2) with g_s = gm + gmbs + gds, all from the device's operating point saved over the reference |
+| tail | .noise of the DAC's schematic with its output held at the run's mean tail voltage, at 1 MHz and at f0 to 4 f0 | half the difference of the pair's shares; Gamma x that function is split into harmonics, the DC term taking the density at the offset and harmonic n the density at n f0 |
+
+L(1 MHz) = 10 log10( sum_i mean(Gamma_eff,i^2) S_i / (2 q_max^2 (2 pi 1 MHz)^2) ). The
+figure of merit takes the core's power (centre-tap current plus iref, times vdd). Leeson's
+estimate uses the loaded Q and the carrier power from the tank's loss in the run and
+F = 1 + gamma, the tank's loss plus the pair's channel noise in the switching limit.
+
+The bank and varactor are not in the netlist yet, so their term is 0 and the output says
+so. When cuelc_tune is in, pn.sp gets `Xtune tp_t tn_t k3 k2 k1 k0 vtune vdd 0 cuelc_tune`
+behind two 0 V probes from tp and tn, the band bits as cuelc_bit lines and vtune at 0.85 V,
+the probes' branch currents join pn_write, and the tool is called with `--tune`.
+
+### Figures at typical
+
+`signoff sim signoff/cuelc.toml phase_noise --corner tt_1v8_25`, extracted core, schematic
+coil, code 5:
+
+| figure | value |
+|---|---|
+| f0, differential peak | 2.4504 GHz, 502.9 mV |
+| q_max; impulse charge | 1057 fC; 0.95% of it |
+| Gamma_rms; peak; DC | 0.733; 1.016; 0.004 |
+| linearity (2q, -q against q) | 0.28%, 0.48% of the peak |
+| settling; runs apart before the first impulse | 0.98%; 0.34% of the peak shift |
+| coil series resistance at 25 C | 2.542 ohm |
+| pair gamma | 1.20 |
+| coil | -125.74 dBc/Hz (8.4%) |
+| pair, each device | -130.5 dBc/Hz (2.8% each), Gamma_eff,rms 0.354 |
+| tail | -115.65 dBc/Hz (86%), of which 83% through the DC term at 1 MHz; -123.5 dBc/Hz from f0 and its harmonics |
+| bank and varactor | 0 (not in the netlist) |
+| pn_1mhz_dbc | -114.99 dBc/Hz |
+| core power; fom_dbc | 3.471 mW; -177.4 dBc/Hz |
+| loaded Q; carrier power; leeson_1mhz_dbc | 12.16; 0.336 mW; -122.6 dBc/Hz with F = 2.20 |
+
+The row is met, by 5 dB, and the goal of -118 is missed. The tail's flicker noise at 1 MHz
+(8.1e-20 A^2/Hz against 4.4e-22 at 2 f0, from the DAC's mirror) dominates. Gamma is not
+symmetric about the zero crossing (0.14 at the positive peak, -0.18 at the negative): a
+charge at the peak moves the amplitude, and the amplitude moves the phase while it
+settles. Gamma times the tail's steering then has a DC term of about 0.04, which takes the
+tail's low-frequency noise to the carrier. Leeson's estimate has no such term and reads
+7.6 dB lower. Filtering the mirror's gate (the DAC's diode to its legs) would be the first
+thing to try for the goal.
+
+Left out: the tail node's capacitance (it would take part of the tail's and the pair's noise
+at f0 and 2 f0, so their terms read high), the pair's flicker noise (its DC term is small
+because the pair's function is symmetric over the half periods) and the noise of the
+bias reference that feeds iref.
+
+### CPU
+
+| run | simulated | CPU-s |
+|---|---|---|
+| reference and impulse transients, 5 ps largest step | 2 x 168 ns | about 134 |
+| .op and six .noise points of the tail and one pair device | - | under 1 |
+| tools/phase_noise.py | - | about 2 |
+| whole bench, `signoff sim` | - | 137 |
+
+`make pn-test` takes about 45 CPU-s.
+
+### Tests of the measurement
+
+tests/cases/pn_tank.sp is an ideal tank (2 nH with 0.616 ohm in series, 2.11 pF, so
+2.45 GHz at Q 50) on a B-source i = -g1 v + g3 v^3 with g1 four times the tank's loss
+and g3 set for a 0.5 V peak. Its only noise is the series resistor, and the closed form is
+L = kT R_s / (L C V^2 dw^2) (Gamma = cos, q_max = C V, the series loss R_s C/L as a
+parallel conductance). The deck runs the same pn_isf script and the tool reads it as the
+bench does. tests/test_phase_noise.py holds Gamma at each impulse to cos(phi) within 0.1,
+Gamma_rms^2 to 1/2 within 5%, q_max to C V within 3%, f0 within 1%, the resistor within 1%,
+L and Leeson's estimate to the closed form within 1 dB (-132.12 against -132.13 dBc/Hz),
+and the figure of merit to its formula. Synthetic pair conductances check the pair's and
+the tail's functions against hand integrals (3/64 for a device, 0.315 for the tail), a
+small netlist checks that the pair is found through a subcircuit, and a missing, garbled
+or cut waveform, a log without the impulse times or an unknown column must end with an
+"Error:" line and a non-zero exit.
+
+`make pn-test` (tools/pn_test.sh) runs the deck and the tests in a copy of the tree under
+build/pn-test/, then applies each deliberate test bug (tests/cases/pn_*.patch) to its own
+copy, where the tests must fail: q_max peak to peak, 2kT in place of 4kT, the 2 of the
+denominator left out, the charge's sign reversed, the phase read from tn against tp, a pair
+device's noise passed by its own share, the tail's whole difference in place of half, the
+tail's density read one harmonic up, and the impulse source carrying twice the logged
+charge. Gamma of the ideal tank departs from cos(phi) by up to 0.035 (the cubic's
+harmonics), within the 0.1 that a sign or a factor of 2 breaks.
+
+### Design failures
+
+- **Gain of the pair constant over the run.** Symptom: the saved gm of one pair device
+  read 34.67 mS and the other 0.02 mS at every point. Cause: a device parameter saved
+  before `reset` keeps its first value. Fix: pn_isf saves pn_write after each reset. One
+  attempt.
+- **Runs apart before the first impulse.** Symptom: the impulse run and the reference
+  differed by 4.7% of the peak shift before any impulse. Cause: the reference's zero-charge
+  pulses set time-step breakpoints where the impulse run had none. Fix: the reference's
+  pulses start after the end of the run (0.34% left, below the 2% check). One attempt.
+- **Ideal tank stuck at its first step.** Symptom: "timestep too small" at 36 ps in the
+  tank deck. Cause: `^` in the B-source's expression is not a power in this mode, so the
+  current grew without bound. Fix: v x v x v. One attempt.
+- **Control-script traps.** wrdata rejects `i(lt)` in a list (the branch name lt#branch
+  works), `.noise` wants an AC value on its input source, and a one-point .noise gives a
+  scalar onoise_spectrum that cannot be indexed, so each frequency is its own one-point run.
