@@ -1463,7 +1463,7 @@ The row is met, by 5 dB, and the goal of -118 is missed. The tail's flicker nois
 (8.1e-20 A^2/Hz against 4.4e-22 at 2 f0, from the DAC's mirror) dominates. Gamma is not
 symmetric about the zero crossing (0.14 at the positive peak, -0.18 at the negative): a
 charge at the peak moves the amplitude, and the amplitude moves the phase while it
-settles. Gamma times the tail's steering then has a DC term of about 0.04, which takes the
+settles. Gamma times the tail's steering then has a DC term of about -0.05, which takes the
 tail's low-frequency noise to the carrier. Leeson's estimate has no such term and reads
 7.6 dB lower. Filtering the mirror's gate (the DAC's diode to its legs) would be the first
 thing to try for the goal.
@@ -1482,7 +1482,7 @@ bias reference that feeds iref.
 | tools/phase_noise.py | - | about 2 |
 | whole bench, `signoff sim` | - | 137 |
 
-`make pn-test` takes about 45 CPU-s.
+`make pn-test` takes about 50 CPU-s (45 s of wall time on two cores).
 
 ### Tests of the measurement
 
