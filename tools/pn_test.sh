@@ -33,7 +33,7 @@ else
   tail -30 "$dir/clean/test.log"
   echo "pn_tank: the clean tree fails (log: $dir/clean/test.log)"; missed=$((missed + 1))
 fi
-grep -E '^(gamma_rms|q_max_fc|pn_1mhz_dbc) = ' <(cd "$dir/clean" && PN_TREE=. python3 tools/phase_noise.py isf \
+grep -E '^(gamma_rms|q_max_fc|pn_1mhz_dbc) = ' <(cd "$dir/clean" && python3 tools/phase_noise.py isf \
   --ref pn_ref.txt --imp pn_imp.txt --log pn_tank.log --loop 'lt#branch' --coil nl tn 'lt#branch' --temp 27 2>/dev/null)
 
 # DELIBERATE TEST BUGS
