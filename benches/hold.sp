@@ -10,6 +10,14 @@ let hold_band = 0
 let hold_channel = 0
 let hold_fused = 0
 let failures = 0
+let c4 = 0
+let c3 = 0
+let c2 = 0
+let c1 = 0
+let c0 = 0
+let lv = 0
+let fcode = -1
+let amp_search_mv = -1
 
 * SEARCH AT 1.8 V AND 25 C
 * at the band for 2.45 GHz there; the run's offset from the .ac moves it once, as in the

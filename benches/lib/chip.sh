@@ -32,6 +32,7 @@ chip_deck() {
   echo "setcs sourcepath = ( \$sourcepath $root/benches/lib )"
   echo "let chip_vdd = $SIGNOFF_VDD"
   echo "let chip_iref = $iref"
+  echo "let pick_stop = 48n"
   [ -z "${chip_band:-}" ] || echo "alterparam band = $chip_band"
   cat
   echo ".endc"
