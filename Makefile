@@ -19,7 +19,7 @@ include mk/model.mk
 include mk/datasheet.mk
 include mk/trim.mk
 
-test: logic-lib logic-test logic-reset tools-test bench-test det-test flow-test model-test datasheet-test signoff
+test: logic-lib logic-test logic-reset tools-test bench-test tune-test det-test flow-test model-test datasheet-test signoff
 
 signoff: logic-lib trim-model
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

@@ -245,7 +245,7 @@ PAIR_UNITS = "ABBA" * 10          # two fingers a unit, common centroid
 # pair's 0.2 pF of gate, a Q of 8 at 2.45 GHz beside the tank's 12.
 FINGER_W = 4000
 PAIR_L = 150
-TANK_SIDE = nm(21.0)
+TANK_SIDE = nm(9.3)
 
 
 def pair(canvas):
@@ -293,7 +293,7 @@ def tank(canvas, row):
     lower = mim(canvas, -half, -gap - TANK_SIDE, TANK_SIDE)
     canvas.rect("met3", -half - 200, 800, half + 200, gap)
     canvas.rect("met3", -half - 200, -gap, half + 200, -800)
-    straps = 8
+    straps = 4
     strap_w = 1500
     pitch = (TANK_SIDE - 400 - strap_w) // (straps - 1)
     for k in range(straps):
