@@ -96,6 +96,51 @@ core written before that section are schematic figures of the first cut.
   (the kit's res_generic_m5: tc1 = 3.5e-3/K, tc2 = -7.5e-7/K^2): -22% at -40 C and +29% at
   105 C. This is why the tail reference is PTAT (see the fused-code notes below).
 
+### Band bank (cuelc_bank)
+
+- Four binary bits across the tank, each a MIM square on tp and one on tn with an NMOS
+  switch between them, one instance a bit with the size scaled. Band 0 (all off) is the
+  highest frequency. The unit is a 7 um square (103 fF a side) on a 54 um switch; the larger
+  squares (9.98, 14.19, 20.14 um) are sized so that area and edge together give exactly 2, 4
+  and 8 units at typical. A step is 41 fF differential at tt (47 at ss, 36 at ff), so 2.45
+  GHz at vtune 0.85 V falls near band 7 and the bands span 619 fF at tt.
+- The switch is 54 um a unit in 4.5 um fingers, 14 ohm on. The bank alone has Q 101 at band
+  15 and 2.45 GHz (tt, .ac), 58 with the estimated tank bus (tune bench). A wider switch
+  buys Q but its off-state junction and overlap load (about 10 fF differential a unit)
+  shrinks the step.
+- While a bit is off, its switch's drain and source are held at vdd through 50 kohm of
+  res_high_po from kb, the bit's complement from a kit inv_1, so no junction forward-biases on
+  the swing and the gate sits 1.8 V below the channel. When the bit is on, kb pulls both to
+  vss and the gate has the full supply. 50 kohm costs under 4% of the tank's parallel
+  resistance at band 0 and switches the largest bit in about 50 ns.
+
+### Varactor (cuelc_var)
+
+- The kit's lvt varactor steps its capacitance about +0.3 V gate to well (+0.15 V at ff,
+  +0.4 V at ss, from its model's corner parameters). Its wells are the AC-coupled plates, held
+  at vss through res_high_po, and its gates take fixed fractions of vtune from a poly ladder
+  (100 kohm, vtune to vss): one group of gates on 0.5 vtune (the step's middle at tt and ss),
+  one on 0.15 vtune (its foot at tt, its middle at ff). Every DC level comes from vtune and vss.
+  The ladder draws up to 13 uA from vtune, which the PLL's loop filter must supply.
+- Fingers of 1 x 0.18 um, the size with the least series resistance in the kit's model,
+  still give Q of only 12 to 16 in the middle of the step. Each group is coupled through a MIM
+  of about a third of its largest varactor capacitance (34.2 and 18.6 um squares), which raises
+  the cell's Q to 55 or more at every corner and setting (.ac, tt/ss/ff).
+- Low group 3400 fingers, high group 1000: 89 fF differential over vtune 0.4 to 1.3 V at tt,
+  76 at ss and 75 at ff, on about 1.03 pF. The wells' 3.2 and 8.2 kohm settle in about 20 ns;
+  the ladder's taps settle in about 40 ns against the gates' 3 to 8 pF.
+
+### Tank bus and tuning cell (cuelc_tune)
+
+- cuelc_tune places the bank and the varactor behind an estimated tank bus, 0.3 ohm and
+  0.04 nH a side: about 40 um of met4, 8 um wide, from the pair's tp/tn tracks to the middle
+  of the bank and varactor beside it (47 mohm/sq and the via3 stacks; 1 nH/mm). It holds about
+  1.85 pF of the tank, so the bus alone is a parallel loss of about 2.1 kohm.
+- The fixed tank MIM halves shrink from 21 to 9.3 um (0.18 pF each) for the 1.5 pF that the
+  tuning cells add at band 7.5 and vtune 0.85 V.
+- Loss at band 15 and vtune 1.3 V, tt: bank 8.5 kohm, varactor 3.4 kohm and bus 2.1 kohm in
+  parallel, 1.12 kohm, which takes the tank's 370 ohm to 278 ohm (a quarter is allowed).
+
 ### Trim logic (cuelc_trim)
 
 - clk runs at 10 MHz. The rise that sees start (edge-detected, ignored while busy) sets
@@ -201,6 +246,37 @@ core written before that section are schematic figures of the first cut.
 - **Gain G = 0.336, not about 0.38.** Cause: the coupling capacitor, the follower's gate
   capacitance and body effect. Not changed: the detector-side terms grow by about 13%
   when referred to the tank.
+
+### Band bank and varactor (cuelc_bank, cuelc_var, tune bench)
+
+- **Varactor step below vtune 0.4 V.** Symptom: with its gates on vtune and its wells at vss,
+  the capacitance was 78% of the way up its step at vtune 0.4 V and flat above 0.7 V (kit
+  model, tt), so K_VCO would fall to near zero in the upper half. Cause: the lvt varactor's
+  step is centred near +0.3 V gate to well and moves +-0.14 V over the corners. Fix: two gate
+  groups on 0.5 and 0.15 of vtune from a poly ladder; K_VCO at the picked band 51 to 76 MHz/V
+  at tt (ratio 1.47). The price is up to 13 uA from vtune.
+- **Varactor Q of 3.** Symptom: 4 x 0.5 um fingers gave Q 3 to 10 at 2.45 GHz. Cause: the
+  model's series resistance peaks in the step. Fix: 1 x 0.18 um fingers (Q 12 to 16) behind
+  MIM coupling of a third of their capacitance (Q 55 or more).
+- **Overlap 29% at ss with the first bank step.** Symptom: a 7.4 um unit stepped 54 fF at
+  ss against a varactor span of 58 fF. Fix: a 7 um unit and the high varactor group grown by
+  half; overlap 39% at ss.
+- **A vtune staircase in one transient does not settle.** Symptom: 90 ns after a step from
+  0.4 to 1.3 V the frequency still moved 0.9 MHz each 6 ns (tt). Cause: the ladder's taps
+  (12.75 kohm on 3 to 8 pF) and the wells (3.2 kohm on 6.4 pF). Fix: the tune bench runs each
+  vtune of the staircase as its own 20 ns run from its operating point, 7 runs of 20 ns
+  against about 7 x 150 ns for a settled staircase. A faster bias costs Q (the wells' Q is
+  about 2 pi f x tau x C_var/C_coupling, 80 at 3 ns) or draws more current from vtune.
+- **Tune runs unsettled at ss.** Symptom: 16 ns runs drifted 4 to 5% between the windows
+  4 to 8 and 8 to 16 ns at ss_1v7_m40. Fix: 20 ns runs, windows 8 to 12 and 12 to 20 ns, as
+  the freq bench; drift 1% or less.
+- **Kick steps doubled the run time.** Symptom: 0.53 CPU-s per simulated ns with the kick's
+  10 ps steps, 0.28 without. Fix: the tune bench's kick steps every 100 ps with its sigma
+  scaled by sqrt(10), the same density.
+- **First band pick one or two bands off.** Symptom: the band nearest 2.45 GHz by .ac at
+  0.85 V was band 5 at tt, the running tank's band 7. Cause: the .ac resonance at the balanced
+  operating point lies 1.0 to 1.4% below the running frequency (ff / ss). Fix: a first guess
+  of +1.3% and a new pick after the first run.
 
 ### Fused code over supply and temperature (hold bench; doc/design_review.rst S1)
 
@@ -927,6 +1003,24 @@ with the same figures.
   comparison with a scalar. Cause: vector(N) holds 0 to N-1. Fix: every entry of a
   vector(N) is written before it is read (trim_code, settle, pushing), and zeros are made
   as vector(N)*0. One attempt.
+
+### Tune bench
+
+- The band map is 32 .ac runs (16 bands at vtune 0.4 and 1.3 V), each the zero of the
+  tank's susceptance seen by an ac current across tp and tn, with the band and vtune sources
+  altered in place; three more at 0.85 V pick the band. Each map frequency is scaled by the
+  ratio of the running frequency to the .ac one at the picked band and the same vtune.
+- K_VCO, the large-signal offset and the 7/8 carry come from short transient runs: seven at
+  the picked band (vtune 0.4 to 1.3 V in 0.15 V steps) and two each at bands 7 and 8 unless one
+  of them is picked; each starts from its own operating point and the peak of the run before.
+- Runs x simulated ns x CPU-s (`signoff sim signoff/cuelc.toml tune`, one corner): 35 .ac,
+  10 to 13 transients x 20 ns, 83 s at tt_1v8_25, 95 to 115 s at ss_1v7_m40 and ff_1v9_105.
+- The scripts (tune_zero, tune_ac, tune_band, tune_pick, tune_overlap, tune_kvco, tune_run)
+  are checked by `make tune-test` on ideal tanks and sines (tests/cases/tune_measures.sp, 33
+  checks), with twelve deliberate test bugs: a swapped edge, conductance for susceptance, the
+  narrower span, the first or the last pair or slope instead of the least, a factor of 2, a
+  turning staircase accepted, the last entry picked, the band code MSB first and a run kept
+  unsettled.
 
 ## Real-number model and logic bench
 
