@@ -8,8 +8,8 @@ XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40
 
 * tank capacitor
 * two cross-connected halves, top plate first: equal bottom-plate load on tp and tn. The band
-* bank and varactor add about 1.5 pF differential, so 9.3 um sides (schematic) put 2.45 GHz at
-* vtune 0.85 V near band 7 at tt
+* bank and varactor add about 1.5 pF differential, so 9.3 um sides put 2.45 GHz at vtune
+* 0.85 V nearest band 7 at tt (extracted core)
 XC1 tp tn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 XC2 tn tp sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 .ends cuelc_osc

@@ -278,6 +278,17 @@ core written before that section are schematic figures of the first cut.
   operating point lies 1.0 to 1.4% below the running frequency (ff / ss). Fix: a first guess
   of +1.3% and a new pick after the first run.
 
+- **Coverage short at the cold crossing with the capacitors low.** Symptom: band 15 at
+  vtune 1.3 V reaches only 2.4072 GHz at ss 1.7 V, -40 C, res and cap low (limit 2.390),
+  while band 0 at 0.4 V reaches 2.5024 GHz at ff 1.9 V, 105 C, res and cap high (limit
+  2.495; tune bench, crossings.toml). Cause: the bank and varactor span a capacitance ratio
+  of about 1.37 at the cold corner against about 1.40 needed, so no fixed MIM serves both ends:
+  10 um halves gave 2.3812 GHz at the cold corner, 2.5729 at ss 1.7 V, 105 C, and about
+  2.47 at the hot one (estimated from tt), and put 2.45 GHz on band 5 at tt. Not fixed: the
+  9.3 um halves stay (band 7 at tt), and the row is open. A wider span needs a larger step
+  and varactor together, which the overlap (31% at the cold corner), K_VCO (76 MHz/V at tt)
+  and the loss budget (24.8%) do not leave room for as sized.
+
 ### Fused code over supply and temperature (hold bench; doc/design_review.rst S1)
 
 - **Attempt 1, constant 40 uA reference.** Symptom: code 5 searched at 1.8 V, 25 C gave
