@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # or not) and points PN_TREE at it
 TREE = os.path.abspath(os.environ["PN_TREE"]) if os.environ.get("PN_TREE") else ""
 DECK = os.path.join("tests", "cases", "pn_tank.sp")
+TUNE_DECK = os.path.join("tests", "cases", "pn_tank_tune.sp")
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
 
@@ -22,9 +23,9 @@ if TREE:
     from merge_fingers import number  # noqa: E402
 
 
-def deck_values():
+def deck_values(deck=DECK):
     values = {}
-    with open(os.path.join(TREE, DECK)) as handle:
+    with open(os.path.join(TREE, deck)) as handle:
         for line in handle:
             if line.startswith(".param ind="):
                 values.update((key, number(value)) for key, value in re.findall(r"(\w+)=(\S+)", line))
@@ -33,12 +34,12 @@ def deck_values():
     return values
 
 
-def run_tool(*extra, ref="pn_ref.txt", imp="pn_imp.txt", log="pn_tank.log"):
+def run_tool(*extra, ref="pn_ref.txt", imp="pn_imp.txt", log="pn_tank.log", folder=""):
     command = [sys.executable, os.path.join(TREE, "tools", "phase_noise.py"), "isf",
                "--ref", ref, "--imp", imp, "--log", log, "--loop", "lt#branch",
                "--coil", "nl", "tn", "lt#branch", "--temp", str(deck_values()["temp"]),
                "--supply", "vsense#branch", "--vdd", "1.8", *extra]
-    return subprocess.run(command, cwd=TREE, capture_output=True, text=True)
+    return subprocess.run(command, cwd=os.path.join(TREE, folder), capture_output=True, text=True)
 
 
 def figures(text):
@@ -179,6 +180,48 @@ class CyclostationarySources(unittest.TestCase):
         found = phase_noise.pair_devices(netlist)
         self.assertEqual(found["one"][0], "xosc.xm1")
         self.assertEqual(found["two"][0], "xosc.xm2")
+
+
+@unittest.skipUnless(TREE, "run through tools/pn_test.sh, which simulates the lossy-capacitor deck in tune/")
+class TuneKnownAnswer(unittest.TestCase):
+    # The lossy capacitor (Cx with Rx in series) behind the probes is a parallel conductance
+    # G_x = w^2 Cx^2 Rx / (1 + (w Cx Rx)^2) and a capacitance Cx / (1 + (w Cx Rx)^2), so
+    # L = kT (G_s + G_x) / (C^2 V^2 dw^2) with G_s = R_s C / L, and its share is G_x / (G_s + G_x).
+    @classmethod
+    def setUpClass(cls):
+        cls.result = run_tool("--tune", "vprp#branch", "vprn#branch", folder="tune")
+        cls.values = figures(cls.result.stdout)
+        deck = deck_values(TUNE_DECK)
+        omega = 1 / math.sqrt(deck["ind"] * (deck["cap"] + deck["cx"]))
+        for _ in range(20):
+            loss_factor = 1 + (omega * deck["cx"] * deck["rx"]) ** 2
+            capacitance = deck["cap"] + deck["cx"] / loss_factor
+            omega = 1 / math.sqrt(deck["ind"] * capacitance)
+        cls.conductance = omega ** 2 * deck["cx"] ** 2 * deck["rx"] / loss_factor
+        coil = deck["rser"] * capacitance / deck["ind"]
+        cls.share = cls.conductance / (coil + cls.conductance)
+        kelvin = deck["temp"] + 273.15
+        cls.closed = 10 * math.log10(BOLTZMANN * kelvin * (coil + cls.conductance)
+                                     / (capacitance ** 2 * deck["peak"] ** 2 * (2 * math.pi * OFFSET) ** 2))
+
+    def test_runs(self):
+        self.assertEqual(self.result.returncode, 0, self.result.stderr)
+        self.assertNotIn("counted as 0", self.result.stdout)
+
+    def test_loss(self):
+        self.assertAlmostEqual(self.values["tune_loss_us"] * 1e-6 / self.conductance, 1, delta=0.03)
+
+    def test_share(self):
+        self.assertAlmostEqual(self.values["share_tune_pct"] / 100, self.share, delta=0.03)
+
+    def test_phase_noise_closed_form(self):
+        self.assertAlmostEqual(self.values["pn_1mhz_dbc"], self.closed, delta=1.0)
+        self.assertAlmostEqual(self.values["leeson_1mhz_dbc"], self.closed, delta=1.0)
+
+    def test_missing_probe(self):
+        result = run_tool("--tune", "vprp#branch", "vnowhere#branch", folder="tune")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("Error:", result.stderr)
 
 
 if __name__ == "__main__":

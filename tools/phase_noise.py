@@ -257,9 +257,14 @@ def measure(args):
 
     tune_conductance = 0.0
     if args.tune:
-        power = (column(ref, f"v({args.tank[0]})", ref_path) * column(ref, args.tune[0], ref_path)
-                 + column(ref, f"v({args.tank[1]})", ref_path) * column(ref, args.tune[1], ref_path))
-        tune_conductance = np.mean(fold(time, power, steady)) / (amplitude ** 2 / 2)
+        # Only the periodic parts are multiplied: the side's DC level times a current that still
+        # charges the coupling capacitors would read as loss.
+        power = 0.0
+        for node, name in zip(args.tank, args.tune):
+            side = fold(time, column(ref, f"v({node})", ref_path), steady)
+            into = fold(time, column(ref, name, ref_path), steady)
+            power += np.mean((side - np.mean(side)) * (into - np.mean(into)))
+        tune_conductance = power / (amplitude ** 2 / 2)
         if tune_conductance < 0:
             raise MeasureError("the bank and varactor read a negative loss")
         sources.append(("tune", np.mean(gamma ** 2) * kt4 * tune_conductance, kt4 * tune_conductance, np.ones(BINS)))

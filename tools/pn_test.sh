@@ -9,7 +9,8 @@ shift
 root=$(pwd)
 missed=0
 
-# tree NAME [PATCH]: a copy of the measurement code with the tank deck simulated in it
+# tree NAME [PATCH]: a copy of the measurement code with the tank decks simulated in it
+# (the lossy-capacitor deck in tune/, because pn_isf writes fixed file names)
 tree() {
   local copy=$dir/$1
   rm -rf "$copy"; mkdir -p "$copy/benches" "$copy/tests"
@@ -18,10 +19,13 @@ tree() {
     echo "slip $1: patch does not apply"; return 1
   fi
   # a slip in tools/ alone reads the clean tree's runs
+  mkdir -p "$copy/tune"
   if [ -n "${2:-}" ] && ! grep -q '^+++ b/' <(grep '^+++ ' "$2" | grep -v '^+++ b/tools/'); then
     cp "$dir"/clean/{pn_tank.log,pn_ref.txt,pn_imp.txt} "$copy/"
+    cp "$dir"/clean/tune/{pn_tank.log,pn_ref.txt,pn_imp.txt} "$copy/tune/"
   else
     (cd "$copy" && ngspice -b tests/cases/pn_tank.sp > pn_tank.log 2>&1)
+    (cd "$copy/tune" && ngspice -b ../tests/cases/pn_tank_tune.sp > pn_tank.log 2>&1)
   fi
   PN_TREE=$root/$copy python3 -m unittest tests.test_phase_noise > "$copy/test.log" 2>&1
 }
@@ -35,6 +39,9 @@ else
 fi
 grep -E '^(gamma_rms|q_max_fc|pn_1mhz_dbc) = ' <(cd "$dir/clean" && python3 tools/phase_noise.py isf \
   --ref pn_ref.txt --imp pn_imp.txt --log pn_tank.log --loop 'lt#branch' --coil nl tn 'lt#branch' --temp 27 2>/dev/null)
+grep -E '^(tune_loss_us|share_tune_pct|pn_1mhz_dbc) = ' <(cd "$dir/clean/tune" && python3 ../tools/phase_noise.py isf \
+  --ref pn_ref.txt --imp pn_imp.txt --log pn_tank.log --loop 'lt#branch' --coil nl tn 'lt#branch' --temp 27 \
+  --tune 'vprp#branch' 'vprn#branch' 2>/dev/null)
 
 # DELIBERATE TEST BUGS
 for patch in "$@"; do
