@@ -1638,13 +1638,31 @@ model_check took 583 s.
 We estimate the phase noise at 1 MHz offset by the impulse sensitivity function (Hajimiri
 and Lee, "A General Theory of Phase Noise in Electrical Oscillators", the sections on the
 impulse sensitivity function and on cyclostationary noise sources). The bench,
-benches/phase_noise, runs the core on the coil at the trimmed code (code 5 at tt_1v8_25)
-as the pushing bench does, and judges the own row pn_1mhz (at most -110 dBc/Hz, typical
-only; the goal is -118). `signoff sim signoff/cuelc.toml phase_noise --corner tt_1v8_25`
-runs it.
+benches/phase_noise, runs the core on the coil with the bank and varactor (cuelc_tune) at
+the band picked for 2.45 GHz at vtune 0.85 V and at its own trimmed code, and judges the
+own row pn_1mhz (at most -110 dBc/Hz, typical only; the goal is -118).
+`signoff sim signoff/cuelc.toml phase_noise --corner tt_1v8_25` runs it.
 
 ### Method
 
+- The bench's one circuit (circuit.cir, included by the search and the impulse decks) holds
+  the core, the coil, the 93 fF detector and buffer loads a side, iref, the band source
+  (cuelc_band), vtune at 0.85 V through cuelc_vtune, and `Xtune tp_tune tn_tune k3 k2 k1 k0
+  vtune vdd 0 cuelc_tune` behind two 0 V probes from tp and tn (Vprobe_tp, Vprobe_tn). The
+  bench's cell list names cuelc_bank and cuelc_var, so signoff supplies both.
+- Band: benches/lib/band_pick runs .ac over the 16 bands with a 1 A probe from tp to tn,
+  before any other analysis. The first trial's transient gives the offset from the .ac
+  resonance, band_offset picks again once, and that trial runs again at the new band.
+- Code: the largest tail code whose settled differential peak is at most the trim target of
+  508.5 mV. Each trial is a 16 ns run from an .ic at the expected peak, settled when the
+  peaks over 8 to 12 ns and 12 to 16 ns agree within 1%. The first trial is code 13. The
+  next is the code that the measured peaks put at the target (one measured peak and 16 mV a
+  code, until both ends of the bracket are measured), kept inside the bracket, until the
+  bracket is one code wide. Six trials without an answer, an unsettled trial, or a target
+  outside codes 0 to 31 end the bench with an "Error:" line.
+- The impulse deck takes the band, the code and the code's peak (for its .ic) from the
+  search. The circuit has no start-up kick, because the kick's random draws differ between
+  the reference and the impulse run.
 - One reference transient with no impulse, then one transient with 18 charge impulses
   between tp and tn (benches/lib/pn_isf, benches/lib/pn_impulses.spice). The impulse times
   come from the reference's mean period: sixteen of 10 fC each at phases 0, 1/16, ... 15/16
@@ -1665,7 +1683,7 @@ runs it.
 | source | density | noise-modulating function |
 |---|---|---|
 | coil | 4kT (R_p + R_n) (I_1/V_1)^2: each resistor's R from v x i in the reference (so the temperature coefficient is in), the series loss as a parallel conductance at f0 through the fundamental coil current I_1 and tank voltage V_1 | none |
-| bank and varactor | 4kT G, G the power into cuelc_tune over V_1^2/2 (`--tune`) | none |
+| bank and varactor | 4kT G, G the power into cuelc_tune through its probes over V_1^2/2 (`--tune`), from the periodic parts of each side's voltage and probe current, so that a current still charging the coupling capacitors is not read as loss | none |
 | pair, each device | 4kT gamma gm(phi), gamma from .noise of one pair device where both carry the tail current equally | its noise reaches the tank as the other device's share, g_s,other/(g_s1 + g_s2) with g_s = gm + gmbs + gds, all from the device's operating point saved over the reference |
 | tail | .noise of the DAC's schematic with its output held at the run's mean tail voltage, at 1 MHz and at f0 to 4 f0 | half the difference of the pair's shares; Gamma x that function is split into harmonics, the DC term taking the density at the offset and harmonic n the density at n f0 |
 
@@ -1674,41 +1692,49 @@ figure of merit takes the core's power (centre-tap current plus iref, times vdd)
 estimate uses the loaded Q and the carrier power from the tank's loss in the run and
 F = 1 + gamma, the tank's loss plus the pair's channel noise in the switching limit.
 
-The bank and varactor are not in the netlist yet, so their term is 0 and the output says
-so. When cuelc_tune is in, pn.sp gets `Xtune tp_t tn_t k3 k2 k1 k0 vtune vdd 0 cuelc_tune`
-behind two 0 V probes from tp and tn, the band bits as cuelc_bit lines and vtune at 0.85 V,
-the probes' branch currents join pn_write, and the tool is called with `--tune`.
+The kit's inv_1 (inside the bank) and buf_2 (the bench's logic lines) are written to
+kit_cells.spice. The netlist that signoff supplies with cuelc_bank already defines the same
+inv_1, so ngspice keeps that one and warns of the redefinition.
 
 ### Figures at typical
 
-`signoff sim signoff/cuelc.toml phase_noise --corner tt_1v8_25`, extracted core, schematic
-coil, code 5:
+`taskset -c 2,3 signoff sim signoff/cuelc.toml phase_noise --corner tt_1v8_25 --schematic`,
+schematic core, coil, bank and varactor. The extracted core could not be built: the layout
+still carries the earlier fixed MIM (441 um2 a side against the schematic's 86.49 um2), so
+`signoff extract` refuses it, and the same command without `--schematic` stops with
+"there is no file build/merged/cuelc_core.spice". The earlier figures, on the extracted
+core with no bank or varactor at code 5, were -114.99 dBc/Hz and a figure of merit of
+-177.4 dBc/Hz.
 
 | figure | value |
 |---|---|
-| f0, differential peak | 2.4504 GHz, 502.9 mV |
-| q_max; impulse charge | 1057 fC; 0.95% of it |
-| Gamma_rms; peak; DC | 0.733; 1.016; 0.004 |
-| linearity (2q, -q against q) | 0.28%, 0.48% of the peak |
-| settling; runs apart before the first impulse | 0.98%; 0.34% of the peak shift |
+| band: .ac pick, offset of the first trial, final | 7 (2.4475 GHz), +25.6 MHz (2.4731 GHz at code 13), 8 |
+| trials at band 8 | code 13 505.8 mV, code 14 522.6 mV: code 13 (3 runs with the one at band 7) |
+| f0, differential peak | 2.4458 GHz, 500.2 mV |
+| q_max; impulse charge | 1055 fC; 0.95% of it |
+| Gamma_rms; peak; DC | 0.710; 1.010; 0.005 |
+| linearity (2q, -q against q) | 0.05%, 1.69% of the peak |
+| settling; runs apart before the first impulse | 1.83%; 0 of the peak shift |
 | coil series resistance at 25 C | 2.542 ohm |
-| pair gamma | 1.20 |
-| coil | -125.74 dBc/Hz (8.4%) |
-| pair, each device | -130.5 dBc/Hz (2.8% each), Gamma_eff,rms 0.354 |
-| tail | -115.65 dBc/Hz (86%), of which 83% through the DC term at 1 MHz; -123.5 dBc/Hz from f0 and its harmonics |
-| bank and varactor | 0 (not in the netlist) |
-| pn_1mhz_dbc | -114.99 dBc/Hz |
-| core power; fom_dbc | 3.471 mW; -177.4 dBc/Hz |
-| loaded Q; carrier power; leeson_1mhz_dbc | 12.16; 0.336 mW; -122.6 dBc/Hz with F = 2.20 |
+| bank and varactor loss | 678 uS (1.47 kohm parallel) |
+| pair gamma | 1.27 |
+| coil | -125.98 dBc/Hz (8.9%) |
+| bank and varactor | -131.93 dBc/Hz (2.3%) |
+| pair, each device | -127.8 dBc/Hz (5.9% each), Gamma_eff,rms 0.370 |
+| tail | -116.64 dBc/Hz (77%), of which 76% through the DC term at 1 MHz; -122.8 dBc/Hz from f0 and its harmonics |
+| pn_1mhz_dbc | -115.50 dBc/Hz |
+| core power; fom_dbc | 4.613 mW; -176.6 dBc/Hz |
+| loaded Q; carrier power; leeson_1mhz_dbc | 9.68; 0.419 mW; -121.5 dBc/Hz with F = 2.27 |
 
-The row is met, by 5 dB, and the goal of -118 is missed. The tail's flicker noise at 1 MHz
-(8.1e-20 A^2/Hz against 4.4e-22 at 2 f0, from the DAC's mirror) dominates. Gamma is not
-symmetric about the zero crossing (0.14 at the positive peak, -0.18 at the negative): a
-charge at the peak moves the amplitude, and the amplitude moves the phase while it
-settles. Gamma times the tail's steering then has a DC term of about -0.05, which takes the
-tail's low-frequency noise to the carrier. Leeson's estimate has no such term and reads
-7.6 dB lower. Filtering the mirror's gate (the DAC's diode to its legs) would be the first
-thing to try for the goal.
+The row is met, by 5.5 dB, and the goal of -118 is missed. The bank and varactor add a
+quarter of the coil's loss at band 8, so the code rises from 5 to 13 and the tail carries
+2.52 mA. Their own noise is small (2.3%). The tail's flicker noise at 1 MHz (1.4e-19 A^2/Hz
+against 5.8e-22 at 2 f0, from the DAC's mirror) still dominates through the DC term of
+Gamma times the tail's steering. Gamma is not symmetric about the zero crossing (0.086 at
+the positive peak, -0.109 at the negative), because a charge at the peak moves the
+amplitude and the amplitude moves the phase while it settles. Leeson's estimate has no
+such term and reads 6.0 dB lower. Filtering the mirror's gate (the DAC's diode to its legs)
+would be the first thing to try for the goal.
 
 Left out: the tail node's capacitance (it would take part of the tail's and the pair's noise
 at f0 and 2 f0, so their terms read high), the pair's flicker noise (its DC term is small
@@ -1717,14 +1743,18 @@ bias reference that feeds iref.
 
 ### CPU
 
+Measured on the schematic run above (each deck rerun alone for its share).
+
 | run | simulated | CPU-s |
 |---|---|---|
-| reference and impulse transients, 5 ps largest step | 2 x 168 ns | about 134 |
-| .op and six .noise points of the tail and one pair device | - | under 1 |
-| tools/phase_noise.py | - | about 2 |
-| whole bench, `signoff sim` | - | 137 |
+| band pick (.ac, 16 bands x 241 points) and 3 code trials | 3 x 16 ns | 16.7 |
+| reference and impulse transients, 5 ps largest step | 2 x 168 ns | 89.5 |
+| .op and six .noise points of the tail and one pair device | - | 0.3 |
+| tools/phase_noise.py | - | about 1 |
+| whole bench, `signoff sim` | - | 101.4 (1 min 42 s of wall time) |
 
-`make pn-test` takes about 50 CPU-s (45 s of wall time on two cores).
+`make pn-test` takes about 84 CPU-s (70 s of wall time on two cores), with the lossy-capacitor deck
+run in the clean copy and in the one copy whose slip changes the impulse source.
 
 ### Tests of the measurement
 
@@ -1742,17 +1772,35 @@ small netlist checks that the pair is found through a subcircuit, and a missing,
 or cut waveform, a log without the impulse times or an unknown column must end with an
 "Error:" line and a non-zero exit.
 
+tests/cases/pn_tank_tune.sp checks `--tune`. It is the same tank with 0.5 pF of its
+capacitance moved behind two 0 V probes as a lossy capacitor (Cx = 0.5 pF with Rx = 11 ohm
+in series). At w0 that is a parallel conductance G_x = w0^2 Cx^2 Rx / (1 + (w0 Cx Rx)^2)
+(648 uS, about the coil's R_s C/L), so L = kT (R_s C/L + G_x) / (C^2 V^2 dw^2) and the
+capacitor's share is G_x over the sum (0.500). The tests hold the tool's loss to G_x within
+3% (647.96 against 648.11 uS), the share within 0.03 (0.499), L and Leeson's estimate to
+the closed form within 1 dB (-129.08 against -129.11 dBc/Hz), and a missing probe column
+must fail. pn_test.sh runs this deck in tune/ of each copy, because pn_isf writes fixed
+file names.
+
 `make pn-test` (tools/pn_test.sh) runs the deck and the tests in a copy of the tree under
 build/pn-test/, then applies each deliberate test bug (tests/cases/pn_*.patch) to its own
 copy, where the tests must fail: q_max peak to peak, 2kT in place of 4kT, the 2 of the
 denominator left out, the charge's sign reversed, the phase read from tn against tp, a pair
 device's noise passed by its own share, the tail's whole difference in place of half, the
-tail's density read one harmonic up, and the impulse source carrying twice the logged
-charge. Gamma of the ideal tank departs from cos(phi) by up to 0.035 (the cubic's
+tail's density read one harmonic up, the impulse source carrying twice the logged
+charge, the tuning cell's loss over V_1^2 in place of V_1^2/2, and its loss read on the tp
+side only. Gamma of the ideal tank departs from cos(phi) by up to 0.035 (the cubic's
 harmonics), within the 0.1 that a sign or a factor of 2 breaks.
 
 ### Design failures
 
+- **Runs apart before the first impulse with the tuning cell.** Symptom: the first run at
+  band 8, code 13 failed its check with the runs 2.2% of the peak shift apart before the
+  first impulse, and the settling read 4.3%. Cause: the start-up kick's random draws are not
+  the same in the reference and the impulse run (the runs differed from their second time
+  point), so each run carried its own phase noise. Fix: the bench's circuit has no kick and
+  the .ic starts the tank. Then 0 and 1.8%, and the whole bench took 101 CPU-s instead of
+  239, because the kick's 10 ps steps had held the time step down. One attempt.
 - **Gain of the pair constant over the run.** Symptom: the saved gm of one pair device
   read 34.67 mS and the other 0.02 mS at every point. Cause: a device parameter saved
   before `reset` keeps its first value. Fix: pn_isf saves pn_write after each reset. One
