@@ -15,7 +15,8 @@ bench-test:
 
 # TUNING MEASUREMENTS
 # The tune bench's band map, overlap, pick, K_VCO and run scripts on ideal tanks, then each
-# deliberate test bug on a copy.
+# deliberate test bug on a copy; then model_check's tuning errors on known tables.
 tune-test:
 	@test -n "$(TUNE_SLIPS)" || { echo "tune-test: no slips found"; exit 1; }
 	tools/slip_test.sh tests/cases/tune_measures.sp build/tune-test $(TUNE_SLIPS)
+	tools/tune_err_test.sh
