@@ -1035,6 +1035,35 @@ with the same figures.
   turning staircase accepted, the last entry picked, the band code MSB first and a run kept
   unsettled.
 
+### Band choice in every bench
+
+The band search belongs to the PLL, so every bench that runs the oscillator picks its own
+band for 2.45 GHz at vtune 0.85 V, and no bench reads another's result.
+
+- benches/lib/band_pick runs one .ac a band (16 in all, about 3 CPU-s on the whole
+  circuit) with an ac current across tp and tn, and takes the zero of the tank's
+  susceptance as that band's resonance and the real part of its impedance there as the
+  band's parallel resistance. It must be called before any other analysis, so that its
+  vectors live in the const plot.
+- band_offset takes the bench's own first transient: its frequency less the .ac resonance
+  of the band it ran at is the large-signal offset, and band_choose picks again with it.
+  When the pick moves, the bench repeats that first run once at the new band and keeps it.
+- With the tail on at the operating point (freq, pushing, settle) the offset is about +17
+  to +23 MHz, because the pair at its balanced operating point carries more capacitance
+  than its large-signal average. With the tail off (function, hold, startup, the
+  characterisation in place) it is about -4 MHz. Either way the offset is close to a band
+  step, so the correction moves the pick by one band in about half the benches.
+- The band source is one voltage source read bit by bit, so .ac runs alter it in place.
+  In the whole-circuit decks it is a dc level for the operating point and a pwl for the
+  transient, because ngspice takes the dc level for a transient's operating point.
+- The command benches write the pick into their parameter file's neighbour (chip_band,
+  chip_band_low and chip_band_high for 2.402 and 2.480 GHz) and every later deck of the
+  same sample starts from it.
+- `make bench-test` checks band_pick, band_choose and band_offset on an ideal tank with
+  ideal binary steps (tests/cases/band_measures.sp, 13 checks) with five deliberate test
+  bugs: the real part for the imaginary, the offset's sign in the pick and in the offset,
+  the last band kept, and the probe's sign in the resistance.
+
 ## Real-number model and logic bench
 
 ### The model
