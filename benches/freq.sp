@@ -7,7 +7,7 @@ cuelc freq: oscillation frequency and differential peak of the core at all 32 ta
 .param code=0
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 * expected peak of the code, held as a_ic/Q across the tank by the .ic
-.param a_ic={0.34 + 0.021*code}
+.param a_ic={0.30 + 0.018*code}
 .param v_ic={a_ic/12}
 
 * CORE ON THE COIL

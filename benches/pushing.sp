@@ -10,7 +10,7 @@ cuelc pushing: frequency pushing df/dVDD of the core at the trimmed code
 * supply offset, set by alterparam
 .param dv=-0.05
 * expected peak of the code, as in the freq bench
-.param a_ic={0.34 + 0.021*code}
+.param a_ic={0.30 + 0.018*code}
 .param v_ic={a_ic/12}
 
 * CORE ON THE COIL

@@ -10,7 +10,7 @@ cuelc settle: amplitude settling after each code step of the trim search
 .param rb2={floor(ref/4) - 2*floor(ref/8)} rb1={floor(ref/2) - 2*floor(ref/4)}
 .param rb0={ref - 2*floor(ref/2)}
 * .ic for a reference run only
-.param a_ic={0.34 + 0.021*ref}
+.param a_ic={0.30 + 0.018*ref}
 .param v_ic={(1 - seq)*a_ic/12}
 * source edges, 0 to 100%
 .param tr=100p
@@ -24,13 +24,14 @@ Xiref iref vdd cuelc_iref
 * en high in a reference run, rising at 2 ns in the step run
 Ven ena 0 pwl(0 {(1 - seq)*vdd} 2n {(1 - seq)*vdd} {2n + tr} {vdd})
 Xen ena en vdd 0 cuelc_drv
-* codes 0, 16, 8, 4, 6, 7, 6, one each 100 ns from 100 ns
+* codes 0, 16, 8, 12, 14, 13, 12, one each 100 ns from 100 ns: a search at typical with
+* the bank in, where it ends near code 13
 Vb4 b4a 0 pwl(0 {(1 - seq)*rb4*vdd} 100n {(1 - seq)*rb4*vdd} {100n + tr} {(1 - seq)*rb4*vdd + seq*vdd}
 + 200n {(1 - seq)*rb4*vdd + seq*vdd} {200n + tr} {(1 - seq)*rb4*vdd})
-Vb3 b3a 0 pwl(0 {(1 - seq)*rb3*vdd} 200n {(1 - seq)*rb3*vdd} {200n + tr} {(1 - seq)*rb3*vdd + seq*vdd}
-+ 300n {(1 - seq)*rb3*vdd + seq*vdd} {300n + tr} {(1 - seq)*rb3*vdd})
+Vb3 b3a 0 pwl(0 {(1 - seq)*rb3*vdd} 200n {(1 - seq)*rb3*vdd} {200n + tr} {(1 - seq)*rb3*vdd + seq*vdd})
 Vb2 b2a 0 pwl(0 {(1 - seq)*rb2*vdd} 300n {(1 - seq)*rb2*vdd} {300n + tr} {(1 - seq)*rb2*vdd + seq*vdd})
-Vb1 b1a 0 pwl(0 {(1 - seq)*rb1*vdd} 400n {(1 - seq)*rb1*vdd} {400n + tr} {(1 - seq)*rb1*vdd + seq*vdd})
+Vb1 b1a 0 pwl(0 {(1 - seq)*rb1*vdd} 400n {(1 - seq)*rb1*vdd} {400n + tr} {(1 - seq)*rb1*vdd + seq*vdd}
++ 500n {(1 - seq)*rb1*vdd + seq*vdd} {500n + tr} {(1 - seq)*rb1*vdd})
 Vb0 b0a 0 pwl(0 {(1 - seq)*rb0*vdd} 500n {(1 - seq)*rb0*vdd} {500n + tr} {(1 - seq)*rb0*vdd + seq*vdd}
 + 600n {(1 - seq)*rb0*vdd + seq*vdd} {600n + tr} {(1 - seq)*rb0*vdd})
 Xb4 b4a b4 vdd 0 cuelc_drv
@@ -57,15 +58,15 @@ let codes = vector(7)
 let codes[0] = 0
 let codes[1] = 16
 let codes[2] = 8
-let codes[3] = 4
-let codes[4] = 6
-let codes[5] = 7
-let codes[6] = 6
+let codes[3] = 12
+let codes[4] = 14
+let codes[5] = 13
+let codes[6] = 12
 let aref = vector(7)
 let failures = 0
 
 * REFERENCE RUNS
-* one a distinct code, 6 run once and used twice
+* one a distinct code, 12 run once and used twice
 let k = 0
 while k < 6
   let c = codes[k]
@@ -103,7 +104,7 @@ while k < 6
   destroy all
   let k = k + 1
 end
-let aref[6] = aref[4]
+let aref[6] = aref[3]
 
 * STEP RUN
 alterparam seq = 1

@@ -21,15 +21,16 @@ flow. doc/datasheet.md is generated from a whole sign-off run by `make datasheet
 
 ```
               vdd ── ct ┐  cuelc_coil: lumped 2 nH differential, Q 12 (outside the core)
-                   tp ──┴── tn
-   ┌────────────────┼───────┼──────────────────┐
-   │ cuelc_core (drawn, extracted)             │──tp,tn──► cuelc_buf ──► lop,lon ──► mixer input
-   │  cuelc_osc: nfet_01v8 pair + MIM tank     │──tp,tn──► cuelc_det ──det,thr──► cuelc_cmp ──cmp──┐
-   │  cuelc_dac: 1.5 mA + 5-bit x 80 uA ◄─ iref│           ▲vbd ▲vthr ▲idet      ▲clkb   ▲ibuf     │
-   └────────▲ en_a, b_a[4:0] ──────────────────┘                   (kit inv_2) ─┘                  │
+                   tp ──┴── tn ──── tank bus (estimated R, L) ──┬──────────────────────────┐
+   ┌────────────────┼───────┼──────────────────┐  cuelc_bank: 4-bit switched MIM ◄─ k_a[3:0] ◄─ kit buf_2 ◄─ k3..k0 (PLL)
+   │ cuelc_core (drawn, extracted)             │  cuelc_var: lvt varactor, AC-coupled ◄─ vtune (PLL loop filter)
+   │  cuelc_osc: nfet_01v8 pair + MIM tank     │──tp,tn──► cuelc_buf ──► lop,lon ──► mixer input
+   │  cuelc_dac: 1.5 mA + 5-bit x 80 uA ◄─ iref│──tp,tn──► cuelc_det ──det,thr──► cuelc_cmp ──cmp──┐
+   └────────▲ en_a, b_a[4:0] ──────────────────┘           ▲vbd ▲vthr ▲idet      ▲clkb   ▲ibuf     │
+            │                                                            (kit inv_2) ─┘            │
             └─ kit buf_2 ◄─ en (system)      b[4:0] ◄─ cuelc_trim (SV; d_cosim) ◄── cmp ◄──────────┘
                                                           ├─► fuse_data[4:0], fuse_wr
-                                                          ◄── clk, rst_n, start, fuse_code, fuse_valid
+                                                          ◄── clk, rst_n, start, fuse_code, fuse_valid, band (k3..k0)
 ```
 
 ## Results
@@ -147,6 +148,8 @@ by `make venv` (pinned in tools/datasheet-requirements.txt).
 | en | in | digital, vdd | system enable of the tail current (active high), through a kit buf_2 |
 | clk | in | digital, vdd | trim clock, 10 MHz; the kit inv_2 inside makes clkb for the comparator |
 | b4..b0 | in | digital, vdd | tail code from cuelc_trim, MSB first, through kit buf_2 cells |
+| k3..k0 | in | digital, vdd | band code from the PLL, k3 first, through kit buf_2 cells; band 0 (all off) is the highest frequency; also into cuelc_trim's band input |
+| vtune | in | analog, 0.4 to 1.3 V | varactor control from the PLL's loop filter, referred to vss; it draws up to 13 uA through the varactor's 100 kohm bias ladder |
 | iref | in | current | 40 uA at 25 C, PTAT (+0.335%/K), into the DAC's diode |
 | idet | in | current | 10 uA into the detector's bias diode |
 | ibuf | in | current | 20 uA into the buffer's bias diode |
