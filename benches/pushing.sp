@@ -3,7 +3,7 @@ cuelc pushing: frequency pushing df/dVDD of the core at the trimmed code
 .include lib/kick.spice
 
 * CODE
-.param code=5 ; the search's code at tt_1v8_25 on the extracted core (function bench)
+.param code=11 ; the search's code at tt_1v8_25 on the extracted core with the bank in (trim bench)
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)} bit3={floor(code/8) - 2*floor(code/16)}
 .param bit4={floor(code/16) - 2*floor(code/32)}
