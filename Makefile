@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORNERS := tt_1v8_25 ss_1v7_m40 ff_1v9_105
 
-.PHONY: all test typ corners hold mc trim layout model-check datasheet signoff clean
+.PHONY: all test typ corners hold hold-channel mc trim layout model-check datasheet signoff clean
 
 all: logic-lib
 
@@ -34,6 +34,9 @@ corners: logic-lib
 
 hold: logic-lib
 	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold --corner $$k; done
+
+hold-channel: logic-lib
+	@for k in $(SIGNOFF_CORNERS); do signoff sim signoff/cuelc.toml hold_channel --corner $$k; done
 
 clean:
 	rm -rf build
