@@ -291,6 +291,22 @@ core written before that section are schematic figures of the first cut.
   and varactor together, which the overlap (31% at the cold corner), K_VCO (76 MHz/V at tt)
   and the loss budget (24.8%) do not leave room for as sized.
 
+### Settling with the bank in (settle bench)
+
+- **Symptom.** settle_mv 6.75 mV at ss_1v7_m40 against 3 mV, on the search's second step
+  (code 16 to 8): 466.1 mV 50 ns after the step, 461.9 mV at 75 ns and 460.4 mV at 98 ns
+  against 459.3 mV settled (`signoff sim signoff/cuelc.toml settle --corner ss_1v7_m40`,
+  extracted core). At tt_1v8_25 it is 2.43 mV.
+- **Cause.** Not the varactor's bias: a step-only deck at ss with the well resistors at a
+  third gave the same tail (5.9 against 5.6 mV from 50 to 98 ns), and with the gate ladder
+  at a tenth 6.2 mV. The tail DAC recovers slowly after its MSB leg turns off, as before;
+  without the bank, code 16 drove the pair into its voltage limit at ss (718 mV), which hid
+  most of it, while with the bank's loss code 16 gives 601 mV and the amplitude follows the
+  tail current.
+- **Fix.** Not made in this change. The DAC's leg switches or its reservoir must recover
+  within 50 ns at slow-cold, which changes the drawn core. The row stays in
+  signoff/pending with this figure.
+
 ### Fused code over supply and temperature (hold bench; doc/design_review.rst S1)
 
 - **Attempt 1, constant 40 uA reference.** Symptom: code 5 searched at 1.8 V, 25 C gave
