@@ -22,8 +22,17 @@ include mk/pn.mk
 
 test: logic-lib logic-test logic-reset tools-test bench-test tune-test det-test pn-test flow-test model-test datasheet-test signoff
 
+# The configurations run side by side, so the short ones fill the cores that the long
+# runs of signoff/cuelc.toml leave idle; each one's output is printed when all have ended.
 signoff: logic-lib trim-model
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build
+	@for c in $(CONFIGS); do \
+	  ( signoff run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; echo $$? > build/$$(basename $$c .toml).signoff.rc ) & \
+	done; wait; \
+	fail=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/$$n.signoff.log; \
+	  [ "$$(cat build/$$n.signoff.rc)" = 0 ] || { echo "signoff run $$c: exit $$(cat build/$$n.signoff.rc)"; fail=1; }; \
+	done; exit $$fail
 
 # WHOLE OSCILLATOR
 typ: logic-lib
