@@ -48,32 +48,49 @@ Cload_cmp cmp 0 5f
 
 .control
 setcs sourcepath = ( $ROOT/benches/lib )
-save v(amp) v(cmp) v(det) v(thr) v(clkb)
-tran 10p 960n 0 10p
+save v(amp) v(cmp) v(det) v(thr) v(clkb) v(tp) v(tn)
+* A 10 ps step leaves det 0.9 mV low at the comparator, 3 mV of trip at the tank; 5 ps is
+* within 0.1 mV of 2.5 ps, and the trim's own runs use it.
+tran 5p 960n 0 5p
+let vd = v(tp) - v(tn)
 
 * DECISIONS
-* Each decision is read 8 ns after its evaluation, with the drive that it judged.
+* Each decision is read 8 ns after its evaluation, with the tank's differential peak over
+* the 10 ns before it. The detector's load takes about 1.3% off the drive's peak, and the
+* trim judges the peak itself, so the trip is found on the peak; the drive's is printed.
 let damp = vector(9)
+let dpeak = vector(9)
 let dcmp = vector(9)
 let vh = vdd_c / 2
 let k = 0
 while k < 9
   let tk = 158n + k * 100n
+  let tp1 = 140n + k * 100n
+  let tp2 = 149.9n + k * 100n
   let qa = -99
   let qc = -99
   meas tran qa find v(amp) at=$&tk
   meas tran qc find v(cmp) at=$&tk
+  osc_peak vd $&tp1 $&tp2
   if qa = -99
     echo "Error: no drive at decision $&k"
   end
   if qc = -99
     echo "Error: no comparator output at decision $&k"
   end
+  if osc_amp < 0.1
+    echo "Error: no tank peak before decision $&k"
+  end
   let damp[k] = qa
+  let dpeak[k] = osc_amp
   let dcmp[k] = qc gt vh
   let k = k + 1
 end
 det_trip damp dcmp
+if det_trip_ok = 1
+  echo "trip_drive_mv = $&det_trip_mv"
+end
+det_trip dpeak dcmp
 if det_trip_ok = 1
   echo "trip_mv = $&det_trip_mv"
 end

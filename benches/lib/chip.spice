@@ -1,7 +1,7 @@
 * WHOLE CIRCUIT FOR THE TRIM AND MODEL BENCHES
 * Every run of one sample simulates this netlist unchanged, so ngspice draws the same
 * mismatch in every run; analyses change only the parameters below.
-.param code=0 en_lvl=1 vbd_v=1.45 iref_add=0 vthr_v=1.632 clk_fall=50n
+.param code=0 en_lvl=1 vbd_v=1.45 iref_add=0 vthr_v=1.635 clk_fall=50n
 .param vic=0 vtk=1.8 det_ic=0.7 ksig=2.78u kstep=10p
 .param band=0 vtune_v=0.85
 

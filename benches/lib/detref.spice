@@ -11,7 +11,7 @@ Rvbd src out 1k
 .ends detref_vbd
 * VTHR
 * vthr - vbd sets the trip at 508.5 mV at typical (500 mV plus half a typical LSB)
-.subckt detref_vthr out vss params: v=1.632
+.subckt detref_vthr out vss params: v=1.635
 Vvthr src vss {v}
 Rvthr src out 1k
 .ends detref_vthr
