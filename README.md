@@ -55,7 +55,7 @@ the other blocks from their schematics, "schematic" where no drawn block takes p
 | buf_swing (own) | buf.swing_mv into the mixer-input model | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | schematic | met |
 | settle (own) | settle.settle_mv, 50 ns after each code step | <= 3 mV | 2.915 (ss); 2.870 (tt), 2.645 (ff) | all three | extracted | met |
 | amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C and held | 450 to 550 mV | 455.90 (ff, 1.9 V, 105 C); 528.28 (tt, 1.7 V, -40 C) | all three | extracted | met |
-| trip (own) | trip.trip_mv, six mismatch samples a corner | 481.5 to 535.5 mV | 525.75 (ff); 491.75 (ss); tt 505.75 to 512.25 | all three | schematic | met |
+| trip (own) | trip.trip_mv, six mismatch samples a corner, on the loaded tank's peak | 481.5 to 535.5 mV | 524.22 (ff); 490.23 (ss); tt 504.04 to 510.49 (`signoff sim ... trip --corner C` at the trip bench's correction) | all three | schematic | met |
 | cmp_offset (own) | comparator.offset_mv, six mismatch samples a corner | -2.5 to 2.5 mV | -1.873 (ff); -1.702 (ss), -1.677 (tt) | all three | schematic | met |
 | det_const (own) | detector.const_drift_mv | <= 2 mV | 0.0006 | tt_1v8_25 | schematic | met |
 | cmp_noise (own, stretch) | cmp_noise.cmp_noise_mv, .noise estimate | <= 0.3 mV | 0.191 (ff); 0.155 (tt), 0.128 (ss) | all three | schematic | printed |
@@ -151,7 +151,7 @@ by `make venv` (pinned in tools/datasheet-requirements.txt).
 | idet | in | current | 10 uA into the detector's bias diode |
 | ibuf | in | current | 20 uA into the buffer's bias diode |
 | vbd | in | analog | detector follower gate bias, 1.45 V |
-| vthr | in | analog | threshold follower gate, sets the trim target, 1.632 V |
+| vthr | in | analog | threshold follower gate, sets the trim target, 1.635 V |
 | cmp | out | digital, vdd | comparator decision, 1 when the amplitude is above target, held by its SR latch |
 | lop, lon | out | RF, 2.45 GHz | buffer outputs to the mixer's switch gates |
 | tp, tn | inout | RF, 2.45 GHz | tank nodes (the coil connects here) |
@@ -179,7 +179,7 @@ from its extraction.
 | frequency pushing, code 5 | - | 5.69 | - | MHz/V | pushing, tt_1v8_25, extracted |
 | detector gain G | 0.3154 (ff) | 0.3325 | 0.3451 (ss) | - | detector, all corners, schematic |
 | detector reading error, 300 to 700 mV | 4.93 (tt) | - | 21.12 (ss) | mV | detector, all corners, schematic |
-| trip amplitude, no mismatch | 495.25 (ss) | 509.75 | 522.75 (ff) | mV | trip, all corners, `signoff sim`, schematic |
+| trip amplitude (the loaded tank's peak), no mismatch | 493.69 (ss) | 508.00 | 521.24 (ff) | mV | trip, all corners, `signoff sim ... --samples 0`, schematic |
 | trip amplitude, 3 sigma under mismatch | 11.7 (ss) | 12.1 | 12.6 (ff) | mV | trip, 30 samples a corner, `make mc`, schematic |
 | comparator offset, six samples | -1.873 | - | 0.608 | mV | comparator, all corners, schematic |
 | comparator input noise (estimate from .noise, clocked circuit) | 0.128 (ss) | 0.155 | 0.191 (ff) | mV rms | cmp_noise, all corners, schematic |
@@ -194,8 +194,8 @@ from its extraction.
 | model's error over its valid codes (0 to 13) | - | 1.43 | - | % | model_check, tt_1v8_25, model against extracted |
 | codes the model marks valid | 9 (ff, 0 to 8) | 14 (0 to 13) | 19 (ss, 0 to 18) | - | trim, all corners, model (the pair's triode flag ends each range) |
 | detector gain G in place, on the oscillating tank | 0.3254 (ff) | 0.3441 | 0.3590 (ss) | - | trim, all corners, extracted |
-| comparator offset in the loop (det - thr where the decision flips, tank running) | -3.44 (ss) | -2.00 | -0.77 (ff) | mV | trim, all corners, extracted |
-| trip on the model (in-place detector and comparator) | 487.1 (ss) | 501.3 | 516.5 (ff) | mV | trim, all corners, model |
+| comparator offset in the loop (det - thr where the decision flips, tank running) | -3.48 (ss) | -2.08 / -1.80 | -0.88 (ff) | mV | trim, all corners, `signoff sim ... --schematic` with the band bank |
+| trip on the model (in-place detector and comparator), vthr 1.635 V | 494.0 (ss) | 509.1 | 525.2 (ff) | mV | trim, all corners, model, `--schematic` with the band bank |
 | core area, drawn | - | 15510 | - | um2 | signoff/core.toml |
 | search time: 5 trials and the result, 6 cycles of the 10 MHz clock | - | 600 | - | ns | cuelc_trim; `make logic-test` checks each trial cycle |
 | trim logic: worst setup and hold slack, routed, 5% derate | 0.115 (hold, fast) | - | 2.735 (setup, slow) | ns | flow, the flow's slow (1.60 V, -40 C) and fast (1.95 V, 100 C) Liberty |
@@ -211,7 +211,7 @@ largest code whose amplitude is below the trip.
 | term | +-mV at the tank | source |
 |---|---|---|
 | quantisation: half an LSB | 12.5 | freq, all corners, extracted: 21.5 to 25.1 mV a code near the searched code |
-| trip drift over process, supply and temperature | 13.8 | trip, no mismatch: 495.25 / 509.75 / 522.75 mV (ss / tt / ff); 506.25 to 524.25 mV at the five crossings |
+| trip drift over process, supply and temperature | 13.8 | trip, no mismatch, on the loaded tank's peak: 493.69 / 508.00 / 521.24 mV (ss / tt / ff); the five crossings were 506.25 to 524.25 mV on the drive at a 10 ps step, before the bench's correction |
 | comparator and follower offsets, 3 sigma | 12.6 | trip, 30 mismatch samples at each corner (`make mc`, doc/mc.md) |
 | comparator noise, 3 sigma | 1.4 | cmp_noise, tt: 0.155 mV rms at the input, an estimate from .noise (the comparator is clocked) |
 | decision error in the loop | 8 | function, all corners and crossings: decisions that disagree with det - thr by up to 2.6 mV at det (doc/crossings.md) |
@@ -251,14 +251,14 @@ These findings stay open:
   -31 / +35 mV with the extracted core and the resized detector, and the held code gives
   455.9 mV at ff, 1.9 V, 105 C (454.5 mV in the worst mismatch sample of `make mc`), a few
   mV inside the limit.
-- The comparator decides in the loop about 2 mV low at det (-2.0 / -3.4 / -0.8 mV at tt /
-  ss / ff, measured by the trim bench with the tank running). The cause is not traced; det,
-  which holds its peak, and thr, a plain follower, shed the comparator's kick at different
-  rates, which is the likely one. The trip on the model is therefore 501 /
-  487 / 517 mV against 510 / 495 / 523 mV in the trip bench, and at ss_1v7_m40 both the
-  search on transistors and the search on the model end one code low (470.3 and 470.8 mV).
-  With the tank idle, det is a plain follower, and one whole-circuit sample at typical
-  then decided against the sign of det - thr at up to 13 mV (doc/notes.md, trim bench).
+- The comparator decides about 2 mV low at det (-1.8 to -2.1 / -3.5 / -0.9 mV at tt / ss /
+  ff) in the loop and in the trip bench alike: det, which holds its peak, sheds the
+  evaluation's kick more slowly than thr. The model carries it. The trip bench used to
+  report the drive at a 10 ps step, 9.5 mV above the loop's trip, and now finds the trip on
+  the loaded tank's peak at 5 ps, with vthr at 1.635 V for the 508.5 mV target. The trip on
+  the model then lies within 0.4 mV at det of the trip bench's at tt and ss, and 1.25 mV
+  above it at ff, where the in-place bisection judges the comparator's first evaluation
+  (doc/notes.md, trim bench).
 - The code range: with the extracted core 500 mV falls near codes 4 to 5 at typical, and
   at the cold crossings with the capacitors low code 0 already gives 486 to 495 mV. What
   would recentre the range, an architecture change, is in doc/mc.md.

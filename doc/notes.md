@@ -262,8 +262,9 @@ temperature. The comparator is unchanged (pair 112 / 0.35 um, 39 um2 a side): it
 is 0.8 to 1.0 mV, and a larger or longer pair would add C_gs (kickback) and slow the decision at
 slow-cold, where tdec is 1.81 ns against 2 ns.
 
-The bench reference vthr is 1.632 V (benches/lib/detref.spice), which puts the typical trip at
-509.75 mV (trip, tt_1v8_25), with 495.25 mV at ss_1v7_m40 and 522.75 mV at ff_1v9_105. The
+The bench reference vthr is 1.635 V (benches/lib/detref.spice), which puts the typical trip at
+508.00 mV on the loaded tank's peak (trip, tt_1v8_25), with 493.69 mV at ss_1v7_m40 and
+521.24 mV at ff_1v9_105 (trim bench section, trip in place). The
 detector draws 255 uA from vdd (15 + 120 + 120 uA) and 10 uA through idet, 0.46 mW at 1.8 V.
 The rest of this section was written with the first matched cell (sinks 7.5 and 60 uA, vthr
 1.639 V, 0.25 mW), whose figures it keeps; the figures of the cell as it is now are in the
@@ -313,8 +314,9 @@ less margin on the trip's 3 sigma (see Attempts).
 benches/trip.sp drives the detector from the tank's impedance and runs a successive
 approximation on the drive (508.5 mV, steps 64 mV down to 0.5 mV, one per clock period, the
 decision read 50 ns after each step as in the trim); benches/lib/det_trip takes the middle of
-the closest drives judged either side. The row trip holds every sample to 481.5 to 535.5 mV:
-the target 508.5 mV within the +-50 mV budget less the quantisation (10.5 mV) and the model
+the closest tank peaks judged either side. The tables below were made on the drive at a 10 ps
+step, about 9.5 mV above the loaded peak at 5 ps (trim bench section, trip in place). The row
+trip holds every sample to 481.5 to 535.5 mV: the target 508.5 mV within the +-50 mV budget less the quantisation (10.5 mV) and the model
 error at the picked code (12.5 mV), which the trip does not see.
 
 `signoff sim signoff/cuelc.toml trip --corner tt_1v8_25,ss_1v7_m40,ff_1v9_105` (the row's six
@@ -1600,6 +1602,64 @@ bisection now runs with the tank oscillating at the first fit code and moves vth
 clock's first fall is brought to 25 ns so that each step is a 30 ns run. Results (at det):
 -2.00 / -3.44 / -0.77 mV at tt / ss / ff, and -1.2 to -2.3 mV over the six samples at tt.
 The trip on the model, (thr_rep + offset - det offset) / G, is 501.3 / 487.1 / 516.5 mV.
+These figures are from the cell as first built, before the trip bench's correction below.
+
+### Trip in place against the trip bench
+
+Symptom: as first built, the in-place bisection put the comparator's flip at det - thr =
+-2.0 / -3.4 / -0.8 mV (tt / ss / ff), and the trip on the model at 501 / 487 / 517 mV,
+while the trip bench gave 509.75 / 495.25 / 522.75 mV, 2 to 3 mV apart at det. At
+ss_1v7_m40 the search on transistors and the search on the model both ended one code low.
+
+We tested each candidate by a short run on copies of the trim bench's chip.cir and the trip
+bench's deck (tt_1v8_25 unless named, schematic core, 5 ps step):
+
+| candidate | run | seen |
+|---|---|---|
+| tank common mode at 2 f0 | loop at code 13, 350 ns clocked from 50 ns; trip bench's tank at a 510 mV drive | common mode 9.5 mV peak to peak in the loop, 2.2 mV with the ideal tank. det - rep at the same loaded peak is 0.9 mV lower in the loop with no clock, 0.15 mV lower once clocked. The in-place fit runs read det in the loop, so this is in the model |
+| det ripple against the 1.9 ns average | same runs | det ripple 0.9 to 1.2 mV peak to peak, thr 0.01 mV. Not separated from the next line; bounded by it |
+| kick, clock edge, supply straps | same runs, det, thr, the pair drains, vdd_det and vdd_cmp around each edge | det and thr both rise about 13 mV as clkb rises (the 50 fF neutralisation leads the tail), det - thr rises 1.5 to 2.5 mV, then falls to -7 to -10 mV after the decision and recovers over 50 ns (det more slowly). vdd_det moves 0.12 mV and vdd_cmp 0.6 mV. The flip at det is the same in both settings: -1.96 mV with the trip bench's ideal tank (bisection on vthr, judged at the second edge, 2.5 ps gives -1.98 mV) against -2.08 mV in place, and -2.03 / -1.86 mV either side of the flip inside the trip bench's own search |
+| the trip bench's own measure | trip bench at 10 and 5 ps; tank peak against the drive | at a 508.5 mV drive det - thr before the first decision is -2.36 mV at 10 ps and -1.50 mV at 5 ps, so the 10 ps step moved the trip 3 mV up (509.75 -> 506.75 mV). The detector's load takes 1.3% off the drive's peak (503.29 mV of peak at a 510 mV drive), and the bench reported the drive, another 6.7 mV |
+
+Cause: the comparator decides about 2 mV (tt) to 3.5 mV (ss) low at det in the loop and in
+the trip bench alike, because det, which holds its peak, sheds the evaluation's kick more
+slowly than thr. The model carries it as cmp_offset and the trip bench saw it in its
+search. What differed was the trip bench's own measure: its 10 ps step left det 0.9 mV low,
+and it reported the drive rather than the loaded tank's peak, which the trim's
+characterisation measures. Together these put the trip bench's trip about 9.5 mV (3 mV at
+det) above the trip that the loop sees.
+
+Fix: the trip bench runs at 5 ps (within 0.1 mV of 2.5 ps at det) and finds the trip on
+the tank's differential peak over the 10 ns before each decision (it still prints the
+drive's, trip_drive_mv). With vthr at 1.632 V the corrected trips are 500.07 / 486.25 /
+513.31 mV, 8 to 9 mV under the 508.5 mV target that the trip row's window is centred on, so
+vthr is raised to 1.635 V. thr moves 0.86 of vthr (the follower's body effect), 2.58 mV.
+
+| corner | in-place offset, det (mV) | model trip, before / after (mV) | trip bench, before / after (mV) | after, model - bench at det (mV) |
+|---|---|---|---|---|
+| tt_1v8_25 | -2.08 / -1.80 | 500.69 / 509.11 | 509.75 / 508.00 | +0.38 |
+| ss_1v7_m40 | -3.48 / -3.52 | 486.86 / 494.02 | 495.25 / 493.69 | +0.12 |
+| ff_1v9_105 | - / -0.88 | - / 525.18 | 522.75 / 521.24 | +1.25 |
+
+Runs: `signoff sim signoff/cuelc.toml trim --corner C --samples 0 --schematic` (in-place
+offset and the model trip, (thr_rep + cmp_offset - det offset) / G from char.log) and
+`signoff sim signoff/cuelc.toml trip --corner C --samples 0`, before at commit 4e2f82b and
+after at the fix. The bisection steps 0.37 mV at det, so two runs of one corner can
+differ by that much (tt: -2.08 and -1.80 mV, both flanking -1.94 mV).
+
+The trip bench's six samples a corner now give 504.04 to 510.49 mV (tt), 490.23 to 496.18 mV
+(ss) and 517.76 to 524.22 mV (ff) (`signoff sim signoff/cuelc.toml trip --corner
+tt_1v8_25,ss_1v7_m40,ff_1v9_105`), inside the row's 481.5 to 535.5 mV.
+
+At ff_1v9_105 the trip on the model stays 1.25 mV at det above the trip bench's. Two terms
+make it up. The in-place bisection judges the comparator's first evaluation after the
+operating point, with the pair drains at 1.44 V, while in the loop they recharge only to
+about 1.14 V in the 50 ns of reset. With the trip bench's ideal tank at ff and the decision
+judged at the second edge, the flip is at -1.33 mV against -0.88 mV in place (+0.45 mV).
+The in-place fit runs also read det before the first clock edge, 0.71 mV below the clocked
+trip bench at the same peak (520.98 mV). At tt the two terms are 0.1 to 0.3 mV. Judging a
+second evaluation in place would cost four times the bisection's 180 ns a run, so it is
+left open.
 
 ### Results (signoff sim, extracted core)
 
