@@ -15,6 +15,14 @@ save v(tp) v(tn) v(cmp) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fuse_wr)
 band_pick vband 2.45e9
 let run = 0
 while run < 2
+  * a second tran needs a reset, or d_cosim's logic misses its clock
+  if run = 1
+    reset
+    save v(tp) v(tn) v(cmp) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fuse_wr)
+    + v(fd4) v(fd3) v(fd2) v(fd1) v(fd0) v(vdd) v(iref) v(idet) v(ibuf) i(vdd)
+    + v(xdut.vdd_tank) v(xdut.vdd_det) v(xdut.vdd_cmp) v(xdut.vdd_buf) v(xdut.vdd_dig)
+    + v(xdut.det) v(xdut.thr) v(xdut.rep)
+  end
   alter vband dc = $&band_pick_band
   alter @vband[pwl] = [ 0 $&band_pick_band 1 $&band_pick_band ]
   tran 5p 702n 0 5p
