@@ -1034,6 +1034,21 @@ with the same figures.
   comparison with a scalar. Cause: vector(N) holds 0 to N-1. Fix: every entry of a
   vector(N) is written before it is read (trim_code, settle, pushing), and zeros are made
   as vector(N)*0. One attempt.
+- **The held runs lost the fused code.** Symptom: hold at tt_1v8_25 read held_code 0 and
+  285.5 mV at 1.7 V, -40 C, with no error from ngspice. Cause: once a tran or a .ac has run,
+  a later tran in the same circuit leaves d_cosim's logic without the clock edges of the new
+  run, so the fuse load at the first rise never happened (a 30 ns tran, then the fuses and
+  a 130 ns tran: done stayed low). The first hold bench had worked only because the code
+  that the search left behind carried over into the held runs. Fix: `reset` before every
+  tran after the first (hold's held runs, and the rerun of function and hold when the band
+  moves), then every alter again: the same deck then loaded the fuses at the 100 ns rise.
+  Three attempts: an earlier clock edge by alter (no change), no .ac between the runs (no
+  change), reset (fixed).
+- **Vectors made after an analysis die with its plot.** Symptom: hold's fuse lines failed
+  with "c2 * 1.8 invalid", and model_check with "&tune_vtank: no such variable". Cause: a
+  vector first made while a tran or op plot is current belongs to it, and `destroy all`
+  removes it. Fix: every vector that must outlive a run is made at the start of its deck or
+  script, before any analysis. One attempt each.
 
 ### Tune bench
 
