@@ -1038,7 +1038,7 @@ with the same figures.
   285.5 mV at 1.7 V, -40 C, with no error from ngspice. Cause: once a tran or a .ac has run,
   a later tran in the same circuit leaves d_cosim's logic without the clock edges of the new
   run, so the fuse load at the first rise never happened (a 30 ns tran, then the fuses and
-  a 130 ns tran: done stayed low). The first hold bench had worked only because the code
+  a 130 ns tran: done stayed low). The first hold bench most likely worked only because the code
   that the search left behind carried over into the held runs. Fix: `reset` before every
   tran after the first (hold's held runs, and the rerun of function and hold when the band
   moves), then every alter again: the same deck then loaded the fuses at the 100 ns rise.
