@@ -141,3 +141,34 @@ With the extracted core and the capacitors low the tank gives 486 to 495 mV at c
 (ff_1v9_m40, ss_1v7_m40_rc_low): the search ends at codes 0 and 1 there, and a part
 whose code-0 amplitude were above 550 mV could not be trimmed down. doc/mc.md says what
 would recentre the range.
+
+## Tuning with the band bank and varactor
+
+The tune bench (benches/tune.sp) was run at the three locked corners with
+`signoff sim signoff/cuelc.toml tune --corner NAME` and at the five crossings with
+`signoff sim signoff/crossings.toml tune --corner NAME`, on the redrawn core (tank MIM
+halves of 9.3 um, extracted) with the bank, the varactor and the tank bus estimates as
+schematics. Coverage asks for band 0 at vtune 0.4 V at or above 2.495 GHz and band 15 at
+1.3 V at or below 2.390 GHz.
+
+| corner | band 0 at 0.4 V (GHz) | band 15 at 1.3 V (GHz) | least overlap (%) | 7/8 carry (%) | picked band | K_VCO (MHz/V) | largest over least |
+|---|---|---|---|---|---|---|---|
+| tt_1v8_25 | 2.6692 | 2.2492 | 51.3 | 49.6 | 7 | 51.3 to 75.7 | 1.47 |
+| ss_1v7_m40 | 2.6305 | 2.1949 | 39.4 | 38.7 | 5 | 37.5 to 66.2 | 1.77 |
+| ff_1v9_105 | 2.7005 | 2.3109 | 46.8 | 44.8 | 9 | 35.2 to 69.4 | 1.97 |
+| ss_1v7_105 | 2.6165 | 2.1804 | 40.0 | 38.9 | 4 | 39.1 to 69.2 | 1.77 |
+| ss_1v7_m40_rc_low | 2.8152 | 2.4072 | 31.2 | 29.4 | 14 | 27.1 to 47.5 | 1.75 |
+| ff_1v7_105 | 2.6974 | 2.3099 | 47.0 | 45.0 | 9 | 35.1 to 69.3 | 1.97 |
+| ff_1v9_m40 | 2.7187 | 2.3286 | 46.5 | 44.7 | 10 | 34.4 to 67.0 | 1.95 |
+| ff_1v9_105_rc_high | 2.5024 | 2.0944 | 54.1 | 53.6 | - | - | - |
+
+The crossings configuration runs only the coverage part of the bench at its corners
+(the K_VCO columns of the last row were not run). One crossing misses: at ss, 1.7 V, -40 C
+with the capacitors low, band 15 reaches only 2.4072 GHz, 17 MHz short of 2.390 GHz. The
+bank and varactor span a capacitance ratio of about 1.37 there against the 1.40 that the
+spread of the fixed tank asks for. Tank halves of 10 um reach 2.3812 GHz there, but by the
+shift at tt they would take band 0 at ff, 1.9 V, 105 C with the capacitors high to about
+2.47 GHz, below 2.495 GHz (an estimate, not run), so the MIM stays at 9.3 um and the row
+stays in signoff/pending. A wider span needs a larger bank step and a larger varactor
+together, which the least overlap (31% at the cold crossing), K_VCO (76 of 80 MHz/V at tt)
+and the loss (24.8% of the allowed 25%) leave little room for.
