@@ -214,3 +214,82 @@ would fail, and low where only the project's upkeep suffers.
      - Stretch row cmp_noise: 0.128 to 0.191 mV rms at the input, an estimate from
        .noise. The 30-sample trip run is in ``make mc``. Own rows model_err_pick and
        model_err_pick_mc: 0.005 to 1.59 mV at the picked code (limit 12.5).
+   * - G1
+     - medium
+     - A code fused at 2.45 GHz moves about -30 to -47 mV at 2.402 GHz and +19 to +31 mV
+       at 2.480 GHz, more than the trim budget has left.
+     - cuelc_trim corrects the code when the band changes: from the code in use, one LSB a
+       clock toward the target until the decision flips (doc/notes.md, channel
+       correction). The trim bench runs the correction on the model and the code it
+       reaches on transistors at the bands for 2.402 and 2.480 GHz.
+     - Own rows channel and (stretch) channel_fused on the trim bench at the three
+       corners (CI_CHANNEL). The logic bench checks the correction against the model in
+       both directions, at both ends and during a search (``make logic-bench``). The
+       correction in the loop after the hold is the bench hold_channel, outside CI for
+       its run time (signoff/pending, ``make hold-channel``).
+   * - G2
+     - high
+     - A varactor referred to the tank's DC level turns K_VCO into supply pushing.
+     - Both varactor sides are AC-coupled; the coupled plates sit at vss through kit
+       poly and the gates on fractions of vtune, so every DC level comes from vss and
+       vtune only. The pushing bench drives vtune from a vss-referred source through a
+       loop-filter impedance.
+     - pushing, tt_1v8_25 at the picked band and the trimmed code (code 11): CI_PUSHING
+       (limit 50 MHz/V).
+   * - G3
+     - medium
+     - The tuning benches would add about 9,700 simulated ns against 3,780 saved.
+     - Bands from one .ac a band with one offset from each bench's own first transient;
+       K_VCO from short runs at their own operating points; the phase-noise impulses in
+       one run plus one reference; the trim bench's characterisation shortened (fits
+       32 ns, comparator runs 17 ns, each checked against the longer runs at tt); the
+       channel correction after the hold out of CI.
+     - doc/ci-time.md: CI_TIME. The budget of 150 CPU-minutes is not met
+       (signoff/pending, ci_time).
+   * - G4
+     - medium
+     - Overlap judged on the model hides a gap of about 14 MHz or fails a good bank.
+     - model_check holds the model to 0.5% on frequency and to 1 MHz on each step
+       between the checked bands and on the varactor's span, over bands 0, 5, 7, 8, 10
+       and 15 at vtune 0.4, 0.85 and 1.3 V; the tune bench judges the 7 to 8 carry on
+       transistors at every locked corner.
+     - Own rows model_f, model_step and model_span (tt, CI_MODEL_F) and tune_carry
+       (three corners, CI_CARRY).
+   * - G5
+     - medium
+     - The bank's Q, the coverage and the trimmed code were judged without the tank
+       bus.
+     - cuelc_tune carries floorplan estimates of the bus from the core to the bank and
+       varactor (0.3 ohm and 0.04 nH a side, named as estimates) until they are drawn into
+       the core.
+     - tune rows with the estimates in: q_bank 52.6 to 60.7 at the locked corners
+       (limit 40), coverage in doc/crossings.md. The drawn bus is later work.
+   * - H1
+     - medium
+     - The comparator seemed to decide 2 to 3.4 mV low at det in the loop, so at ss the
+       search ended a code low.
+     - The offset is the comparator's own with det holding its peak, and the trip bench
+       shows it too. The trip bench had read its trip 3 mV high (a 10 ps step) and on the
+       drive's peak, 1.3% above the loaded tank's. It now runs at 5 ps and judges the tank's
+       peak, and vthr moves to 1.635 V to put the trip back on 508.5 mV.
+     - trim against trip, at det: +0.38 / +0.12 / +1.25 mV (tt / ss / ff, ``signoff sim
+       ... trim --samples 0 --schematic`` and ``... trip --samples 0``). ff misses 1 mV
+       (signoff/pending); the split of that gap is in doc/notes.md.
+   * - H2
+     - medium
+     - The in-place bisection reached about 5 mV either side, and one mismatch sample got
+       no code.
+     - Six halvings over +-12 mV about det = thr, to 0.4 mV, with no more runs, and an
+       error when the decision does not flip.
+     - trim, every corner and sample in CI: CI_CMP.
+   * - H3
+     - medium
+     - The fused code held at 1.9 V and 105 C reached 449.6 mV in a mismatch sample.
+     - Not made in this change: the tail reference's slope is still +0.335%/K. The bank's
+       finer step and the higher trip raise the searched amplitude.
+     - hold, CI: CI_HOLD. Halving the drift stays open (signoff/pending).
+   * - H4
+     - medium
+     - CI on a 2-core machine took 98:40 before any tuning bench.
+     - As G3, and the three sign-off configurations run side by side.
+     - doc/ci-time.md: CI_TIME.
