@@ -1044,6 +1044,13 @@ with the same figures.
   moves), then every alter again: the same deck then loaded the fuses at the 100 ns rise.
   Three attempts: an earlier clock edge by alter (no change), no .ac between the runs (no
   change), reset (fixed).
+- **The hold ran at the wrong temperatures.** Symptom: hold in the CI run at 870e4af printed
+  "bad type given for option temp" after each reset, and picked the same band at 1.9 V,
+  105 C as at 25 C. Cause: `option temp=...` inside an ng_script changes nothing (a
+  literal value too, in a three-line trial deck), so the search ran at the corner's own
+  temperature and the held runs at it as well. Fix: the hold decks set the temperature in
+  their own control lines and no longer call scripts for the search and the held runs.
+  One attempt.
 - **Vectors made after an analysis die with its plot.** Symptom: hold's fuse lines failed
   with "c2 * 1.8 invalid", and model_check with "&tune_vtank: no such variable". Cause: a
   vector first made while a tran or op plot is current belongs to it, and `destroy all`
