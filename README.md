@@ -35,67 +35,71 @@ flow. doc/datasheet.md is generated from a whole sign-off run by `make datasheet
 
 ## Results
 
-Figures below were made by `.ci/run` on a clean clone of commit 4b246a5 (8 cores,
-`signoff run` on each configuration, the run recorded in doc/ci-time.md) at tt_1v8_25, ss_1v7_m40 and
-ff_1v9_105 unless the row names fewer corners. The view column says what was simulated:
-"extracted" where the core (pair, tank, tail DAC) comes from its merged extraction and
-the other blocks from their schematics, "schematic" where no drawn block takes part.
-`signoff sim signoff/cuelc.toml BENCH --corner CORNER` reruns one bench at one corner.
+Figures below were made by `.ci/run` on a clean clone of commit 870e4af (8 cores,
+`signoff run` on each configuration side by side, the run recorded in doc/ci-time.md) at
+tt_1v8_25, ss_1v7_m40 and ff_1v9_105 unless the row names fewer corners. Every bench that
+runs the oscillator picks its own band for 2.45 GHz at vtune 0.85 V. The view column says
+what was simulated: "extracted" where the core (pair, tank, tail DAC) comes from its merged
+extraction and the other blocks, the bank and the varactor from their schematics,
+"schematic" where no drawn block takes part. Rows marked "rerun" were run again after
+that CI run with `signoff sim signoff/cuelc.toml BENCH --corner CORNER`, because the CI
+run voided them (see doc/ci-time.md).
 
 | row | figure | limit | result (worst first) | corners | view | state |
 |---|---|---|---|---|---|---|
-| freq | freq.f_ghz, every code 0..31 | 2.2 to 2.7 GHz | 2.5813 (ff), 2.3284 (ss); tt 2.4454 to 2.4585 | all three | extracted | met |
-| startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 17.31 | ss_1v7_m40 | extracted | met |
-| amp_mid | freq.amp_mid_mv, code 16 (stretch, no limit) | - | 755.4 tt; 717.8 (ss) to 801.4 (ff) | all three | extracted | printed |
-| det_err | detector.err_mv, 300 to 700 mV | <= 25 mV | 21.12 (ss); 17.87 (ff), 4.93 (tt) | all three | schematic | met |
-| pushing | pushing.mhz_per_v, code 5 | <= 50 MHz/V | 5.69 | tt_1v8_25 | extracted | met |
-| power | function.power_mw, searched code | <= 16 mW | 5.758 | tt_1v8_25 | extracted | met |
-| function_typ | function.amp_mv, search on transistors, logic in the loop | 450 to 550 mV | 497.66 (code 5) | tt_1v8_25 | extracted | met |
-| function | function.amp_mv | 450 to 550 mV | 470.32 (ss, code 5); 505.46 (ff, code 4), 497.66 (tt) | all three | extracted | met |
-| cmp_tdec (own) | comparator.tdec_ns at 0.7 and 1.2 V | <= 2 ns | 1.8087 | ss_1v7_m40 | schematic | met |
-| buf_swing (own) | buf.swing_mv into the mixer-input model | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | schematic | met |
-| settle (own) | settle.settle_mv, 50 ns after each code step | <= 3 mV | 2.915 (ss); 2.870 (tt), 2.645 (ff) | all three | extracted | met |
-| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C and held | 450 to 550 mV | 455.90 (ff, 1.9 V, 105 C); 528.28 (tt, 1.7 V, -40 C) | all three | extracted | met |
-| trip (own) | trip.trip_mv, six mismatch samples a corner, on the loaded tank's peak | 481.5 to 535.5 mV | 524.22 (ff); 490.23 (ss); tt 504.04 to 510.49 (`signoff sim ... trip --corner C` at the trip bench's correction) | all three | schematic | met |
-| cmp_offset (own) | comparator.offset_mv, six mismatch samples a corner | -2.5 to 2.5 mV | -1.873 (ff); -1.702 (ss), -1.677 (tt) | all three | schematic | met |
-| det_const (own) | detector.const_drift_mv | <= 2 mV | 0.0006 | tt_1v8_25 | schematic | met |
-| cmp_noise (own, stretch) | cmp_noise.cmp_noise_mv, .noise estimate | <= 0.3 mV | 0.191 (ff); 0.155 (tt), 0.128 (ss) | all three | schematic | printed |
-| dac_law (core.toml) | dac.law_err_pct, codes 0, 1, 15, 16, 31 | -5 to 5 % | -1.773 (ss); -0.25 to -0.85 elsewhere | all three | extracted | met |
+| freq | freq.f_ghz, every code 0..31 | 2.2 to 2.7 GHz | 2.4391 (ss) to 2.4780 (ff); tt 2.4598 to 2.4762 | all three | extracted | met |
+| startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 17.62 | ss_1v7_m40 | extracted | met |
+| amp_mid | freq.amp_mid_mv, code 16 (no limit) | - | 597.4 tt; 580.3 (ff) to 605.3 (ss) | all three | extracted | printed |
+| det_err | detector.err_mv, 300 to 700 mV | <= 25 mV | 21.12 (ss); 17.87 (ff), 4.92 (tt) | all three | schematic | met |
+| pushing | pushing.mhz_per_v, code 11, vtune through the loop filter | <= 50 MHz/V | 9.49 | tt_1v8_25 | extracted | met |
+| power | function.power_mw, searched code | <= 16 mW | 6.754 | tt_1v8_25 | extracted | met |
+| function_typ | function.amp_mv, search on transistors, logic in the loop | 450 to 550 mV | 502.99 (code 12) | tt_1v8_25 | extracted | met |
+| function | function.amp_mv | 450 to 550 mV | 484.93 (ss, code 10); 509.18 (ff, code 13), 502.99 (tt) | all three | extracted | met |
+| amp_trim | trim.amp_mv, code picked on the model, run on transistors | 450 to 550 mV | 485.78 (ss, code 10); 509.79 (ff, code 13), 504.21 (tt, code 12) | all three | extracted | met |
+| amp_trim_mc | trim.amp_mv, six mismatch samples a corner | 450 to 550 mV | 481.22 (ss); ss 481.2 to 495.1, tt 490.9 to 510.3, ff 507.2 to 526.1 | all three | extracted | met |
+| amp_trim_tight (stretch) | trim.amp_mv, no mismatch | 470 to 530 mV | 485.78 (ss) | all three | extracted | met (printed) |
+| model_err | model_check.err_pct, every code the model marks valid (0 to 22) | <= 5 % | 4.54 (code 0) | tt_1v8_25 | model against extracted | met, see model_check below |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0 of 2024; 0 of 55 | no analog corner | RTL in Icarus | met |
+| flow_violations, flow_setup, flow_hold | flow.* | 0; >= 0 ns; >= 0 ns | 0; 2.218 ns (slow); 0.099 ns (fast) | the flow's slow and fast corners, 5% derate | routed | met |
+| tune_cover_hi, tune_cover_lo (own) | tune.cover_hi_ghz, tune.cover_lo_ghz | >= 2.495; <= 2.390 GHz | 2.6305 (ss); 2.3109 (ff) | all three | extracted | met |
+| tune_overlap, tune_carry (own) | tune.overlap_pct, tune.carry_overlap_pct | >= 30 % | 39.37 (ss); 38.70 (ss, bands 7 and 8 on transistors) | all three | extracted | met |
+| tune_kvco_* (own) | tune.kvco_min/max_mhz_v, kvco_ratio | 15 to 80 MHz/V; <= 3 | 35.23 to 75.65; 1.97 (ff) | all three | extracted | met |
+| q_bank (own) | tune.q_bank, code 15 with the bus estimates | >= 40 | 52.65 (ss) | all three | schematic bank | met |
+| channel (own) | trim.channel_mv, 2.402 and 2.480 GHz settings, correction on the model | 450 to 550 mV | 474.73 (ss); up to 519.83 (ff) | all three | extracted | met |
+| channel_fused (own, stretch) | trim.channel_fused_mv, searched code alone | 450 to 550 mV | 458.11 (ss, 2.402 GHz); up to 519.82 (ff) | all three | extracted | met (printed) |
+| pn_1mhz (own) | phase_noise.pn_1mhz_dbc, ISF estimate, band 7, code 11 | <= -110 dBc/Hz | -114.60 (FoM -176.0, Leeson -121.5) | tt_1v8_25 | extracted | met |
+| model_f, model_step, model_span (own) | model_check.*, bands 0, 5, 7, 8, 10, 15 at vtune 0.4, 0.85, 1.3 V | <= 0.5 %; <= 1 MHz; <= 1 MHz | MODEL_F | tt_1v8_25 | model against extracted | MODEL_STATE |
+| model_err_pick, model_err_pick_mc (own) | trim.model_err_mv at the picked code | <= 12.5 mV | 0.876 (ff, sample 2); 0.046 to 0.876 | all three, six samples each | model against extracted | met |
+| same_chip (own) | trim.same_chip_ppm | <= 10 ppm | 2.63 (ss, sample 5) | all three, six samples each | extracted | met |
+| cmp_tdec (own) | comparator.tdec_ns | <= 2 ns | 1.829 | ss_1v7_m40 | schematic | met |
+| buf_swing (own) | buf.swing_mv | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | schematic | met |
+| settle (own) | settle.settle_mv, a search near code 13 | <= 3 mV | 6.75 (ss, 16 to 8); 2.43 (tt), 2.21 (ff) | all three | extracted | missed (pending) |
+| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | HOLD_AMP | HOLD_CORNERS | extracted | HOLD_STATE |
+| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | HOLD_FUSED | HOLD_CORNERS | extracted | printed |
+| trip (own) | trip.trip_mv on the loaded tank's peak, six samples a corner | 481.5 to 535.5 mV | 490.23 (ss); ss 490.2 to 496.2, tt 504.0 to 510.5, ff 517.8 to 524.2 | all three | schematic | met |
+| cmp_offset (own) | comparator.offset_mv, six samples a corner | -2.5 to 2.5 mV | -1.873 to 0.608 | all three | schematic | met |
+| det_const (own) | detector.const_drift_mv | <= 2 mV | 0.0043 | tt_1v8_25 | schematic | met |
+| cmp_noise (own, stretch) | cmp_noise.cmp_noise_mv, .noise estimate of a clocked circuit | <= 0.3 mV | 0.191 (ff); 0.155 (tt), 0.128 (ss) | all three | schematic | printed |
+| dac_law (core.toml) | dac.law_err_pct | -5 to 5 % | -1.773 (ss); -0.25 elsewhere at best | all three | extracted | met |
 | det_err_crossings (crossings.toml) | detector.err_mv | <= 25 mV | 11.44 | ss 1.7 V 105 C, res and cap high | schematic | met |
-| function_crossings (crossings.toml) | function.amp_mv | 450 to 550 mV | 484.39 (code 9) | ff 1.9 V 105 C, res and cap high | extracted | met |
-| amp_trim | trim.amp_mv, code picked on the model, run on transistors | 450 to 550 mV | 470.84 (ss, code 5); 505.93 (ff, code 4), 498.10 (tt, code 5) | all three | extracted | met |
-| amp_trim_mc | trim.amp_mv, six mismatch samples a corner | 450 to 550 mV | 469.14 (ss, sample 1); ss 469.1 to 480.9, tt 483.3 to 505.0, ff 504.8 to 512.5 | all three | extracted | met |
-| amp_trim_tight (stretch) | trim.amp_mv, no mismatch | 470 to 530 mV | 470.84 (ss) | all three | extracted | met (printed) |
-| model_err | model_check.err_pct, every code the model marks valid (0 to 13) | <= 5 % | 1.43 (code 0) | tt_1v8_25 | model against extracted | met |
-| model_err_pick (own), model_err_pick_mc (own) | trim.model_err_mv, model against transistors at the picked code | <= 12.5 mV | 1.59 (ff, sample 2); ss 0.005 to 0.094, tt 0.41 to 0.79 | all three, six samples each | model against extracted | met |
-| same_chip (own) | trim.same_chip_ppm, tail current of the picked-code run against the characterisation's | <= 10 ppm | 2.75 (ss, sample 1) | all three, six samples each | extracted | met |
-| logic_bench | logic.failures, self-checking bench around the model | 0 | 0 of 1221 checks | no analog corner | RTL in Icarus | met |
-| logic_reset | logic.reset_unknowns, Icarus reset test | 0 | 0 of 24 checks | no analog corner | RTL in Icarus | met |
-| flow_violations, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns | 0; >= 0 ns; >= 0 ns | 0; 2.735 ns (slow); 0.115 ns (fast) | the flow's slow and fast corners, 5% derate | routed | met |
+| function_crossings (crossings.toml) | function.amp_mv | 450 to 550 mV | 501.80 (code 15) | ff 1.9 V 105 C, res and cap high | extracted | met |
+| tune_cover_*_crossings (crossings.toml) | tune.cover_hi_ghz, tune.cover_lo_ghz | >= 2.495; <= 2.390 GHz | 2.5024 (ff 1.9 V 105 C rc high); 2.4072 (ss 1.7 V -40 C rc low) | five crossings | extracted | lo missed (pending) |
 
 signoff prints the rows of signoff/cuelc.toml and signoff/crossings.toml as "met on the
-schematic", because the lumped coil and the kit's standard cells in those decks have no
-layout. The core in them is its extraction. signoff/core.toml ends SIGNOFF PASS with DRC,
-LVS and extraction of the drawn core (15510 um2, 1570 fF of wiring).
+schematic", because the lumped coil, the bank, the varactor and the kit's standard cells in
+those decks have no layout. The core in them is its extraction. signoff/core.toml ends
+SIGNOFF PASS with DRC, LVS and extraction of the redrawn core (tank MIM halves of 9.3 um).
 
-Four planted faults ([[fault]] entries) are caught: the detector's replica pasted from a
-det follower line (tests/faults/det_replica.patch) by det_err at every corner; a DAC unit
-wired to the wrong leg in the layout script (tests/faults/layout_dac_unit.patch) by LVS;
-the comparator's sense inverted in the trim logic (tests/faults/logic_cmp_sense.patch) by
-logic_bench (471 of 1221 checks fail); and the output buffer fed from the tank's supply
-strap in the top cell (tests/faults/top_buf_supply.patch), which moves the model's tail
-currents and is caught by model_err. The planted wiring slips of the d_cosim bit-order
-deck are caught by `make logic-test`, and the measurement scripts' deliberate test bugs by
-`make bench-test` and `make det-test`. In the CI run at commit 4b246a5, `signoff run`
-ended SIGNOFF PASS on signoff/cuelc.toml, signoff/core.toml and signoff/crossings.toml.
-signoff/pending then held one project item, the datasheet, which was generated from that
-run and committed after it.
+The code-0 amplitude at the picked band is 302.9 / 315.1 / 275.9 mV (tt / ss / ff, freq
+bench), 235 mV or more below 550 mV. It was not run at the crossings.
 
-Under mismatch (`make mc`, six fixed seeds a corner, doc/mc.md) the closed loop gives
-468.6 to 511.8 mV, the trim on the model 469.1 to 512.5 mV and the fused code 454.5 to
-542.0 mV, and the trip's 3 sigma over 30
-seeds is 11.7 to 12.6 mV. The crossings of the specification's ranges are in
-doc/crossings.md.
+Five planted faults ([[fault]] entries) stand in the configurations: the detector's
+replica pasted from a det follower line (det_replica, by det_err), a DAC unit wired to the
+wrong leg in the layout script (layout_dac_unit, by LVS), the comparator's sense inverted
+in the trim logic (logic_cmp_sense, by logic_bench), the output buffer fed from the tank's
+supply strap (top_buf_supply, by model_err_pick: 86.4 mV at tt on a patched copy) and bank
+bit 2 wired with bit 3's units (bank_bit_units, by tune_overlap: -120.9% at tt on a patched
+copy). FAULTS_CI
 
 ![The drawn core: the pair between the two tank MIM halves on the left, the tail DAC's unit array and device row in the middle, the DAC reservoir on the right](doc/layout.png)
 
