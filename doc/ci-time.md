@@ -115,3 +115,46 @@ bank and varactor add a few devices, which we count at about 10% on every run.
 
 With the 10% for the bank, the whole run would stay near 9,900 CPU-s (165 CPU-minutes),
 so these cuts alone do not reach 150 CPU-minutes; what the run took is recorded below.
+
+## Run with the band bank and varactor (commit 870e4af)
+
+`.ci/run` on a clean clone of commit 870e4af in a `mktemp -d` folder (HOME empty, 8 cores,
+nothing else running), with the three configurations side by side. Seconds are each
+run's wall time from its command line to its log, from the run folders of that CI run;
+every run has a core of its own, so they stand for CPU-s on a machine whose other cores
+are busy. On this machine they are about twice those of the run at 4b246a5 for the same
+simulated time (a picked-code run of 48 ns took 52 s with the bank and varactor left
+out, against about 27 s then), so the two tables do not compare one to one.
+
+| bench | runs | runs x simulated ns | s a run | s, all runs |
+|---|---|---|---|---|
+| trim | 21 | 16 .ac, 7 .ac, 3 x 12 ns, .dc, .op, .ac, 2 x 32 ns, 6 x 17 ns, 1 x 48 ns; nominal runs 4 x 48 ns more at the channel settings | 499 to 1243 | 14294 |
+| hold | 3 | 16 .ac a condition, 1 x 700 ns, 2 x 300 ns | 1334 to 2291 | 5056 and more (see below) |
+| function | 3 | 16 .ac, 1 x 702 ns | 1534 to 1690 | 4852 |
+| settle | 3 | 16 .ac, 6 x 50 ns, 1 x 660 ns | 858 to 995 | 2827 |
+| freq | 3 | 16 .ac, 32 x 20 ns | 767 to 814 | 2372 |
+| model_check | 1 | as trim's characterisation, 23 x 30 ns, 18 x 14 ns | 2221 | 2221 |
+| trip | 18 | 1 x 960 ns at 5 ps | 80 to 127 | 1710 |
+| comparator | 19 | as before | 29 to 47 | 635 |
+| tune | 3 | 35 .ac, 10 to 13 x 20 ns | 111 to 142 | 371 |
+| phase_noise | 1 | band pick, 3 x 16 ns, 2 x 168 ns, .noise | 191 | 191 |
+| detector, startup, pushing, buf, cmp_noise, flow, logic | 13 | as before | 0 to 243 | 711 |
+| crossings: function, detector, tune | 7 | as above | 173 to 2043 | 3443 |
+| core: dac | 3 | .op at five codes | 12 to 15 | 43 |
+
+The runs add up to about 39,000 s before the hold's last two runs and the faults, about
+650 CPU-minutes on this machine, against the 150 of review R11: the budget is missed by
+far (signoff/pending, ci_time). The trim bench is the largest part. Its 21 runs cost about
+the same simulated time as before, so the added cost is the bank and varactor, the
+machine's speed and the 23 .ac runs. The hold's two held runs take 300 ns each since the
+fuses load at the 100 ns rise. hold_channel (the correction in the loop at the channels,
+about 1,800 simulated ns a corner) is out of CI for its time. On a 2-core machine this run
+would not fit in 120 minutes.
+
+The trim bench's characterisation was shortened with an accuracy check at tt_1v8_25
+(`signoff sim signoff/cuelc.toml trim --corner tt_1v8_25 --samples 0`, extracted): fit
+runs of 32 ns against 48 ns moved the fit amplitudes by +0.68 and +0.94 mV and the model's
+amplitude at the picked code by +0.78 mV; comparator runs of 17 ns against 30 ns moved the
+in-place offset by 0.03 mV; the picked code and its amplitude on transistors were the
+same (code 11, 486.61 mV); the characterisation took 292 s against 460 s side by side.
+
