@@ -124,7 +124,8 @@ run's wall time from its command line to its log, from the run folders of that C
 every run has a core of its own, so they stand for CPU-s on a machine whose other cores
 are busy. On this machine they are about twice those of the run at 4b246a5 for the same
 simulated time (a picked-code run of 48 ns took 52 s with the bank and varactor left
-out, against about 27 s then), so the two tables do not compare one to one.
+out, against about 27 s at the 4b246a5 run's rate of 0.56 s a ns), so the two tables do not
+compare one to one.
 
 | bench | runs | runs x simulated ns | s a run | s, all runs |
 |---|---|---|---|---|
