@@ -171,43 +171,46 @@ channel correction (doc/notes.md).
 
 ## Key parameters
 
-Figures from the CI run above unless the run column says otherwise. Min and max are over
-the three corners (tt_1v8_25, ss_1v7_m40, ff_1v9_105). "extracted" marks runs with the core
-from its extraction.
+Figures from the CI run at 870e4af unless the run column says otherwise. Min and max are
+over the three corners (tt_1v8_25, ss_1v7_m40, ff_1v9_105), at the band each bench picks
+for 2.45 GHz at vtune 0.85 V. "extracted" marks runs with the core from its extraction;
+the bank and varactor are schematics with the tank bus estimates.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| oscillation frequency, codes 0..31 | 2.3284 (ss) | 2.4454 to 2.4585 | 2.5813 (ff) | GHz | freq, all corners, extracted |
-| frequency at the searched code | 2.3368 (ss) | 2.4556 | 2.5812 (ff) | GHz | function, all corners, extracted |
-| differential peak after the search | 470.32 (ss) | 497.66 | 505.46 (ff) | mV | function, all corners, extracted |
-| differential peak, code held over 1.7 to 1.9 V and -40 to 105 C | 455.90 (ff, hot) | - | 528.28 (tt, cold) | mV | hold, all corners, extracted |
-| amplitude step per code near the searched code | 21.5 (ss) | 22.9 | 25.1 (ff) | mV | freq, all corners, extracted (codes 4 to 7) |
-| power at the searched code (reference currents included) | 4.746 (ss) | 5.758 | 6.851 (ff) | mW | function, all corners, extracted |
-| start-up to 90%, code 0 | 13.85 (ff) | 15.51 | 17.31 (ss) | ns | startup, ss_1v7_m40 in CI; tt and ff by `signoff sim ... startup --corner C`, extracted |
-| frequency pushing, code 5 | - | 5.69 | - | MHz/V | pushing, tt_1v8_25, extracted |
+| oscillation frequency, codes 0..31 | 2.4391 (ss) | 2.4598 to 2.4762 | 2.4780 (ff) | GHz | freq, all corners, extracted |
+| frequency at the searched code | 2.4495 (tt) | 2.4495 | 2.4542 (ff) | GHz | function, all corners, extracted |
+| differential peak after the search | 484.93 (ss) | 502.99 | 509.18 (ff) | mV | function, all corners, extracted |
+| differential peak at the code picked on the model | 485.78 (ss) | 504.21 | 509.79 (ff) | mV | trim, all corners, extracted |
+| same, six mismatch samples a corner | 481.22 (ss) | 490.89 to 510.26 | 526.11 (ff) | mV | trim, all corners, extracted |
+| searched code | 10 (ss) | 12 | 13 (ff) | - | function, all corners, extracted |
+| amplitude step per code near the searched code | - | about 17.5 | - | mV | model_check, tt_1v8_25, extracted |
+| code-0 amplitude at the picked band | 275.9 (ff) | 302.9 | 315.1 (ss) | mV | freq, all corners, extracted |
+| power at the searched code (reference currents included) | 5.269 (ss) | 6.754 | 8.580 (ff) | mW | function, all corners, extracted |
+| start-up to 90%, code 0 | - | - | 17.62 (ss) | ns | startup, ss_1v7_m40, extracted |
+| frequency pushing, code 11 | - | 9.49 | - | MHz/V | pushing, tt_1v8_25, extracted |
+| band picked for 2.45 GHz | 5 (ss) | 7 | 9 (ff) | - | function and tune, all corners |
+| band 0 at vtune 0.4 V | 2.6305 (ss) | 2.6692 | 2.7005 (ff) | GHz | tune, all corners, extracted |
+| band 15 at vtune 1.3 V | 2.1949 (ss) | 2.2492 | 2.3109 (ff) | GHz | tune, all corners, extracted |
+| least overlap of adjacent bands | 39.37 (ss) | 51.34 | 46.81 (ff) | % of a band's span | tune, all corners, extracted |
+| K_VCO at the picked band, vtune 0.4 to 1.3 V | 35.23 (ff) | 51.31 to 75.65 | 75.65 (tt) | MHz/V | tune, all corners, extracted |
+| bank Q at code 15, with the bus estimates | 52.65 (ss) | 58.21 | 60.75 (ff) | - | tune, all corners |
+| channel settings, with the correction | 474.73 (ss) | 496.46 to 498.17 | 519.83 (ff) | mV | trim, all corners, extracted |
+| channel settings, searched code alone | 458.11 (ss) | 479.84 to 516.26 | 519.82 (ff) | mV | trim, all corners, extracted |
+| phase noise at 1 MHz (ISF estimate) | - | -114.60 | - | dBc/Hz | phase_noise, tt_1v8_25, band 7, code 11, extracted |
+| figure of merit; Leeson estimate | - | -176.0; -121.5 | - | dBc/Hz | phase_noise, tt_1v8_25 |
 | detector gain G | 0.3154 (ff) | 0.3325 | 0.3451 (ss) | - | detector, all corners, schematic |
-| detector reading error, 300 to 700 mV | 4.93 (tt) | - | 21.12 (ss) | mV | detector, all corners, schematic |
-| trip amplitude (the loaded tank's peak), no mismatch | 493.69 (ss) | 508.00 | 521.24 (ff) | mV | trip, all corners, `signoff sim ... --samples 0`, schematic |
-| trip amplitude, 3 sigma under mismatch | 11.7 (ss) | 12.1 | 12.6 (ff) | mV | trip, 30 samples a corner, `make mc`, schematic |
+| detector reading error, 300 to 700 mV | 4.92 (tt) | - | 21.12 (ss) | mV | detector, all corners, schematic |
+| trip amplitude on the tank's peak, six samples | 490.23 (ss) | 504.04 to 510.49 | 524.22 (ff) | mV | trip, all corners, schematic |
 | comparator offset, six samples | -1.873 | - | 0.608 | mV | comparator, all corners, schematic |
 | comparator input noise (estimate from .noise, clocked circuit) | 0.128 (ss) | 0.155 | 0.191 (ff) | mV rms | cmp_noise, all corners, schematic |
-| comparator decision time at 0.7 V | 0.685 (ff) | 1.005 | 1.8087 (ss) | ns | comparator, ss_1v7_m40 in CI; tt and ff by `signoff sim` |
+| comparator decision time | - | - | 1.829 (ss) | ns | comparator, ss_1v7_m40, schematic |
 | buffer swing at the mixer input | 576.57 (ff) | 669.27 | 757.29 (ss) | mV | buf, all corners, schematic |
-| settling 50 ns after a code step | 2.645 (ff) | 2.870 | 2.915 (ss) | mV | settle, all corners, extracted |
-| tail current law error, codes 0, 1, 15, 16, 31 | -1.773 (ss) | -0.85 to -0.76 | -0.25 (ff) | % | dac, core.toml, extracted |
-| code picked on the model, no mismatch | 4 (ff) | 5 | 5 (ss) | - | trim, all corners, extracted |
-| differential peak at the code picked on the model | 470.84 (ss) | 498.10 | 505.93 (ff) | mV | trim, all corners, extracted |
-| same, six mismatch samples a corner | 469.14 (ss) | 483.34 to 504.97 | 512.45 (ff) | mV | trim, all corners, extracted |
-| model's error at the picked code | 0.005 (ss) | 0.41 to 0.79 | 1.59 (ff) | mV | trim, all corners and samples, model against extracted |
-| model's error over its valid codes (0 to 13) | - | 1.43 | - | % | model_check, tt_1v8_25, model against extracted |
-| codes the model marks valid | 9 (ff, 0 to 8) | 14 (0 to 13) | 19 (ss, 0 to 18) | - | trim, all corners, model (the pair's triode flag ends each range) |
-| detector gain G in place, on the oscillating tank | 0.3254 (ff) | 0.3441 | 0.3590 (ss) | - | trim, all corners, extracted |
-| comparator offset in the loop (det - thr where the decision flips, tank running) | -3.48 (ss) | -2.08 / -1.80 | -0.88 (ff) | mV | trim, all corners, `signoff sim ... --schematic` with the band bank |
-| trip on the model (in-place detector and comparator), vthr 1.635 V | 494.0 (ss) | 509.1 | 525.2 (ff) | mV | trim, all corners, model, `--schematic` with the band bank |
-| core area, drawn | - | 15510 | - | um2 | signoff/core.toml |
-| search time: 5 trials and the result, 6 cycles of the 10 MHz clock | - | 600 | - | ns | cuelc_trim; `make logic-test` checks each trial cycle |
-| trim logic: worst setup and hold slack, routed, 5% derate | 0.115 (hold, fast) | - | 2.735 (setup, slow) | ns | flow, the flow's slow (1.60 V, -40 C) and fast (1.95 V, 100 C) Liberty |
-| trim logic: cells after routing, fill and taps aside | - | 133 | - | - | `make flow` (31 of them hold buffers) |
+| settling 50 ns after a code step | 2.21 (ff) | 2.43 | 6.75 (ss) | mV | settle, all corners, extracted |
+| model's error at the picked code | 0.046 | - | 0.876 (ff) | mV | trim, all corners and samples |
+| tail current law error | -1.773 (ss) | - | -0.25 | % | dac, core.toml, extracted |
+| trim logic: worst setup and hold slack, routed, 5% derate | 0.099 (hold, fast) | - | 2.218 (setup, slow) | ns | flow |
+| trim logic: self-checking bench and reset test | - | 0 of 2024; 0 of 55 | - | failures | logic |
 
 ## Trim-error budget
 
