@@ -192,7 +192,7 @@ the bank and varactor are schematics with the tank bus estimates.
 | band picked for 2.45 GHz | 5 (ss) | 7 | 9 (ff) | - | function and tune, all corners |
 | band 0 at vtune 0.4 V | 2.6305 (ss) | 2.6692 | 2.7005 (ff) | GHz | tune, all corners, extracted |
 | band 15 at vtune 1.3 V | 2.1949 (ss) | 2.2492 | 2.3109 (ff) | GHz | tune, all corners, extracted |
-| least overlap of adjacent bands | 39.37 (ss) | 51.34 | 46.81 (ff) | % of a band's span | tune, all corners, extracted |
+| least overlap of adjacent bands | 39.37 (ss) | 51.34 | 51.34 (tt) | % of a band's span | tune, all corners, extracted |
 | K_VCO at the picked band, vtune 0.4 to 1.3 V | 35.23 (ff) | 51.31 to 75.65 | 75.65 (tt) | MHz/V | tune, all corners, extracted |
 | bank Q at code 15, with the bus estimates | 52.65 (ss) | 58.21 | 60.75 (ff) | - | tune, all corners |
 | channel settings, with the correction | 474.73 (ss) | 496.46 to 498.17 | 519.83 (ff) | mV | trim, all corners, extracted |
@@ -221,15 +221,16 @@ largest code whose amplitude is below the trip.
 
 | term | +-mV at the tank | source |
 |---|---|---|
-| quantisation: half an LSB | 12.5 | freq, all corners, extracted: 21.5 to 25.1 mV a code near the searched code |
+| quantisation: half an LSB | 8.9 | model_check, tt, extracted: about 17.7 mV a code near the searched code with the bank's loss |
 | trip drift over process, supply and temperature | 13.8 | trip, no mismatch, on the loaded tank's peak: 493.69 / 508.00 / 521.24 mV (ss / tt / ff); the five crossings were 506.25 to 524.25 mV on the drive at a 10 ps step, before the bench's correction |
 | comparator and follower offsets, 3 sigma | 12.6 | trip, 30 mismatch samples at each corner (`make mc`, doc/mc.md) |
 | comparator noise, 3 sigma | 1.4 | cmp_noise, tt: 0.155 mV rms at the input, an estimate from .noise (the comparator is clocked) |
 | decision error in the loop | 8 | function, all corners and crossings: decisions that disagree with det - thr by up to 2.6 mV at det (doc/crossings.md) |
-| model error at the picked code | 1.6 | trim, all corners and six samples each: 0.005 to 1.59 mV (own rows model_err_pick and model_err_pick_mc, limit 12.5) |
-| drift after fusing (code searched at 1.8 V, 25 C, then held) | -31 / +35 | hold, all corners, extracted: tt 497.7 -> 472.1 / 528.3 mV, ss 483.6 -> 459.2 / 512.6, ff 484.8 -> 455.9 / 516.6 (1.9 V, 105 C / 1.7 V, -40 C); -24 to -31 / +29 to +35 over the mismatch samples of `make mc` |
+| model error at the picked code | 0.9 | trim, all corners and six samples each: 0.046 to 0.876 mV (own rows model_err_pick and model_err_pick_mc, limit 12.5) |
+| channel, after the correction | 8.9 | trim: the correction ends like the search, at the largest code below the trip; the searched code alone moves -24.4 / -27.7 / -20.1 mV at 2.402 GHz and +12.1 / +14.4 / +10.0 mV at 2.480 GHz (tt / ss / ff) |
+| drift after fusing (code searched at 1.8 V, 25 C, then held) | -31 / +35 | from the run at 4b246a5, before the band bank (the hold with the bank is in the results table): hold, all corners, extracted: tt 497.7 -> 472.1 / 528.3 mV, ss 483.6 -> 459.2 / 512.6, ff 484.8 -> 455.9 / 516.6 (1.9 V, 105 C / 1.7 V, -40 C); -24 to -31 / +29 to +35 over the mismatch samples of `make mc` |
 
-The linear sum is about 85 mV and the root-sum-square about 42 mV, against +-50 mV. The
+The linear sum is about 90 mV and the root-sum-square about 41 mV, against +-50 mV. The
 rows that judge the trim (function, amp_hold, amp_trim and amp_trim_mc) are simulated,
 not taken from this table. The drift after fusing is the
 largest term, and the trip's window row (trip) holds the detector-side terms that it sees.
