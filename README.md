@@ -230,7 +230,7 @@ largest code whose amplitude is below the trip.
 | channel, after the correction | 8.9 | trim: the correction ends like the search, at the largest code below the trip; the searched code alone moves -24.4 / -27.7 / -20.1 mV at 2.402 GHz and +12.1 / +14.4 / +10.0 mV at 2.480 GHz (tt / ss / ff) |
 | drift after fusing (code searched at 1.8 V, 25 C, then held) | -31 / +35 | from the run at 4b246a5, before the band bank (the hold with the bank is in the results table): hold, all corners, extracted: tt 497.7 -> 472.1 / 528.3 mV, ss 483.6 -> 459.2 / 512.6, ff 484.8 -> 455.9 / 516.6 (1.9 V, 105 C / 1.7 V, -40 C); -24 to -31 / +29 to +35 over the mismatch samples of `make mc` |
 
-The linear sum is about 90 mV and the root-sum-square about 41 mV, against +-50 mV. The
+The linear sum is about 90 mV and the root-sum-square about 42 mV, against +-50 mV. The
 rows that judge the trim (function, amp_hold, amp_trim and amp_trim_mc) are simulated,
 not taken from this table. The drift after fusing is the
 largest term, and the trip's window row (trip) holds the detector-side terms that it sees.
