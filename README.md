@@ -253,35 +253,38 @@ largest term, and the trip's window row (trip) holds the detector-side terms tha
 
 ## Open items
 
-signoff/pending is empty: every row is met and every part of the specification is built.
-These findings stay open:
+signoff/pending lists what is not met or not built, and CI prints it:
 
-- A whole sign-off run takes about 166 CPU-minutes, over the 150 aimed at, and 45 minutes
-  of `make test` on 8 cores against an aim of 30 (doc/ci-time.md). The trim bench's
-  comparator bisection is the largest part of it.
-- The trim-error budget's linear sum exceeds +-50 mV. The drift after fusing grew to
-  -31 / +35 mV with the extracted core and the resized detector, and the held code gives
-  455.9 mV at ff, 1.9 V, 105 C (454.5 mV in the worst mismatch sample of `make mc`), a few
-  mV inside the limit.
-- The comparator decides about 2 mV low at det (-1.8 to -2.1 / -3.5 / -0.9 mV at tt / ss /
-  ff) in the loop and in the trip bench alike: det, which holds its peak, sheds the
-  evaluation's kick more slowly than thr. The model carries it. The trip bench used to
-  report the drive at a 10 ps step, 9.5 mV above the loop's trip, and now finds the trip on
-  the loaded tank's peak at 5 ps, with vthr at 1.635 V for the 508.5 mV target. The trip on
-  the model then lies within 0.4 mV at det of the trip bench's at tt and ss, and 1.25 mV
-  above it at ff, where the in-place bisection judges the comparator's first evaluation
-  (doc/notes.md, trim bench).
-- The code range: with the extracted core 500 mV falls near codes 4 to 5 at typical, and
-  at the cold crossings with the capacitors low code 0 already gives 486 to 495 mV. What
-  would recentre the range, an architecture change, is in doc/mc.md.
-- Settling 50 ns after a code step is 2.92 mV at slow-cold against the 3 mV limit. At
-  typical it rose from 1.62 mV on the schematic to 2.87 mV extracted, and only part of
-  that rise is traced (doc/notes.md, core layout).
+- Tuning coverage at the cold crossing with the capacitors low: band 15 reaches 2.4072
+  GHz, 17 MHz short of 2.390 GHz (doc/crossings.md). The bank and varactor span a ratio
+  of about 1.37 there against 1.40.
+- Settling at slow-cold: 6.75 mV 50 ns after the search's 16 to 8 step, against 3 mV. The
+  tail DAC's recovery after its MSB leg turns off now shows in full, because the bank's
+  loss keeps code 16 out of the pair's voltage limit (doc/notes.md).
+- The channel correction in the loop after the hold (bench hold_channel, `make
+  hold-channel`) is out of CI for its run time; the trim bench's channel row, with the
+  correction on the model and the reached code on transistors, stands in CI.
+- CI time: the sign-off runs took about 650 CPU-minutes in the run at 870e4af, far over
+  the 150 aimed at, and a 2-core machine would not finish within 120 minutes
+  (doc/ci-time.md).
+- The trip in the loop is within 1 mV at det of the trip bench's at tt and ss, but 1.25 mV
+  above it at ff.
+- The drift after fusing is not halved: the tail reference keeps its PTAT slope of
+  +0.335%/K (40 uA at 25 C), a requirement on the system's bias block.
+- The datasheet and its plots come from the run before the band bank.
+
+These findings stay open as well:
+
+- model_err is 4.54% at code 0 (limit 5%), because the valid range now runs to code 22
+  and the peaking term is fitted at codes 8 and 16, near the search's target.
+- The bank and varactor are schematics beside the drawn core, with floorplan estimates of
+  the tank bus; drawing them into the core is later work. The varactor's gate ladder makes
+  vtune supply up to 13 uA and settle in about 40 ns.
+- The phase noise is an estimate by the impulse sensitivity function at typical only; the
+  tail's flicker noise through the DAC mirror is 77% of it, and filtering the mirror's gate
+  is untried.
 - signoff labels the rows of the models configurations "on the schematic" because the
-  lumped coil and the kit's standard cells have no layout, although the core in them is
-  extracted.
-- The detector draws 0.255 mA (0.46 mW at 1.8 V), five times its first cut, to follow the
-  search's code steps and to match its followers. Its MIM area is about 5000 um2.
-- The tail reference must be PTAT (40 uA at 25 C, +0.335%/K), a requirement on the
-  system's bias block, which the benches model with their own PTAT source.
-- The DAC's 4 pF reservoir (about 2000 um2) is larger than the tank.
+  lumped coil, the bank, the varactor and the kit's standard cells have no layout,
+  although the core in them is extracted.
+- The detector draws 0.255 mA (0.46 mW at 1.8 V) and its MIM area is about 5000 um2; the
+  DAC's 4 pF reservoir (about 2000 um2) is larger than the tank.
