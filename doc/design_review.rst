@@ -223,7 +223,8 @@ would fail, and low where only the project's upkeep suffers.
        correction). The trim bench runs the correction on the model and the code it
        reaches on transistors at the bands for 2.402 and 2.480 GHz.
      - Own rows channel and (stretch) channel_fused on the trim bench at the three
-       corners (CI_CHANNEL). The logic bench checks the correction against the model in
+       corners. CI at 870e4af: channel 474.73 to 519.83 mV (450 to 550), channel_fused
+       458.11 to 519.82 mV. The logic bench checks the correction against the model in
        both directions, at both ends and during a search (``make logic-bench``). The
        correction in the loop after the hold is the bench hold_channel, outside CI for
        its run time (signoff/pending, ``make hold-channel``).
@@ -234,7 +235,7 @@ would fail, and low where only the project's upkeep suffers.
        poly and the gates on fractions of vtune, so every DC level comes from vss and
        vtune only. The pushing bench drives vtune from a vss-referred source through a
        loop-filter impedance.
-     - pushing, tt_1v8_25 at the picked band and the trimmed code (code 11): CI_PUSHING
+     - pushing, tt_1v8_25 at the picked band and the trimmed code (code 11): 9.49 MHz/V in CI at 870e4af
        (limit 50 MHz/V).
    * - G3
      - medium
@@ -244,8 +245,8 @@ would fail, and low where only the project's upkeep suffers.
        one run plus one reference; the trim bench's characterisation shortened (fits
        32 ns, comparator runs 17 ns, each checked against the longer runs at tt); the
        channel correction after the hold out of CI.
-     - doc/ci-time.md: CI_TIME. The budget of 150 CPU-minutes is not met
-       (signoff/pending, ci_time).
+     - doc/ci-time.md: about 650 CPU-minutes of sign-off runs in CI at 870e4af. The
+       budget of 150 CPU-minutes is not met (signoff/pending, ci_time).
    * - G4
      - medium
      - Overlap judged on the model hides a gap of about 14 MHz or fails a good bank.
@@ -254,7 +255,7 @@ would fail, and low where only the project's upkeep suffers.
        and 15 at vtune 0.4, 0.85 and 1.3 V; the tune bench judges the 7 to 8 carry on
        transistors at every locked corner.
      - Own rows model_f, model_step and model_span (tt, CI_MODEL_F) and tune_carry
-       (three corners, CI_CARRY).
+       (three corners, CI at 870e4af: 38.70 to 49.62% against 30).
    * - G5
      - medium
      - The bank's Q, the coverage and the trimmed code were judged without the tank
@@ -281,7 +282,7 @@ would fail, and low where only the project's upkeep suffers.
        no code.
      - Six halvings over +-12 mV about det = thr, to 0.4 mV, with no more runs, and an
        error when the decision does not flip.
-     - trim, every corner and sample in CI: CI_CMP.
+     - trim, every corner and sample in CI: the decision flipped inside the window at every corner and sample in CI at 870e4af, at -4.47 to +0.45 mV at det.
    * - H3
      - medium
      - The fused code held at 1.9 V and 105 C reached 449.6 mV in a mismatch sample.
@@ -292,4 +293,5 @@ would fail, and low where only the project's upkeep suffers.
      - medium
      - CI on a 2-core machine took 98:40 before any tuning bench.
      - As G3, and the three sign-off configurations run side by side.
-     - doc/ci-time.md: CI_TIME.
+     - doc/ci-time.md: not met; a 2-core machine would not finish within 120 minutes
+       (signoff/pending, ci_time).
