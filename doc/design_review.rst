@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed three times: before any circuit existed (R1 to R11, and S1 from a
 second reading of the plan), after the whole circuit first landed (D1 to D6), and before
-the core was drawn and the model added (E1 to E5). Every finding is kept below with its
+the core was drawn and the model added (E1 to E5), then the tuning plan (G1 to G5) and the
+landing that drew the core (H1 to H4). Every finding is kept below with its
 severity, the fix and the test or run that covers it. Figures are from the schematic
 unless the row says extracted. A run named as ``BENCH, CORNER`` is
 ``signoff sim signoff/cuelc.toml BENCH --corner CORNER``; "CI" is the last whole
