@@ -22,17 +22,23 @@ include mk/pn.mk
 
 test: logic-lib logic-test logic-reset tools-test bench-test tune-test det-test pn-test flow-test model-test datasheet-test signoff
 
-# The configurations run side by side, so the short ones fill the cores that the long
-# runs of signoff/cuelc.toml leave idle; each one's output is printed when all have ended.
+# The short configurations run in the background beside signoff/cuelc.toml, so they fill
+# the cores that its long runs leave idle; their output is printed when all have ended.
+MAIN_CONFIG := signoff/cuelc.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: logic-lib trim-model
-	@mkdir -p build
-	@for c in $(CONFIGS); do \
-	  ( signoff run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; echo $$? > build/$$(basename $$c .toml).signoff.rc ) & \
-	done; wait; \
-	fail=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c"; cat build/$$n.signoff.log; \
-	  [ "$$(cat build/$$n.signoff.rc)" = 0 ] || { echo "signoff run $$c: exit $$(cat build/$$n.signoff.rc)"; fail=1; }; \
-	done; exit $$fail
+	@mkdir -p build; pids=""; \
+	for c in $(SIDE_CONFIGS); do \
+	  signoff run $$c > build/side-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; rc=0; signoff run $(MAIN_CONFIG) || rc=$$?; \
+	set -- $$pids; \
+	for c in $(SIDE_CONFIGS); do \
+	  side=0; wait $$1 || side=$$?; shift; \
+	  [ "$$side" = 0 ] || { echo "signoff run $$c: exit $$side"; rc=1; }; \
+	  echo "== signoff run $$c"; cat build/side-$$(basename $$c .toml).log; \
+	done; exit $$rc
 
 # WHOLE OSCILLATOR
 typ: logic-lib

@@ -97,7 +97,7 @@ Five planted faults ([[fault]] entries) stand in the configurations: the detecto
 replica pasted from a det follower line (det_replica, by det_err), a DAC unit wired to the
 wrong leg in the layout script (layout_dac_unit, by LVS), the comparator's sense inverted
 in the trim logic (logic_cmp_sense, by logic_bench), the output buffer fed from the tank's
-supply strap (top_buf_supply, by model_err_pick: 86.4 mV at tt on a patched copy) and bank
+supply strap (top_buf_supply, by model_err_pick_tt: 86.4 mV at tt on a patched copy) and bank
 bit 2 wired with bit 3's units (bank_bit_units, by tune_overlap: -120.9% at tt on a patched
 copy). FAULTS_CI
 
