@@ -1057,6 +1057,22 @@ with the same figures.
   removes it. Fix: every vector that must outlive a run is made at the start of its deck or
   script, before any analysis. One attempt each.
 
+### Model frequency against transistors (model_check)
+
+- The model's tank capacitance is c_fixed plus the bits plus the varactor at vtune, each
+  from the tail-off .ac at the bench's corner through C = 1/(w^2 L). The running pair
+  lacks some capacitance against its .ac, so two 12 ns runs at code 12 at bands 0 and 15
+  give the shortfall at both ends, and the model takes it as linear in the bank's
+  capacitance.
+- **Attempt 1, one offset run at the pick.** A single shortfall at band 7 (at code 6)
+  left the model 9.8 MHz low at band 0 and 4.6 MHz low at band 7, so the step from band 0
+  to band 5 was 3 MHz off (model_check at tt, the run that timed out, extracted core).
+- **Attempt 2, the shortfall at bands 0 and 15.** `signoff sim signoff/cuelc.toml
+  model_check --corner tt_1v8_25` (extracted core): frequency within 0.0645%, band steps
+  within 0.86 MHz, and the varactor's span within 1 MHz except at band 0, 1.116 MHz (66.93
+  MHz on transistors). The varactor keeps its .ac span, while the running pair's shortfall
+  also moves with vtune; model_span stays in signoff/pending.
+
 ### Tune bench
 
 - The band map is 32 .ac runs (16 bands at vtune 0.4 and 1.3 V), each the zero of the
