@@ -255,7 +255,7 @@ would fail, and low where only the project's upkeep suffers.
        between the checked bands and on the varactor's span, over bands 0, 5, 7, 8, 10
        and 15 at vtune 0.4, 0.85 and 1.3 V; the tune bench judges the 7 to 8 carry on
        transistors at every locked corner.
-     - Own rows model_f, model_step and model_span (tt, CI_MODEL_F) and tune_carry
+     - Own rows model_f, model_step and model_span (tt, ``model_check, tt_1v8_25`` after the CI run at 870e4af: 0.0645%, 0.86 MHz and 1.116 MHz, the span at band 0 over its 1 MHz, signoff/pending) and tune_carry
        (three corners, CI at 870e4af: 38.70 to 49.62% against 30).
    * - G5
      - medium

@@ -58,7 +58,7 @@ run voided them (see doc/ci-time.md).
 | amp_trim | trim.amp_mv, code picked on the model, run on transistors | 450 to 550 mV | 485.78 (ss, code 10); 509.79 (ff, code 13), 504.21 (tt, code 12) | all three | extracted | met |
 | amp_trim_mc | trim.amp_mv, six mismatch samples a corner | 450 to 550 mV | 481.22 (ss); ss 481.2 to 495.1, tt 490.9 to 510.3, ff 507.2 to 526.1 | all three | extracted | met |
 | amp_trim_tight (stretch) | trim.amp_mv, no mismatch | 470 to 530 mV | 485.78 (ss) | all three | extracted | met (printed) |
-| model_err | model_check.err_pct, every code the model marks valid (0 to 22) | <= 5 % | 4.54 (code 0) | tt_1v8_25 | model against extracted | met, see model_check below |
+| model_err | model_check.err_pct, every code the model marks valid (0 to 22) | <= 5 % | 4.54 (code 0) | tt_1v8_25 | model against extracted | met; rerun |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0 of 2024; 0 of 55 | no analog corner | RTL in Icarus | met |
 | flow_violations, flow_setup, flow_hold | flow.* | 0; >= 0 ns; >= 0 ns | 0; 2.218 ns (slow); 0.099 ns (fast) | the flow's slow and fast corners, 5% derate | routed | met |
 | tune_cover_hi, tune_cover_lo (own) | tune.cover_hi_ghz, tune.cover_lo_ghz | >= 2.495; <= 2.390 GHz | 2.6305 (ss); 2.3109 (ff) | all three | extracted | met |
@@ -68,7 +68,7 @@ run voided them (see doc/ci-time.md).
 | channel (own) | trim.channel_mv, 2.402 and 2.480 GHz settings, correction on the model | 450 to 550 mV | 474.73 (ss); up to 519.83 (ff) | all three | extracted | met |
 | channel_fused (own, stretch) | trim.channel_fused_mv, searched code alone | 450 to 550 mV | 458.11 (ss, 2.402 GHz); up to 519.82 (ff) | all three | extracted | met (printed) |
 | pn_1mhz (own) | phase_noise.pn_1mhz_dbc, ISF estimate, band 7, code 11 | <= -110 dBc/Hz | -114.60 (FoM -176.0, Leeson -121.5) | tt_1v8_25 | extracted | met |
-| model_f, model_step, model_span (own) | model_check.*, bands 0, 5, 7, 8, 10, 15 at vtune 0.4, 0.85, 1.3 V | <= 0.5 %; <= 1 MHz; <= 1 MHz | MODEL_F | tt_1v8_25 | model against extracted | MODEL_STATE |
+| model_f, model_step, model_span (own) | model_check.*, bands 0, 5, 7, 8, 10, 15 at vtune 0.4, 0.85, 1.3 V | <= 0.5 %; <= 1 MHz; <= 1 MHz | 0.0645 %; 0.86 MHz; 1.116 MHz (band 0) | tt_1v8_25 | model against extracted | f and steps met, span missed (pending); rerun |
 | model_err_pick, model_err_pick_mc (own) | trim.model_err_mv at the picked code | <= 12.5 mV | 0.876 (ff, sample 2); 0.046 to 0.876 | all three, six samples each | model against extracted | met |
 | same_chip (own) | trim.same_chip_ppm | <= 10 ppm | 2.63 (ss, sample 5) | all three, six samples each | extracted | met |
 | cmp_tdec (own) | comparator.tdec_ns | <= 2 ns | 1.829 | ss_1v7_m40 | schematic | met |
