@@ -143,8 +143,10 @@ compare one to one.
 | crossings: function, detector, tune | 7 | as above | 173 to 2043 | 3443 |
 | core: dac | 3 | .op at five codes | 12 to 15 | 43 |
 
-The runs add up to about 39,000 s before the hold's last two runs and the faults, about
-650 CPU-minutes on this machine, against the 150 of review R11: the budget is missed by
+`.ci/run` took 105:04 wall and 647 CPU-minutes (user) in all, against the 30 minutes and
+150 CPU-minutes aimed at. The faults took 797 s after the spec check's 5315 s, and the
+crossings and the core ran beside them. The runs add up to about 42,000 s, about 700
+CPU-minutes of wall time a run, against the 150 of review R11: the budget is missed by
 far (signoff/pending, ci_time). The trim bench is the largest part. Its 21 runs cost about
 the same simulated time as before, so the added cost is the bank and varactor, the
 machine's speed and the 23 .ac runs. The hold's two held runs take 300 ns each since the
@@ -158,4 +160,15 @@ runs of 32 ns against 48 ns moved the fit amplitudes by +0.68 and +0.94 mV and t
 amplitude at the picked code by +0.78 mV; comparator runs of 17 ns against 30 ns moved the
 in-place offset by 0.03 mV; the picked code and its amplitude on transistors were the
 same (code 11, 486.61 mV); the characterisation took 292 s against 460 s side by side.
+
+That CI run voided three benches, which were mended and run again alone with
+`signoff sim signoff/cuelc.toml BENCH --corner CORNER` (extracted core): model_check
+(15 periods did not fit its 8 ns window at band 15; model_err 4.54%, model_f 0.0645%,
+model_step 0.86 MHz, model_span 1.116 MHz), hold (`option temp` inside an ng_script left
+the temperature unchanged; the decks now set it in their own lines) and the model fault
+(the slip stops the characterisation at ss and ff, so the fault is judged by
+model_err_pick_tt at typical). The trim bench's channel runs were then shortened to 30 ns
+and are skipped for a code the correction kept: `signoff sim ... trim --corner tt_1v8_25
+--samples 0` gave channel 497.31 and 498.93 mV against 496.46 and 498.17 mV with 48 ns
+runs. No whole `.ci/run` was made after these changes.
 
