@@ -22,6 +22,20 @@ let lv = 0
 let fcode = -1
 let amp_search_mv = -1
 
+* BAND MAPS AT THE EXTREMES
+* Taken before any tran: a .ac after a tran of this circuit found the tank at about 57 ohm
+* and 80 MHz low, as if the tail were on.
+let hold_f_cold = vector(16)
+let hold_f_hot = vector(16)
+option temp=-40
+alter vdd dc=1.7
+band_pick vband 2.45e9
+let hold_f_cold = band_f_ac
+option temp=105
+alter vdd dc=1.9
+band_pick vband 2.45e9
+let hold_f_hot = band_f_ac
+
 * SEARCH AT 1.8 V AND 25 C
 * at the band for 2.45 GHz there; the run's offset from the .ac moves it once, as in the
 * function bench, and is kept for the held runs
@@ -81,7 +95,8 @@ let amp_search_mv = osc_amp_last * 1000
 echo "amp_search_mv = $&amp_search_mv"
 destroy all
 
-* The PLL picks the band at each extreme, for 2.45 GHz with the search's offset. The fused
+* The PLL picks the band at each extreme, for 2.45 GHz with the search's offset, from the
+* maps taken at the start. The fused
 * code loads at the 100 ns rise and is held to 200 ns. The band for the channel is set at
 * 195 ns, the 200 ns rise sees it, and the correction decides from the 300 ns rise on, one
 * LSB a clock, while the fused code alone is read just before. Each tran makes a new plot,
@@ -102,9 +117,11 @@ foreach sv 1.7 1.9
     set nm_channel = channel_hot_mv
     set fch = 2.402e9
   end
-  option temp=$st
-  alter vdd dc=$sv
-  band_pick vband 2.45e9
+  if $sv lt 1.8
+    let band_f_ac = hold_f_cold
+  else
+    let band_f_ac = hold_f_hot
+  end
   band_choose 2.45e9 $&hold_offset
   let hold_band = band_pick_band
   band_choose $fch $&hold_offset
