@@ -1051,6 +1051,12 @@ with the same figures.
   temperature and the held runs at it as well. Fix: the hold decks set the temperature in
   their own control lines and no longer call scripts for the search and the held runs.
   One attempt.
+- **The held runs picked their bands from a wrong tank.** Symptom: at ss_1v7_m40 the
+  hold picked band 2 for 2.45 GHz at both extremes against band 5 at 25 C, and its .ac
+  lines read the tank at about 57 ohm and 80 MHz below the first pick. Cause: a .ac of the
+  whole circuit after one of its trans did not see the tank as the first .ac did (not
+  traced further; the tail looked on). Fix: the hold decks take the band maps at both
+  extremes before any tran and pick from them after the search. One attempt.
 - **Vectors made after an analysis die with its plot.** Symptom: hold's fuse lines failed
   with "c2 * 1.8 invalid", and model_check with "&tune_vtank: no such variable". Cause: a
   vector first made while a tran or op plot is current belongs to it, and `destroy all`
