@@ -289,7 +289,9 @@ would fail, and low where only the project's upkeep suffers.
      - The fused code held at 1.9 V and 105 C reached 449.6 mV in a mismatch sample.
      - Not made in this change: the tail reference's slope is still +0.335%/K. The bank's
        finer step and the higher trip raise the searched amplitude.
-     - hold, CI: CI_HOLD. Halving the drift stays open (signoff/pending).
+     - hold: voided in CI at 870e4af (the temperature was not set); the mended deck's
+       reruns had not ended when this table was written. Halving the drift stays open
+       (signoff/pending).
    * - H4
      - medium
      - CI on a 2-core machine took 98:40 before any tuning bench.

@@ -74,8 +74,8 @@ run voided them (see doc/ci-time.md).
 | cmp_tdec (own) | comparator.tdec_ns | <= 2 ns | 1.829 | ss_1v7_m40 | schematic | met |
 | buf_swing (own) | buf.swing_mv | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | schematic | met |
 | settle (own) | settle.settle_mv, a search near code 13 | <= 3 mV | 6.75 (ss, 16 to 8); 2.43 (tt), 2.21 (ff) | all three | extracted | missed (pending) |
-| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | HOLD_AMP | HOLD_CORNERS | extracted | HOLD_STATE |
-| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | HOLD_FUSED | HOLD_CORNERS | extracted | printed |
+| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | not measured: the CI run voided the hold (temperature not set), and the mended deck's reruns had not ended when this was written | all three | extracted | open (pending) |
+| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | not measured, as amp_hold | all three | extracted | printed |
 | trip (own) | trip.trip_mv on the loaded tank's peak, six samples a corner | 481.5 to 535.5 mV | 490.23 (ss); ss 490.2 to 496.2, tt 504.0 to 510.5, ff 517.8 to 524.2 | all three | schematic | met |
 | cmp_offset (own) | comparator.offset_mv, six samples a corner | -2.5 to 2.5 mV | -1.873 to 0.608 | all three | schematic | met |
 | det_const (own) | detector.const_drift_mv | <= 2 mV | 0.0043 | tt_1v8_25 | schematic | met |
@@ -99,7 +99,10 @@ wrong leg in the layout script (layout_dac_unit, by LVS), the comparator's sense
 in the trim logic (logic_cmp_sense, by logic_bench), the output buffer fed from the tank's
 supply strap (top_buf_supply, by model_err_pick_tt: 86.4 mV at tt on a patched copy) and bank
 bit 2 wired with bit 3's units (bank_bit_units, by tune_overlap: -120.9% at tt on a patched
-copy). FAULTS_CI
+copy). In the CI run at 870e4af det_replica, logic_cmp_sense, bank_bit_units and
+layout_dac_unit were caught; top_buf_supply was then judged at three corners, and its
+slip stopped the characterisation at ss and ff, which signoff counts as no value, so it
+now fails model_err_pick_tt at typical (not run again in a whole CI run).
 
 ![The drawn core: the pair between the two tank MIM halves on the left, the tail DAC's unit array and device row in the middle, the DAC reservoir on the right](doc/layout.png)
 
