@@ -290,9 +290,10 @@ would fail, and low where only the project's upkeep suffers.
      - Not made in this change: the tail reference's slope is still +0.335%/K. The bank's
        finer step and the higher trip raise the searched amplitude.
      - hold: voided in CI at 870e4af (the temperature was not set). Rerun with
-       ``hold, ss_1v7_m40`` and ``hold, tt_1v8_25``: held at 1.7 V, -40 C 503.39 and
-       509.24 mV (+5.5 and +6.2 mV on the search); the hot ends and ff had not finished.
-       The slope change is not made (signoff/pending, hold_drift).
+       ``hold, ss_1v7_m40`` and ``hold, tt_1v8_25``: 491.72 to 503.39 and 498.18 to
+       509.24 mV (drift -6.2 / +5.5 and -4.8 / +6.2 mV, against -24 to -31 / +29 to +35
+       before the bank); ff had not finished. The slope change is not made
+       (signoff/pending, hold_drift).
    * - H4
      - medium
      - CI on a 2-core machine took 98:40 before any tuning bench.

@@ -74,8 +74,8 @@ run voided them (see doc/ci-time.md).
 | cmp_tdec (own) | comparator.tdec_ns | <= 2 ns | 1.829 | ss_1v7_m40 | schematic | met |
 | buf_swing (own) | buf.swing_mv | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | schematic | met |
 | settle (own) | settle.settle_mv, a search near code 13 | <= 3 mV | 6.75 (ss, 16 to 8); 2.43 (tt), 2.21 (ff) | all three | extracted | missed (pending) |
-| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | held at 1.7 V, -40 C: 503.39 (ss, code 11 searched at 497.93) and 509.24 (tt, code 12 at 502.99); the hot ends and ff had not finished when this was written; the CI run voided the hold (temperature not set) | ss, tt (rerun) | extracted | met where run |
-| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | 517.40 (ss) and 519.90 (tt) at 2.480 GHz, 1.7 V, -40 C | ss, tt (rerun) | extracted | printed |
+| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | 491.72 (ss, 1.9 V, 105 C) to 503.39 (ss, 1.7 V, -40 C), code 11 searched at 497.93; tt 498.18 to 509.24, code 12 at 502.99; ff not finished; the CI run voided the hold (temperature not set) | ss, tt (rerun) | extracted | met where run |
+| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | 463.00 (ss) and 466.61 (tt) at 2.402 GHz, 1.9 V, 105 C; 517.40 (ss) and 519.90 (tt) at 2.480 GHz, 1.7 V, -40 C | ss, tt (rerun) | extracted | printed |
 | trip (own) | trip.trip_mv on the loaded tank's peak, six samples a corner | 481.5 to 535.5 mV | 490.23 (ss); ss 490.2 to 496.2, tt 504.0 to 510.5, ff 517.8 to 524.2 | all three | schematic | met |
 | cmp_offset (own) | comparator.offset_mv, six samples a corner | -2.5 to 2.5 mV | -1.873 to 0.608 | all three | schematic | met |
 | det_const (own) | detector.const_drift_mv | <= 2 mV | 0.0043 | tt_1v8_25 | schematic | met |
@@ -274,8 +274,8 @@ signoff/pending lists what is not met or not built, and CI prints it:
   above it at ff.
 - The drift after fusing is not halved by design: the tail reference keeps its PTAT slope
   of +0.335%/K (40 uA at 25 C), a requirement on the system's bias block. With the band
-  picked at each extreme the cold drift is +5.5 / +6.2 mV (ss / tt); the hot ends and ff
-  were not run to their end.
+  picked at each extreme the drift is -6.2 / +5.5 mV at ss and -4.8 / +6.2 mV at tt (hot /
+  cold), against -24 to -31 / +29 to +35 mV before the bank; ff was not run to its end.
 - The datasheet and its plots come from the run before the band bank.
 
 These findings stay open as well:
