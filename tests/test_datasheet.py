@@ -1,9 +1,11 @@
+import importlib.util
 import os
 import shutil
 import struct
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,9 +13,10 @@ TOOL = os.environ.get("DATASHEET_TOOL") or os.path.join(ROOT, "tools", "datashee
 CASE = os.path.join("tests", "cases", "datasheet")
 RUN = os.path.join(CASE, "cuelc")
 CONFIG = os.path.join(CASE, "cuelc.toml")
+PROJECT = os.path.join("signoff", "cuelc.toml")
 LAYOUT = os.path.join("doc", "layout.png")
-PLOTS = {"amplitude.png": (640, 400), "frequency.png": (640, 400), "detector.png": (640, 400),
-         "trim.png": (640, 400)}
+PLOTS = {"amplitude.png": (640, 400), "frequency.png": (640, 400), "band_map.png": (640, 400),
+         "detector.png": (640, 400), "trim.png": (640, 400)}
 
 CORNERS = "tt_1v8_25, ss_1v7_m40 and ff_1v9_105"
 SAMPLED = f"{CORNERS} with 2 mismatch samples at each"
@@ -33,9 +36,46 @@ RESULTS = {
                    "-1.875", "ff_1v9_105 sample 1", "-1.875", "0.75", "mV", "met on the schematic", "schematic"],
     "settle": ["Settling after a code step", "`settle.settle_mv`", "at most 3", "2.9154", "ss_1v7_m40", "2.6453",
                "2.9154", "mV", "met on the schematic", "extracted"],
+    "model_err_pick": ["Model error at the picked code", "`trim.model_err_mv`", "at most 12.5", "9.5", "ff_1v9_105",
+                       "2", "9.5", "mV", "met on the schematic", "extracted"],
+    "channel_fused": ["Peak at the channels, searched code alone", "`trim.channel_fused_mv`",
+                      "at least 450, at most 550", "541.75", "ff_1v9_105", "461.25", "541.75", "mV",
+                      "met on the schematic (stretch)", "extracted"],
+    "pn_1mhz": ["Phase noise at 1 MHz", "`phase_noise.pn_1mhz_dbc`", "at most -110", "-118.42", "tt_1v8_25",
+                "-118.42", "-118.42", "dBc/Hz", "met on the schematic", "extracted"],
+    "tune_cover_lo": ["Band 15 at 1.3 V", "`tune.cover_lo_ghz`", "at most 2.39", "2.2763", "ff_1v9_105", "2.2151",
+                      "2.2763", "GHz", "met on the schematic", "extracted"],
+    "kvco_min": ["Least K_VCO", "`tune.kvco_min_mhz_v`", "at least 15", "44.125", "ff_1v9_105", "44.125", "58.75",
+                 "MHz/V", "met on the schematic", "extracted"],
+    "q_bank": ["Bank Q", "`tune.q_bank`", "at least 40", "51.75", "ff_1v9_105", "51.75", "64.5", "-",
+               "met on the schematic", "schematic"],
 }
 
+TUNED = f"tune bench at {CORNERS} (extracted)"
+PHASE_NOISE = "phase_noise bench at tt_1v8_25 (extracted)"
+
 PARAMETERS = {
+    "Highest frequency, band 0 at vtune 0.4 V":
+        ["2.6287 (ss_1v7_m40)", "2.6692", "2.7014 (ff_1v9_105)", "GHz", TUNED],
+    "Lowest frequency, band 15 at vtune 1.3 V":
+        ["2.2151 (ss_1v7_m40)", "2.2492", "2.2763 (ff_1v9_105)", "GHz", TUNED],
+    "Least overlap of adjacent bands, vtune 0.4 to 1.3 V":
+        ["47.85 (ff_1v9_105)", "51.339", "55.2 (ss_1v7_m40)", "%", TUNED],
+    "Overlap of bands 7 and 8 (the carry into the bank's largest bit)":
+        ["46.25 (ss_1v7_m40)", "49.617", "52.75 (ff_1v9_105)", "%", TUNED],
+    "Band picked for 2.45 GHz at vtune 0.85 V": ["6 (ss_1v7_m40)", "7", "8 (ff_1v9_105)", "-", TUNED],
+    "Least K_VCO at the picked band, vtune 0.4 to 1.3 V":
+        ["44.125 (ff_1v9_105)", "51.312", "58.75 (ss_1v7_m40)", "MHz/V", TUNED],
+    "Largest K_VCO at the picked band, vtune 0.4 to 1.3 V":
+        ["71.2 (ss_1v7_m40)", "75.651", "79.4 (ff_1v9_105)", "MHz/V", TUNED],
+    "Largest over least K_VCO at the picked band":
+        ["1.2119 (ss_1v7_m40)", "1.4743", "1.7994 (ff_1v9_105)", "-", TUNED],
+    "Q of the band bank at band 15 and 2.45 GHz":
+        ["51.75 (ff_1v9_105)", "58.209", "64.5 (ss_1v7_m40)", "-", f"tune bench at {CORNERS} (schematic)"],
+    "Phase noise at 1 MHz offset, estimate by the impulse sensitivity function":
+        ["-", "-118.42", "-", "dBc/Hz", PHASE_NOISE],
+    "Figure of merit at 1 MHz offset": ["-", "-179.196", "-", "dBc/Hz", PHASE_NOISE],
+    "Phase noise at 1 MHz offset, Leeson estimate": ["-", "-121.35", "-", "dBc/Hz", PHASE_NOISE],
     "Oscillation frequency, codes 0 to 31":
         ["2.33 (ss_1v7_m40, code 7)", "2.45 to 2.4655", "2.58 (ff_1v9_105, code 20)", "GHz",
          f"freq bench at {CORNERS} (extracted)"],
@@ -55,6 +95,12 @@ PARAMETERS = {
     "Differential peak of the model at the picked code":
         ["476.5 (ss_1v7_m40 sample 1)", "495.5 to 505.0", "519.5 (ff_1v9_105 sample 1)", "mV",
          f"trim bench at {SAMPLED} (model)"],
+    "Differential peak at 2.402 and 2.480 GHz, code corrected on the model":
+        ["471.25 (ss_1v7_m40, 2.480 GHz)", "499.693 to 500.924", "512.75 (ff_1v9_105, 2.402 GHz)", "mV",
+         f"trim bench at {CORNERS} (extracted)"],
+    "Differential peak at 2.402 and 2.480 GHz, searched code alone":
+        ["461.25 (ss_1v7_m40, 2.402 GHz)", "482.836 to 518.983", "541.75 (ff_1v9_105, 2.480 GHz)", "mV",
+         f"trim bench at {CORNERS} (extracted)"],
     "Model amplitude against transistors, codes the model marks valid":
         ["-", "1.25 to 3.5", "-", "%", "model_check bench at tt_1v8_25 (extracted)"],
     "Code found by the search with the logic in the loop":
@@ -96,6 +142,13 @@ PARAMETERS = {
 def generate(run, out, config=CONFIG, layout=LAYOUT):
     return subprocess.run([sys.executable, TOOL, run, "--config", config, "--out", out, "--layout", layout],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+def load_tool():
+    spec = importlib.util.spec_from_file_location("datasheet_under_test", TOOL)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def tables(text):
@@ -143,7 +196,7 @@ class Generated(unittest.TestCase):
 
     def test_every_result_row(self):
         rows = self.tables.get("Results", {})
-        self.assertEqual(len(rows), 19)
+        self.assertEqual(len(rows), 31)
         self.assertEqual(rows.get("row"), ["description", "figure", "limit", "worst", "where", "least", "greatest",
                                            "unit", "state", "view"])
         for name, cells in RESULTS.items():
@@ -174,6 +227,49 @@ class Generated(unittest.TestCase):
         self.assertIn("limit of +-25 mV", self.text)
         self.assertIn(f"trim bench at {SAMPLED}, extracted core", self.text)
         self.assertIn("the 450 to 550 mV window", self.text)
+        self.assertIn(f"Frequency range of each band at {CORNERS} (tune bench, extracted core), from band_hi_ghz "
+                      "at vtune 0.4 V down to band_lo_ghz at 1.3 V", self.text)
+        self.assertIn("at least 2.495 GHz for band 0 at 0.4 V and at most 2.39 GHz for band 15 at 1.3 V", self.text)
+
+
+class Read(unittest.TestCase):
+    def setUp(self):
+        self.addCleanup(os.chdir, os.getcwd())
+        os.chdir(ROOT)
+        self.tool = load_tool()
+
+    def test_band_map(self):
+        config = self.tool.load_config(CONFIG)
+        maps = self.tool.band_map(self.tool.RunFolder(RUN, config["commands"]), config)
+        self.assertEqual([corner for corner, _ in maps], ["tt_1v8_25", "ss_1v7_m40", "ff_1v9_105"])
+        bands = dict(maps)
+        self.assertEqual(bands["tt_1v8_25"][0], (0, 2.6027, 2.6692))
+        self.assertEqual(bands["ss_1v7_m40"][15], (15, 2.2151, 2.2576))
+        self.assertEqual(bands["ff_1v9_105"][7], (7, 2.4485, 2.5026))
+        for corner, entries in maps:
+            self.assertEqual([band for band, _, _ in entries], list(range(16)), corner)
+            for band, low, high in entries:
+                self.assertLess(low, high, f"{corner} band {band}")
+
+    def test_every_bench_and_row_of_the_project(self):
+        with open(PROJECT, "rb") as handle:
+            benches = [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
+        self.assertIn("tune", benches)
+        for bench in benches:
+            self.tool.view_of(f"{bench}.figure")
+        config = self.tool.load_config(PROJECT)
+        for row in config["rows"]:
+            view = self.tool.view_of(row["figure"])
+            about = row.get("about", "")
+            if "extracted core" in about:
+                self.assertEqual(view, "extracted", row["name"])
+            if ", schematic" in about:
+                self.assertEqual(view, "schematic", row["name"])
+        for label, bench, name, _, taken, _ in self.tool.PARAMETERS:
+            runs = self.tool.select_runs(self.tool.expected_runs(config, bench), taken)
+            self.assertTrue(runs, label)
+        for figure, bound in (("tune.cover_hi_ghz", "min"), ("tune.cover_lo_ghz", "max"), ("detector.err_mv", "max")):
+            self.assertIsInstance(self.tool.limit_of(config, figure, bound), (int, float), figure)
 
 
 class Refused(unittest.TestCase):
@@ -187,7 +283,7 @@ class Refused(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def log(self, bench, run):
-        log = "command.log" if bench in ("trim", "model_check") else "run.log"
+        log = "command.log" if bench in ("trim", "model_check", "phase_noise") else "run.log"
         return os.path.join(self.run, "spec", bench, run, log)
 
     def edit(self, path, old, new, count=1):
@@ -282,6 +378,50 @@ class Refused(unittest.TestCase):
 
     def test_missing_layout(self):
         self.refused("absent.png: missing (the layout picture)", layout=os.path.join(self.folder, "absent.png"))
+
+    def test_missing_tune_log(self):
+        shutil.rmtree(os.path.dirname(self.log("tune", "ff_1v9_105")))
+        self.refused("tune/ff_1v9_105/run.log: missing")
+
+    def test_missing_phase_noise_figure(self):
+        self.edit(self.log("phase_noise", "tt_1v8_25"), "leeson_1mhz_dbc = -121.35\n", "")
+        self.refused("phase_noise/tt_1v8_25/command.log: no figure leeson_1mhz_dbc")
+
+    def test_missing_kvco(self):
+        self.edit(self.log("tune", "ss_1v7_m40"), "kvco_max_mhz_v = 71.2\n", "")
+        self.refused("tune/ss_1v7_m40/run.log: no figure kvco_max_mhz_v")
+
+    def test_short_band_map(self):
+        self.edit(self.log("tune", "tt_1v8_25"), "band_lo_ghz = 2.4193\n", "")
+        self.refused("tune/tt_1v8_25/run.log: band_lo_ghz is printed 15 times, not 16")
+
+    def test_garbled_band_map(self):
+        self.edit(self.log("tune", "ff_1v9_105"), "band_hi_ghz = 2.7014\n", "band_hi_ghz = 2.70.14\n")
+        self.refused("tune/ff_1v9_105/run.log:", "garbled figure line: band_hi_ghz = 2.70.14")
+
+    def test_garbled_phase_noise(self):
+        self.edit(self.log("phase_noise", "tt_1v8_25"), "pn_1mhz_dbc = -118.42", "pn_1mhz_dbc = -118.42 dBc/Hz")
+        self.refused("phase_noise/tt_1v8_25/command.log:", "garbled figure line: pn_1mhz_dbc = -118.42 dBc/Hz")
+
+    def test_one_channel(self):
+        self.edit(self.log("trim", "ss_1v7_m40"), "channel_mv = 471.25\n", "")
+        self.refused("trim/ss_1v7_m40/command.log: channel_mv is printed 1 times, not 2")
+
+    def test_three_channels(self):
+        self.edit(self.log("trim", "tt_1v8_25"), "channel_fused_mv = 518.983\n",
+                  "channel_fused_mv = 518.983\nchannel_fused_mv = 509.5\n")
+        self.refused("trim/tt_1v8_25/command.log: channel_fused_mv is printed 3 times, not 2")
+
+    def test_unknown_bench(self):
+        config = os.path.join(self.folder, "cuelc.toml")
+        with open(os.path.join(ROOT, CONFIG)) as handle:
+            text = handle.read()
+        with open(config, "w") as handle:
+            handle.write(text + '\n[[spec]]\nname = "drift"\nfigure = "aging.drift_ppm"\nmax = 50\n'
+                                'about = "Frequency drift"\n')
+        with open(os.path.join(self.run, "spec", "table.md"), "a") as handle:
+            handle.write("| Frequency drift | at most 50 | 12.5 | ppm | tt_1v8_25 | 12.5 | 12.5 | met |\n")
+        self.refused("figure aging.drift_ppm: tools/datasheet.py has no view for the aging bench", config=config)
 
     def test_every_problem_named(self):
         os.remove(self.log("pushing", "tt_1v8_25"))

@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CODES = 32
+BANDS = 16
+CHANNELS = ("2.402 GHz", "2.480 GHz")
 TYPICAL = "tt_1v8_25"
 DETECTOR_DRIVES_MV = (300, 400, 500, 600, 700)
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -21,10 +23,15 @@ CORNER_COLOURS = {"tt_1v8_25": "tab:green", "ss_1v7_m40": "tab:blue", "ff_1v9_10
 VIEWS = {
     "freq": "extracted", "trim": "extracted", "model_check": "extracted", "function": "extracted",
     "hold": "extracted", "settle": "extracted", "startup": "extracted", "pushing": "extracted",
+    "hold_channel": "extracted", "tune": "extracted", "phase_noise": "extracted",
     "detector": "schematic", "comparator": "schematic", "trip": "schematic",
     "cmp_noise": "schematic", "buf": "schematic",
     "logic": "RTL", "flow": "routed",
 }
+
+# The bank's Q is an .ac of the bus and bank alone, and the model's error at the picked code is
+# the model against transistors, so neither takes the view its bench or name implies.
+FIGURE_VIEWS = {"tune.q_bank": "schematic", "trim.model_err_mv": "extracted"}
 
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*)\s*=\s*(.*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -35,8 +42,23 @@ RUN_ERROR = re.compile(r"error\b", re.IGNORECASE)
 NOMINAL, SAMPLES, EVERY = "nominal", "samples", "every"
 
 # KEY PARAMETERS
-# label, bench, figure, unit, runs taken, times printed in a run (None for a list)
+# label, bench, figure, unit, runs taken, times printed in a run (None for a list, or the name
+# of each printing in order)
 PARAMETERS = [
+    ("Highest frequency, band 0 at vtune 0.4 V", "tune", "cover_hi_ghz", "GHz", NOMINAL, 1),
+    ("Lowest frequency, band 15 at vtune 1.3 V", "tune", "cover_lo_ghz", "GHz", NOMINAL, 1),
+    ("Least overlap of adjacent bands, vtune 0.4 to 1.3 V", "tune", "overlap_pct", "%", NOMINAL, 1),
+    ("Overlap of bands 7 and 8 (the carry into the bank's largest bit)", "tune", "carry_overlap_pct", "%",
+     NOMINAL, 1),
+    ("Band picked for 2.45 GHz at vtune 0.85 V", "tune", "band", "-", NOMINAL, 1),
+    ("Least K_VCO at the picked band, vtune 0.4 to 1.3 V", "tune", "kvco_min_mhz_v", "MHz/V", NOMINAL, 1),
+    ("Largest K_VCO at the picked band, vtune 0.4 to 1.3 V", "tune", "kvco_max_mhz_v", "MHz/V", NOMINAL, 1),
+    ("Largest over least K_VCO at the picked band", "tune", "kvco_ratio", "-", NOMINAL, 1),
+    ("Q of the band bank at band 15 and 2.45 GHz", "tune", "q_bank", "-", NOMINAL, 1),
+    ("Phase noise at 1 MHz offset, estimate by the impulse sensitivity function", "phase_noise",
+     "pn_1mhz_dbc", "dBc/Hz", NOMINAL, 1),
+    ("Figure of merit at 1 MHz offset", "phase_noise", "fom_dbc", "dBc/Hz", NOMINAL, 1),
+    ("Phase noise at 1 MHz offset, Leeson estimate", "phase_noise", "leeson_1mhz_dbc", "dBc/Hz", NOMINAL, 1),
     ("Oscillation frequency, codes 0 to 31", "freq", "f_ghz", "GHz", NOMINAL, CODES),
     ("Differential peak before trim, codes 0 to 31", "freq", "amp_code_mv", "mV", NOMINAL, CODES),
     ("Differential peak before trim, code 16", "freq", "amp_mid_mv", "mV", NOMINAL, 1),
@@ -45,6 +67,10 @@ PARAMETERS = [
     ("Code picked by the search on the model", "trim", "code", "-", EVERY, 1),
     ("Differential peak after trim, transistors at the picked code", "trim", "amp_mv", "mV", EVERY, 1),
     ("Differential peak of the model at the picked code", "trim", "model_amp_mv", "mV", EVERY, 1),
+    ("Differential peak at 2.402 and 2.480 GHz, code corrected on the model", "trim", "channel_mv", "mV", NOMINAL,
+     CHANNELS),
+    ("Differential peak at 2.402 and 2.480 GHz, searched code alone", "trim", "channel_fused_mv", "mV", NOMINAL,
+     CHANNELS),
     ("Model amplitude against transistors, codes the model marks valid", "model_check", "err_pct", "%",
      NOMINAL, None),
     ("Code found by the search with the logic in the loop", "function", "code", "-", NOMINAL, 1),
@@ -73,7 +99,10 @@ DESCRIPTION = (
     "oscillator of a short-range radio. Its differential peak of 500 mV is set by a production "
     "trim of the 5-bit tail code, which a peak detector, a clocked comparator and a "
     "successive-approximation search pick and write to fuse pins. The core (the pair, its MIM "
-    "tank and the tail DAC) is drawn, and the benches that hold it simulate its extraction."
+    "tank and the tail DAC) is drawn, and the benches that hold it simulate its extraction. A PLL "
+    "tunes it with a 4-bit switched-capacitor band bank (16 bands) and a varactor on vtune, which "
+    "spans 0.4 to 1.3 V. The bank and the varactor have no layout, so the benches simulate their "
+    "schematics."
 )
 
 
@@ -87,11 +116,14 @@ class Value:
         self.number = float(text)
         self.run = run
         self.code = code
+        self.name = None
 
     def where(self):
         match = SAMPLE_RUN.fullmatch(self.run)
         place = f"{match[1]} sample {match[2]}" if match else self.run
-        return place if self.code is None else f"{place}, code {self.code}"
+        if self.code is not None:
+            return f"{place}, code {self.code}"
+        return place if self.name is None else f"{place}, {self.name}"
 
 
 # CONFIGURATION
@@ -130,6 +162,8 @@ def bench_of(figure):
 
 def view_of(figure):
     bench, name = bench_of(figure)
+    if figure in FIGURE_VIEWS:
+        return FIGURE_VIEWS[figure]
     if name.startswith("model_"):
         return "model"
     if bench not in VIEWS:
@@ -222,6 +256,9 @@ class RunFolder:
         return path, self.logs[path]
 
     def values(self, bench, run, name, count=None, by_code=False):
+        names = None
+        if isinstance(count, tuple):
+            names, count = count, len(count)
         path, found = self.figures(bench, run)
         if name not in found:
             raise DatasheetError(f"{path}: no figure {name}")
@@ -233,6 +270,8 @@ class RunFolder:
             values.append(Value(head, run, len(values) if by_code else None))
         if count is not None and len(values) != count:
             raise DatasheetError(f"{path}: {name} is printed {len(values)} times, not {count}")
+        for value, printing in zip(values, names or ()):
+            value.name = printing
         return values
 
 
@@ -315,6 +354,13 @@ def nominal_corners(config, bench):
     return corners
 
 
+def limit_of(config, figure, bound):
+    rows = [row for row in config["rows"] if row["figure"] == figure and bound in row]
+    if not rows:
+        raise DatasheetError(f"{config['path']}: no row holds {figure} to a {bound}")
+    return rows[0][bound]
+
+
 def to_png(figure):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
@@ -374,10 +420,7 @@ def plot_frequency(run, config):
 
 def plot_detector(run, config):
     corners = nominal_corners(config, "detector")
-    rows = [row for row in config["rows"] if row["figure"] == "detector.err_mv" and "max" in row]
-    if not rows:
-        raise DatasheetError(f"{config['path']}: no row holds detector.err_mv to a max")
-    limit = rows[0]["max"]
+    limit = limit_of(config, "detector.err_mv", "max")
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner in corners:
         errors = [run.values("detector", corner, f"err_{drive}_mv", 1)[0].number for drive in DETECTOR_DRIVES_MV]
@@ -434,13 +477,48 @@ def plot_trim(run, config):
     return "trim.png", "Differential peak after trim", caption, to_png(figure)
 
 
+def band_map(run, config):
+    maps = []
+    for corner in nominal_corners(config, "tune"):
+        high = run.values("tune", corner, "band_hi_ghz", BANDS)
+        low = run.values("tune", corner, "band_lo_ghz", BANDS)
+        maps.append((corner, [(band, low[band].number, high[band].number) for band in range(BANDS)]))
+    return maps
+
+
+def plot_band_map(run, config):
+    maps = band_map(run, config)
+    top = limit_of(config, "tune.cover_hi_ghz", "min")
+    bottom = limit_of(config, "tune.cover_lo_ghz", "max")
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for position, (corner, bands) in enumerate(maps):
+        shift = 0.25 * (position - (len(maps) - 1) / 2)
+        axes.vlines([band + shift for band, _, _ in bands], [low for _, low, _ in bands],
+                    [high for _, _, high in bands], color=corner_colour(corner), linewidth=3, label=corner)
+    for bound in (top, bottom):
+        axes.axhline(bound, color="black", linestyle="--", linewidth=0.8)
+    axes.set_xticks(range(BANDS))
+    axes.set_xlabel("band")
+    axes.set_ylabel("frequency over vtune 0.4 to 1.3 V (GHz)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    corners = [corner for corner, _ in maps]
+    caption = (f"Frequency range of each band at {join_words(corners)} (tune bench, extracted core), "
+               f"from band_hi_ghz at vtune 0.4 V down to band_lo_ghz at 1.3 V, the .ac band map "
+               f"corrected by the large-signal offset of the bench's own transient runs. The dashed "
+               f"lines are the coverage limits, at least {top} GHz for band 0 at 0.4 V and at most "
+               f"{bottom} GHz for band 15 at 1.3 V.")
+    return "band_map.png", "Band map over vtune", caption, to_png(figure)
+
+
 # DATASHEET
 def schematic_note(table):
     if not any("on the schematic" in row[9] and row[10] == "extracted" for row in table):
         return []
     return ["signoff says \"on the schematic\" of every row of a configuration in which a block has no "
-            "layout (here the lumped coil and the kit's cells), although the core in those benches is "
-            "its extraction.", ""]
+            "layout (here the lumped coil, the band bank, the varactor and the kit's cells), although the "
+            "core in those benches is its extraction.", ""]
 
 
 def markdown_table(header, rows):
@@ -466,7 +544,8 @@ def generate(folder, config_path, out, layout):
 
     table = attempt(results, run, config)
     parameters = [attempt(parameter, run, config, *entry) for entry in PARAMETERS]
-    plots = [attempt(step, run, config) for step in (plot_amplitude, plot_frequency, plot_detector, plot_trim)]
+    steps = (plot_amplitude, plot_frequency, plot_band_map, plot_detector, plot_trim)
+    plots = [attempt(step, run, config) for step in steps]
     if not os.path.isfile(layout):
         problems.append(f"{layout}: missing (the layout picture)")
     if problems:

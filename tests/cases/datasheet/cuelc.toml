@@ -8,6 +8,10 @@ command = "benches/trim"
 name = "model_check"
 command = "benches/model_check"
 
+[[bench]]
+name = "phase_noise"
+command = "benches/phase_noise"
+
 [[spec]]
 name = "cmp_tdec"
 figure = "comparator.tdec_ns"
@@ -65,3 +69,91 @@ max = 0.3
 unit = "mV"
 stretch = true
 about = "Comparator noise"
+
+[[spec]]
+name = "model_err_pick"
+figure = "trim.model_err_mv"
+max = 12.5
+unit = "mV"
+about = "Model error at the picked code"
+
+[[spec]]
+name = "channel"
+figure = "trim.channel_mv"
+min = 450
+max = 550
+unit = "mV"
+about = "Peak at the channels"
+
+[[spec]]
+name = "channel_fused"
+figure = "trim.channel_fused_mv"
+min = 450
+max = 550
+unit = "mV"
+stretch = true
+about = "Peak at the channels, searched code alone"
+
+[[spec]]
+name = "pn_1mhz"
+figure = "phase_noise.pn_1mhz_dbc"
+max = -110
+unit = "dBc/Hz"
+corners = ["tt_1v8_25"]
+about = "Phase noise at 1 MHz"
+
+[[spec]]
+name = "tune_cover_hi"
+figure = "tune.cover_hi_ghz"
+min = 2.495
+unit = "GHz"
+about = "Band 0 at 0.4 V"
+
+[[spec]]
+name = "tune_cover_lo"
+figure = "tune.cover_lo_ghz"
+max = 2.390
+unit = "GHz"
+about = "Band 15 at 1.3 V"
+
+[[spec]]
+name = "tune_overlap"
+figure = "tune.overlap_pct"
+min = 30
+unit = "%"
+about = "Least band overlap"
+
+[[spec]]
+name = "tune_carry"
+figure = "tune.carry_overlap_pct"
+min = 30
+unit = "%"
+about = "Overlap of bands 7 and 8"
+
+[[spec]]
+name = "kvco_min"
+figure = "tune.kvco_min_mhz_v"
+min = 15
+unit = "MHz/V"
+about = "Least K_VCO"
+
+[[spec]]
+name = "kvco_max"
+figure = "tune.kvco_max_mhz_v"
+max = 80
+unit = "MHz/V"
+about = "Largest K_VCO"
+
+[[spec]]
+name = "kvco_ratio"
+figure = "tune.kvco_ratio"
+max = 3
+unit = "-"
+about = "K_VCO ratio"
+
+[[spec]]
+name = "q_bank"
+figure = "tune.q_bank"
+min = 40
+unit = "-"
+about = "Bank Q"

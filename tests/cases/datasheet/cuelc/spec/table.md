@@ -18,3 +18,15 @@
 | Trip under mismatch | at least 481.5, at most 535.5 | 525.75 | mV | ff_1v9_105 sample 1 | 491.75 | 525.75 | met on the schematic |
 | Comparator offset under mismatch | at least -2.5, at most 2.5 | -1.875 | mV | ff_1v9_105 sample 1 | -1.875 | 0.75 | met on the schematic |
 | Comparator noise | at most 0.3 | 0.191 | mV | ff_1v9_105 | 0.128 | 0.191 | met on the schematic (stretch) |
+| Model error at the picked code | at most 12.5 | 9.5 | mV | ff_1v9_105 | 2 | 9.5 | met on the schematic |
+| Peak at the channels | at least 450, at most 550 | 471.25 | mV | ss_1v7_m40 | 471.25 | 512.75 | met on the schematic |
+| Peak at the channels, searched code alone | at least 450, at most 550 | 541.75 | mV | ff_1v9_105 | 461.25 | 541.75 | met on the schematic (stretch) |
+| Phase noise at 1 MHz | at most -110 | -118.42 | dBc/Hz | tt_1v8_25 | -118.42 | -118.42 | met on the schematic |
+| Band 0 at 0.4 V | at least 2.495 | 2.6287 | GHz | ss_1v7_m40 | 2.6287 | 2.7014 | met on the schematic |
+| Band 15 at 1.3 V | at most 2.39 | 2.2763 | GHz | ff_1v9_105 | 2.2151 | 2.2763 | met on the schematic |
+| Least band overlap | at least 30 | 47.85 | % | ff_1v9_105 | 47.85 | 55.2 | met on the schematic |
+| Overlap of bands 7 and 8 | at least 30 | 46.25 | % | ss_1v7_m40 | 46.25 | 52.75 | met on the schematic |
+| Least K_VCO | at least 15 | 44.125 | MHz/V | ff_1v9_105 | 44.125 | 58.75 | met on the schematic |
+| Largest K_VCO | at most 80 | 79.4 | MHz/V | ff_1v9_105 | 71.2 | 79.4 | met on the schematic |
+| K_VCO ratio | at most 3 | 1.7994 | - | ff_1v9_105 | 1.2119 | 1.7994 | met on the schematic |
+| Bank Q | at least 40 | 51.75 | - | ff_1v9_105 | 51.75 | 64.5 | met on the schematic |
