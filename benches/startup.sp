@@ -16,12 +16,14 @@ Xb2 b2 vdd 0 cuelc_bit lvl=0
 Xb1 b1 vdd 0 cuelc_bit lvl=0
 Xb0 b0 vdd 0 cuelc_bit lvl=0
 * kick deviation, zero in the last run
-.param ksig=2.78u
+.param ksig=0.877u
 Xkick tp tn cuelc_kick sigma={ksig}
 * detector and buffer inputs
 Cl_tp tp 0 93f
 Cl_tn tn 0 93f
 .include lib/tuning.spice
+
+.options klu
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )

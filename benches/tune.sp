@@ -33,9 +33,7 @@ Xk3 k3 vdd 0 cuelc_bit lvl={k3}
 Xk2 k2 vdd 0 cuelc_bit lvl={k2}
 Xk1 k1 vdd 0 cuelc_bit lvl={k1}
 Xk0 k0 vdd 0 cuelc_bit lvl={k0}
-* The kick steps every 100 ps at the density of lib/kick.spice (sigma scaled by sqrt(10)): the
-* 10 ps steps doubled the run time, and the tank starts from the .ic anyway.
-Xkick tp tn cuelc_kick sigma=0.877u step=100p
+Xkick tp tn cuelc_kick
 * detector and buffer inputs
 Cl_tp tp 0 93f
 Cl_tn tn 0 93f
@@ -57,6 +55,8 @@ Xqbank qpt qnt kq kq kq kq vdd 0 cuelc_bank
 Xkq kq vdd 0 cuelc_bit lvl=1
 
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
+
+.options klu
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )

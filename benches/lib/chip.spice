@@ -2,7 +2,7 @@
 * Every run of one sample simulates this netlist unchanged, so ngspice draws the same
 * mismatch in every run; analyses change only the parameters below.
 .param code=0 en_lvl=1 vbd_v=1.45 iref_add=0 vthr_v=1.635 clk_fall=50n
-.param vic=0 vtk=1.8 det_ic=0.7 ksig=2.78u kstep=10p
+.param vic=0 vtk=1.8 det_ic=0.7
 .param band=0 vtune_v=0.85
 
 Vdd vdd 0 {vdd}
@@ -46,8 +46,7 @@ Xvtune vtune 0 cuelc_vtune v={vtune_v}
 * as lib/clk.spice, with the first fall at clk_fall
 Vclk clk_s 0 pulse({vdd} 0 {clk_fall} 100p 100p 49.9n 100n)
 Rclk clk_s clk 50
-* the kick is off, with few breakpoints, while the tank is idle
-Xkick tp tn cuelc_kick sigma={ksig} step={kstep}
+Xkick tp tn cuelc_kick
 Iac tp tn dc 0 ac 1
 Vmid vmid 0 {vdd/2}
 Xmix lop lon vmid 0 cuelc_mixer_in
@@ -59,3 +58,5 @@ Ccmp cmp 0 5f
 * the gates re-centre through their 34 kohm for about 50 ns.
 .ic v(tp)={vtk + vic/2} v(tn)={vtk - vic/2} v(xdut.det)={det_ic}
 .ic v(xdut.xdet.gp)={vbd_v + 0.89*vic/2} v(xdut.xdet.gn)={vbd_v - 0.89*vic/2}
+
+.options klu
