@@ -4,42 +4,21 @@ cuelc function: the whole circuit with the trim logic in the loop, enable to don
 
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
+
+* BAND FOR 2.45 GHZ AT VTUNE 0.85 V
+* The .ac sees the tank with the tail off (en rises at 10 ns); a probe of the loop at a fused
+* code corrects it by the large-signal offset, so the search runs once. A tran after another
+* needs a reset, or d_cosim's logic misses its clock.
+band_pick vband 2.45e9
+loop_probe 2.45e9
+reset
 save v(tp) v(tn) v(cmp) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fuse_wr)
 + v(fd4) v(fd3) v(fd2) v(fd1) v(fd0) v(vdd) v(iref) v(idet) v(ibuf) i(vdd)
 + v(xdut.vdd_tank) v(xdut.vdd_det) v(xdut.vdd_cmp) v(xdut.vdd_buf) v(xdut.vdd_dig)
 + v(xdut.det) v(xdut.thr) v(xdut.rep)
-
-* BAND FOR 2.45 GHZ AT VTUNE 0.85 V
-* The .ac sees the tank with the tail off (en rises at 10 ns). The run's offset may move the
-* band once, and the run is then repeated at the band picked.
-band_pick vband 2.45e9
-let run = 0
-while run < 2
-  * a second tran needs a reset, or d_cosim's logic misses its clock
-  if run = 1
-    reset
-    save v(tp) v(tn) v(cmp) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(fuse_wr)
-    + v(fd4) v(fd3) v(fd2) v(fd1) v(fd0) v(vdd) v(iref) v(idet) v(ibuf) i(vdd)
-    + v(xdut.vdd_tank) v(xdut.vdd_det) v(xdut.vdd_cmp) v(xdut.vdd_buf) v(xdut.vdd_dig)
-    + v(xdut.det) v(xdut.thr) v(xdut.rep)
-  end
-  alter vband dc = $&band_pick_band
-  alter @vband[pwl] = [ 0 $&band_pick_band 1 $&band_pick_band ]
-  tran 5p 702n 0 5p
-  let vd = v(tp) - v(tn)
-  let run = 2
-  if band_ran < 0
-    osc_freq vd 650n 100
-    if osc_hz > 0
-      band_offset 2.45e9 $&osc_hz
-      if band_moved
-        echo "band moved from $&band_ran to $&band_pick_band: the search runs again"
-        destroy all
-        let run = 1
-      end
-    end
-  end
-end
+alter vband dc = $&band_pick_band
+alter @vband[pwl] = [ 0 $&band_pick_band 1 $&band_pick_band ]
+tran 5p 702n 0 5p
 echo "band = $&band_pick_band"
 let vd = v(tp) - v(tn)
 let vh = 0.5 * v(vdd)

@@ -37,37 +37,27 @@ band_pick vband 2.45e9
 let hold_f_hot = band_f_ac
 
 * SEARCH AT 1.8 V AND 25 C
-* at the band for 2.45 GHz there; the run's offset from the .ac moves it once, as in the
-* function bench, and is kept for the held runs
+* at the band for 2.45 GHz there, corrected once by a probe of the loop as in the
+* function bench; the search's own offset from the .ac is kept for the held runs
 option temp=25
 alter vdd dc=1.8
 band_pick vband 2.45e9
+loop_probe 2.45e9
+reset
 save v(tp) v(tn) v(b4) v(b3) v(b2) v(b1) v(b0) v(done)
-let run = 0
-while run < 2
-  if run = 1
-    reset
-    save v(tp) v(tn) v(b4) v(b3) v(b2) v(b1) v(b0) v(done)
-    option temp=25
-    alter vdd dc=1.8
-  end
-  alter vband dc = $&band_pick_band
-  alter @vband[pwl] = [ 0 $&band_pick_band 1 $&band_pick_band ]
-  tran 5p 700n 0 5p
-  let vd = v(tp) - v(tn)
-  let run = 2
-  if band_ran < 0
-    osc_freq vd 650n 100
-    if osc_hz > 0
-      band_offset 2.45e9 $&osc_hz
-      let hold_offset = band_offset_hz
-      if band_moved
-        echo "band moved from $&band_ran to $&band_pick_band: the search runs again"
-        destroy all
-        let run = 1
-      end
-    end
-  end
+option temp=25
+alter vdd dc=1.8
+alter vband dc = $&band_pick_band
+alter @vband[pwl] = [ 0 $&band_pick_band 1 $&band_pick_band ]
+tran 5p 700n 0 5p
+let vd = v(tp) - v(tn)
+osc_freq vd 650n 100
+if osc_hz > 0
+  let hold_offset = osc_hz - band_f_ac[band_pick_band]
+  let x = hold_offset/1e6
+  echo "search_offset_mhz = $&x"
+else
+  echo "Error: no 100 periods after 650 ns in the search"
 end
 echo "band = $&band_pick_band"
 meas tran fdone find v(done) at=699n
@@ -96,13 +86,14 @@ echo "amp_search_mv = $&amp_search_mv"
 destroy all
 
 * The PLL picks the band at each extreme, for 2.45 GHz with the search's offset, from the
-* maps taken at the start. The fused
-* code loads at the 100 ns rise and is held to 200 ns. The band for the channel is set at
-* 195 ns, the 200 ns rise sees it, and the correction decides from the 300 ns rise on, one
-* LSB a clock, while the fused code alone is read just before. Each tran makes a new plot,
-* so what must outlive it is a shell variable or a vector made before the first analysis.
+* maps taken at the start. The clock of a held run falls at 0, so its first rise is at 50
+* ns, 20 ns after the reset ends, and the fused code loads there and is held to 150 ns. The
+* band for the channel is set at 145 ns, the 150 ns rise sees it, and the correction decides
+* from the 250 ns rise on, one LSB a clock, while the fused code alone is read just before.
+* Each tran makes a new plot, so what must outlive it is a shell variable or a vector made
+* before the first analysis.
 let hold_correct = 1
-let hold_stop = 300n + 300n*hold_correct
+let hold_stop = 250n + 300n*hold_correct
 foreach sv 1.7 1.9
   if $sv lt 1.8
     set st = -40
@@ -134,6 +125,7 @@ foreach sv 1.7 1.9
   save v(tp) v(tn) v(b4) v(b3) v(b2) v(b1) v(b0) v(done)
   option temp=$st
   alter vdd dc=$sv
+  alter @v.xclk.vclk[pulse] = [ $sv 0 0 100p 100p 49.9n 100n ]
   alter vfv dc=1.8
   let lv = c4 * 1.8
   alter vfc4 dc=$&lv
@@ -147,18 +139,18 @@ foreach sv 1.7 1.9
   alter vfc0 dc=$&lv
   echo "held at $sv V, $st C: band $&hold_band for 2.45 GHz, band $&hold_channel for $fch Hz"
   alter vband dc = $&hold_band
-  alter @vband[pwl] = [ 0 $&hold_band 195n $&hold_band 195.1n $&hold_channel ]
+  alter @vband[pwl] = [ 0 $&hold_band 145n $&hold_band 145.1n $&hold_channel ]
   tran 5p $&hold_stop 0 5p
   let vd = v(tp) - v(tn)
 
   * 2.45 GHz
-  trim_code 199n 0.9 b4 b3 b2 b1 b0
+  trim_code 149n 0.9 b4 b3 b2 b1 b0
   let hcode = trim_code_value
   if hcode ne hold_fused
     echo "Error: the held code $&hcode is not the fused code"
     let failures = failures + 1
   end
-  osc_settled vd 150n 175n 175n 195n 0.1 0.02
+  osc_settled vd 100n 125n 125n 145n 0.1 0.02
   if osc_settled = 0
     echo "Error: the held code did not start or settle at $sv V, $st C"
     let failures = failures + 1
@@ -169,7 +161,7 @@ foreach sv 1.7 1.9
   echo "$nm_amp = $&amp_mv"
 
   * FUSED CODE ALONE AT THE CHANNEL
-  osc_settled vd 255n 275n 275n 299n 0.1 0.02
+  osc_settled vd 205n 225n 225n 249n 0.1 0.02
   if osc_settled = 0
     echo "Error: the fused code did not settle at the channel band at $sv V, $st C"
     let failures = failures + 1
@@ -180,19 +172,19 @@ foreach sv 1.7 1.9
 
   * CHANNEL CORRECTION
   if hold_correct = 1
-    meas tran cdone find v(done) at=599n
-    trim_code 599n 0.9 b4 b3 b2 b1 b0
+    meas tran cdone find v(done) at=549n
+    trim_code 549n 0.9 b4 b3 b2 b1 b0
     let ccode = trim_code_value
     if cdone lt vh | ccode lt 0
-      echo "Error: the channel correction did not end by 599 ns at $sv V, $st C"
+      echo "Error: the channel correction did not end by 549 ns at $sv V, $st C"
       let failures = failures + 1
     end
-    osc_settled vd 550n 575n 575n 600n 0.1 0.02
+    osc_settled vd 500n 525n 525n 550n 0.1 0.02
     if osc_settled = 0
       echo "Error: the corrected code did not settle at $sv V, $st C"
       let failures = failures + 1
     end
-    osc_freq vd 550n 100
+    osc_freq vd 500n 100
     let fc_ghz = osc_hz/1e9
     let channel_mv = osc_amp_last * 1000
     echo "channel_code = $&ccode"
