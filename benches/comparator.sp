@@ -1,6 +1,4 @@
 cuelc comparator bench: offset and decision time at the ends of the input range
-.include lib/clk.spice
-
 .param cm=0.7
 .param dv=0
 .param dv2=0
@@ -9,9 +7,9 @@ cuelc comparator bench: offset and decision time at the ends of the input range
 Vdd vdd 0 {vdd}
 
 * INPUTS
-* inn moves from level - dv to level - dv2 at 110 ns, while the comparator is in reset
+* inn moves from level - dv to level - dv2 at 70 ns, while the comparator is in reset
 Vp sp 0 {cm}
-Vn sn 0 pwl(0 {cm-dv} 110n {cm-dv} 111n {cm-dv2})
+Vn sn 0 pwl(0 {cm-dv} 70n {cm-dv} 71n {cm-dv2})
 Rp sp inp 1k
 Rn sn inn 1k
 * detector hold capacitors
@@ -19,7 +17,10 @@ Chold_p inp 0 1.35p
 Chold_n inn 0 1.35p
 
 * COMPARATOR AS IN THE TOP
-Xclk clk 0 clk10m
+* As lib/clk.spice with the first fall at 10 ns. Every run starts in reset from its operating
+* point, so the 40 ns of reset cut from the library clock's first phase change no figure.
+Vclk clk_s 0 pulse({vdd} 0 10n 100p 100p 49.9n 100n)
+Rclk clk_s clk 50
 Xinv clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
 Xcmp inp inn clkb cmp vdd 0 cuelc_cmp
 Cload_cmp cmp 0 5f ; logic input, estimated
@@ -48,9 +49,9 @@ foreach lv 0.7 1.2
     alterparam dv = $&mid
     alterparam dv2 = $&mid
     reset
-    tran 20p 60n 0 20p
+    tran 20p 20n 0 20p
     let qv = -99
-    meas tran qv find v(cmp) at=58n
+    meas tran qv find v(cmp) at=18n
     if qv = -99
       echo "Error: no comparator output at level $lv V"
     end
@@ -72,7 +73,7 @@ foreach lv 0.7 1.2
   alterparam dv = $&dva
   alterparam dv2 = $&dvb
   reset
-  tran 10p 200n 0 10p
+  tran 10p 120n 0 10p
   let t1 = -1
   let t2 = -1
   meas tran t1 trig v(clkb) val=$&vh rise=1 targ v(cmp) val=$&vh rise=1

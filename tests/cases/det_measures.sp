@@ -131,6 +131,43 @@ let det_trip_mv = -555
 det_trip lower lowdec
 bench_check trip_below det_trip_mv 480.25 1e-6
 
+* THE BENCH'S SEARCH AT THE ENDS OF ITS RANGE
+* seven decisions from 515 mV in steps of 16 mV down to 0.5 mV, against a trip just inside
+* and one just beyond each end of the range, where no figure may be made
+let range_ok = vector(4)
+let range_mv = vector(4)
+let j = 0
+foreach trip 0.4841 0.5464 0.4834 0.5466
+  let range_drives = vector(7)
+  let range_decisions = vector(7)
+  let drive = 0.515
+  let step = 16m
+  let k = 0
+  while k < 7
+    let range_drives[k] = drive
+    let range_decisions[k] = drive gt $trip
+    if range_decisions[k] = 1
+      let drive = drive - step
+    else
+      let drive = drive + step
+    end
+    let step = step / 2
+    let k = k + 1
+  end
+  let det_trip_mv = -555
+  let det_trip_ok = -555
+  det_trip range_drives range_decisions
+  let range_ok[j] = det_trip_ok
+  let range_mv[j] = det_trip_mv
+  let j = j + 1
+end
+bench_check range_bottom_ok range_ok[0] 1 0
+bench_check range_bottom range_mv[0] 484.25 1e-6
+bench_check range_top_ok range_ok[1] 1 0
+bench_check range_top range_mv[1] 546.25 1e-6
+bench_check range_below range_ok[2] 0 0
+bench_check range_above range_ok[3] 0 0
+
 * GARBLED DECISIONS
 let unclear = decisions
 let unclear[6] = 0.5
@@ -168,7 +205,7 @@ bench_check load_missing det_load_ok 0 0
 * VERDICT
 let checks = check_passes + check_failures
 echo "checks = $&checks"
-if check_failures = 0 & checks = 36
+if check_failures = 0 & checks = 42
   echo "det_measures: PASS"
 else
   echo "det_measures: FAIL"
