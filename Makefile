@@ -20,7 +20,12 @@ include mk/datasheet.mk
 include mk/trim.mk
 include mk/pn.mk
 
-test: logic-lib logic-test logic-reset tools-test bench-test tune-test det-test pn-test flow-test model-test datasheet-test signoff
+UNIT_TESTS := logic-test logic-reset tools-test bench-test tune-test det-test pn-test flow-test model-test datasheet-test
+
+# The unit tests share no folder, so they run side by side, each one's output kept together.
+test: logic-lib
+	$(MAKE) --no-print-directory -j4 --output-sync=target $(UNIT_TESTS)
+	$(MAKE) --no-print-directory signoff
 
 # The short configurations run in the background beside signoff/cuelc.toml, so they fill
 # the cores that its long runs leave idle; their output is printed when all have ended.
