@@ -56,7 +56,8 @@ module cuelc_model (
   localparam int VAR_VTUNE  = C_BIT + BITS;
   localparam int VAR_C      = VAR_VTUNE + VAR_POINTS;
   localparam int R_L_BAND   = VAR_C + VAR_POINTS;
-  localparam int KEYS       = R_L_BAND + BANDS;
+  localparam int VAR_C_FULL = R_L_BAND + BANDS;  // varactor with every bit on, optional
+  localparam int KEYS       = VAR_C_FULL + VAR_POINTS;
 
   string key_name [KEYS];
   real   value    [KEYS];
@@ -74,6 +75,7 @@ module cuelc_model (
   int  revision = 0;              // counts loads and overrides
   bit  has_tank = 1'b0;           // c_fixed, c_bit_N and the varactor points given
   bit  has_loss = 1'b0;           // r_l_band_N given
+  bit  has_full = 1'b0;           // var_c_full_N given
   int  var_points = 0;
 
   // KEY NAMES
@@ -109,6 +111,7 @@ module cuelc_model (
       key_name[VAR_C + p]     = $sformatf("var_c_%0d", p);
     end
     for (int b = 0; b < BANDS; b++) key_name[R_L_BAND + b] = $sformatf("r_l_band_%0d", b);
+    for (int p = 0; p < VAR_POINTS; p++) key_name[VAR_C_FULL + p] = $sformatf("var_c_full_%0d", p);
     load_parameters();
   end
 
@@ -185,10 +188,20 @@ module cuelc_model (
       if (var_points < 2)
         missing_in_group(path, key_name[VAR_VTUNE + var_points], C_FIXED);
     end
-    has_loss = group_given(R_L_BAND, KEYS);
+    has_loss = group_given(R_L_BAND, VAR_C_FULL);
     if (has_loss)
-      for (int i = R_L_BAND; i < KEYS; i++)
+      for (int i = R_L_BAND; i < VAR_C_FULL; i++)
         if (given_on[i] == 0) missing_in_group(path, key_name[i], R_L_BAND);
+    has_full = group_given(VAR_C_FULL, KEYS);
+    if (has_full) begin
+      if (!has_tank) missing_in_group(path, key_name[C_FIXED], VAR_C_FULL);
+      for (int p = 0; p < VAR_POINTS; p++) begin
+        if (p < var_points && given_on[VAR_C_FULL + p] == 0)
+          missing_in_group(path, key_name[VAR_C_FULL + p], VAR_C_FULL);
+        if (p >= var_points && given_on[VAR_C_FULL + p] != 0)
+          missing_in_group(path, key_name[VAR_VTUNE + var_points], VAR_C_FULL);
+      end
+    end
 
     derive();
     loaded = 1'b1;
@@ -210,6 +223,7 @@ module cuelc_model (
   endtask
 
   function automatic bit in_use(input int i);
+    if (i >= VAR_C_FULL) return has_full && i - VAR_C_FULL < var_points;
     if (i >= R_L_BAND) return has_loss;
     if (i >= VAR_VTUNE) return has_tank && (i - VAR_VTUNE) % VAR_POINTS < var_points;
     if (i >= C_FIXED) return has_tank;
@@ -292,9 +306,11 @@ module cuelc_model (
       for (int i = C_FIXED; i < VAR_VTUNE; i++)
         if (value[i] <= 0.0) $fatal(1, "cuelc_model: %s must be positive", key_name[i]);
       for (int p = 0; p < var_points; p++) begin
-        // the characterisation counts the varactor from its least point, so one point is 0
+        // the characterisation counts both tables from their least point, so one point is 0
         if (value[VAR_C + p] < 0.0)
           $fatal(1, "cuelc_model: %s must not be negative", key_name[VAR_C + p]);
+        if (has_full && value[VAR_C_FULL + p] < 0.0)
+          $fatal(1, "cuelc_model: %s must not be negative", key_name[VAR_C_FULL + p]);
         if (p > 0 && value[VAR_VTUNE + p] <= value[VAR_VTUNE + p - 1])
           $fatal(1, "cuelc_model: %s = %g V is not above %s = %g V", key_name[VAR_VTUNE + p],
                  value[VAR_VTUNE + p], key_name[VAR_VTUNE + p - 1], value[VAR_VTUNE + p - 1]);
@@ -392,22 +408,39 @@ module cuelc_model (
 
   // TANK CAPACITANCE
   // Outside the varactor's points the end segment is extended, and tune_outside is raised.
-  function automatic real varactor_at(input real v);
+  function automatic real table_at(input int first, input real v);
     int p;
     p = 0;
     while (p < var_points - 2 && v > value[VAR_VTUNE + p + 1]) p++;
-    return value[VAR_C + p] + (v - value[VAR_VTUNE + p])
-           * (value[VAR_C + p + 1] - value[VAR_C + p])
+    return value[first + p] + (v - value[VAR_VTUNE + p])
+           * (value[first + p + 1] - value[first + p])
            / (value[VAR_VTUNE + p + 1] - value[VAR_VTUNE + p]);
   endfunction
 
-  function automatic real capacitance_at(input int b, input real v);
+  function automatic real varactor_at(input real v);  // every bit off
+    return table_at(VAR_C, v);
+  endfunction
+
+  function automatic real bank_at(input int b);
     real c;
-    if (!has_tank) return value[C_TANK];
-    c = value[C_FIXED] + varactor_at(v);
+    c = 0.0;
     for (int k = 0; k < BITS; k++)
       if (b[k]) c += value[C_BIT + k];
     return c;
+  endfunction
+
+  // The running varactor differs between the two ends of the bank, so its two tables are
+  // weighted by the share of the bank's capacitance that is on.
+  function automatic real varactor_in(input int b, input real v);
+    real share;
+    if (!has_full) return varactor_at(v);
+    share = bank_at(b) / bank_at(BANDS - 1);
+    return (1.0 - share) * table_at(VAR_C, v) + share * table_at(VAR_C_FULL, v);
+  endfunction
+
+  function automatic real capacitance_at(input int b, input real v);
+    if (!has_tank) return value[C_TANK];
+    return value[C_FIXED] + bank_at(b) + varactor_in(b, v);
   endfunction
 
   function automatic real frequency_at(input int b, input real v);

@@ -24,8 +24,9 @@ sed -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_1 /\1_swap /' \
     -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_2 /\1_1 /' \
     -e 's/^\(det_amp\|det_read\|fit_code\|fit_amp\)_swap /\1_2 /' \
     "$cases/law.params" > "$dir/swapped.params"
+cat "$cases/band.params" "$cases/varactor_full.params" > "$dir/full.params"
 for run in law:$cases/law.params swapped:$dir/swapped.params small_d:$cases/small_d.params \
-    band:$cases/band.params; do
+    band:$cases/band.params full:$dir/full.params; do
   name=${run%%:*} params=${run#*:}
   model_case=$name; [ "$name" = swapped ] && model_case=law
   vvp -n "$dir/tb.vvp" +cuelc_params="$params" +model_case=$model_case > "$dir/$name.log" 2>&1
@@ -60,6 +61,11 @@ sed '/^var_c_1 /d' "$cases/band.params" > "$dir/missing_var_c.params"
 sed 's/^var_vtune_2 .*/var_vtune_2 0.6/' "$cases/band.params" > "$dir/var_order.params"
 sed 's/^var_vtune_0 .*/var_vtune_0 0.5/' "$cases/band.params" > "$dir/var_span.params"
 sed 's/^c_bit_3 .*/c_bit_3 0/' "$cases/band.params" > "$dir/bit_zero.params"
+# The full-bank cases differ from full.params in one line, or add its table to law.params.
+sed '/^var_c_full_1 /d' "$dir/full.params" > "$dir/missing_full.params"
+{ cat "$dir/full.params"; echo "var_c_full_3 0.1e-12"; } > "$dir/full_extra.params"
+sed 's/^var_c_full_2 .*/var_c_full_2 -1e-15/' "$dir/full.params" > "$dir/full_negative.params"
+cat "$cases/law.params" "$cases/varactor_full.params" > "$dir/full_alone.params"
 for run in "absent:cannot open parameter file" "missing_key:missing key r_l" \
     "garbled:unparsed line 'r_l 370 ohm'" "no_value:unparsed line 'l_tank', want a name and a number" \
     "twice:key vdd given twice" "unknown_key:unknown key iss_32" \
@@ -70,7 +76,11 @@ for run in "absent:cannot open parameter file" "missing_key:missing key r_l" \
     "var_gap:missing key var_vtune_3" \
     "var_order:var_vtune_2 = 0.6 V is not above var_vtune_1 = 0.7 V" \
     "var_span:var_vtune_0 to var_vtune_2 (0.5 to 1.3 V) must span vtune 0.4 to 1.3 V" \
-    "bit_zero:c_bit_3 must be positive"; do
+    "bit_zero:c_bit_3 must be positive" \
+    "missing_full:missing key var_c_full_1 (var_c_full_0 is given on line" \
+    "full_extra:missing key var_vtune_3 (var_c_full_0 is given on line" \
+    "full_negative:var_c_full_2 must not be negative" \
+    "full_alone:missing key c_fixed (var_c_full_0 is given on line"; do
   name=${run%%:*} message=${run#*:}
   vvp -n "$dir/tb.vvp" +cuelc_params="$dir/$name.params" +model_case=law > "$dir/$name.log" 2>&1
   status=$?
@@ -90,8 +100,8 @@ else
 fi
 
 # DELIBERATE TEST BUGS
-# Each is applied to a copy of model/, where the law or the band case must run to its end and
-# print FAIL.
+# Each is applied to a copy of model/, where the law, the band or the full case must run to its
+# end and print FAIL.
 for patch in "$@"; do
   slip=$(basename "$patch" .patch)
   copy=$dir/$slip
@@ -105,6 +115,7 @@ for patch in "$@"; do
   fi
   vvp -n "$copy/tb.vvp" +cuelc_params="$cases/law.params" +model_case=law > "$copy/run.log" 2>&1
   vvp -n "$copy/tb.vvp" +cuelc_params="$cases/band.params" +model_case=band >> "$copy/run.log" 2>&1
+  vvp -n "$copy/tb.vvp" +cuelc_params="$dir/full.params" +model_case=full >> "$copy/run.log" 2>&1
   if grep -q '^cuelc_model_tb: FAIL$' "$copy/run.log"; then
     first=$(grep -m 1 '^FAIL ' "$copy/run.log")
     pass "slip $slip caught: $(grep -c '^FAIL ' "$copy/run.log") checks fail, first $first"

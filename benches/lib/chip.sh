@@ -54,7 +54,9 @@ chip_value() {
 # CHARACTERISATION AND SEARCH ON THE MODEL
 # leaves cuelc_params.txt, search.log, model_code and model_mv
 chip_search() {
-  chip_deck "characterisation in place" > char.sp <<<"chip_char"
+  # chip_tuning=1 adds the varactor's running ends (model_check)
+  { [ -z "${chip_tuning:-}" ] || echo "set chip_char_tuning"; echo "chip_char"; } \
+    | chip_deck "characterisation in place" > char.sp
   chip_run char
   grep '^model_param ' char.log | sed 's/^model_param //' > cuelc_params.txt
   chip_band=$(awk '$1 == "chip_band" { print $2 }' char.log)

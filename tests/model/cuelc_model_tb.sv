@@ -288,6 +288,40 @@ module cuelc_model_tb;
     check_bit("tune_outside with band 0", tune_outside, 1'b0);
   endtask
 
+  // FULL CASE
+  // band.params with var_c_full_N: band 0 takes var_c, band 15 var_c_full, and a band between
+  // weights them by the share of the bank's 0.75 pF that is on
+  task automatic full_case();
+    check_bit("full table read", model.has_full, 1'b1);
+
+    check_real("varactor at band 0, 0.55 V", model.varactor_in(0, 0.55), 0.275e-12, 1e-18);
+    check_real("varactor_at keeps the table with every bit off", model.varactor_at(1.0),
+               0.20e-12, 1e-18);
+    check_real("varactor at band 15, 0.55 V", model.varactor_in(15, 0.55), 0.255e-12, 1e-18);
+    check_real("varactor at band 15, 1.0 V", model.varactor_in(15, 1.0), 0.21e-12, 1e-18);
+    // band 5 has 0.25 pF of 0.75 pF on, band 10 has 0.5 pF
+    check_real("varactor at band 5, 1.0 V (a third on)", model.varactor_in(5, 1.0),
+               0.2033333333e-12, 1e-18);
+    check_real("varactor at band 10, 0.4 V (two thirds on)", model.varactor_in(10, 0.4),
+               0.28e-12, 1e-18);
+
+    check_real("frequency at band 0, 0.85 V (1.725 pF)", model.frequency_at(0, 0.85),
+               2709633694.19, 1.0);
+    check_real("frequency at band 15, 1.3 V (2.43 pF)", model.frequency_at(15, 1.3),
+               2282979422.45, 1.0);
+    check_real("frequency at band 5, 1.0 V (1.95333 pF)", model.frequency_at(5, 1.0),
+               2546343288.12, 1.0);
+    check_real("frequency at band 10, 0.4 V (2.28 pF)", model.frequency_at(10, 0.4),
+               2356881298.26, 1.0);
+    check_real("frequency at band 15, 1.4 V (the end segment extended, 2.42 pF)",
+               model.frequency_at(15, 1.4), 2287691459.29, 1.0);
+
+    band  = 4'd15;
+    vtune = 1.3;
+    present(0, 1'b1);
+    check_real("freq_hz at band 15, 1.3 V", freq_hz, 2282979422.45, 1.0);
+  endtask
+
   // SMALL D CASE
   // k = 800 A/V^2 leaves d near 0.01, where V_p = (2/pi) I_ss R_L to a few parts in 1e7.
   task automatic small_d_case();
@@ -306,11 +340,12 @@ module cuelc_model_tb;
   // RUN
   initial begin
     if (!$value$plusargs("model_case=%s", model_case))
-      $fatal(1, "cuelc_model_tb: no case, give +model_case=law, band or small_d");
+      $fatal(1, "cuelc_model_tb: no case, give +model_case=law, band, full or small_d");
     wait (model.loaded);
     #1;
     if (model_case == "law") law_case();
     else if (model_case == "band") band_case();
+    else if (model_case == "full") full_case();
     else if (model_case == "small_d") small_d_case();
     else $fatal(1, "cuelc_model_tb: unknown case %s", model_case);
 
