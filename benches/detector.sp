@@ -33,8 +33,6 @@ Xcmp det thr clkb cmp vdd_cmp 0 cuelc_cmp
 * next stage: the logic's input, estimated as 5 fF
 Cload_cmp cmp 0 5f
 
-.options klu
-
 .control
 * TYPICAL CONSTANTS
 * gain and off_mv as printed by: signoff sim signoff/cuelc.toml detector --corner tt_1v8_25

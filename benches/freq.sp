@@ -31,8 +31,6 @@ Cl_tn tn 0 93f
 
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
 
-.options klu
-
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 let failures = 0

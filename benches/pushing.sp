@@ -34,8 +34,6 @@ Cl_tn tn 0 93f
 
 .ic v(tp)={vdd + dv + v_ic/2} v(tn)={vdd + dv - v_ic/2}
 
-.options klu
-
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 

@@ -23,8 +23,6 @@ Cl_tp tp 0 93f
 Cl_tn tn 0 93f
 .include lib/tuning.spice
 
-.options klu
-
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 

@@ -56,8 +56,6 @@ Xkq kq vdd 0 cuelc_bit lvl=1
 
 .ic v(tp)={vdd + v_ic/2} v(tn)={vdd - v_ic/2}
 
-.options klu
-
 .control
 setcs sourcepath = ( $sourcepath $ROOT/benches/lib )
 save v(tp) v(tn) i(vqp)

@@ -58,5 +58,3 @@ Ccmp cmp 0 5f
 * the gates re-centre through their 34 kohm for about 50 ns.
 .ic v(tp)={vtk + vic/2} v(tn)={vtk - vic/2} v(xdut.det)={det_ic}
 .ic v(xdut.xdet.gp)={vbd_v + 0.89*vic/2} v(xdut.xdet.gn)={vbd_v - 0.89*vic/2}
-
-.options klu

@@ -61,5 +61,3 @@ Atrim [d_clk d_rst_n d_start d_cmp d_fv d_fc4 d_fc3 d_fc2 d_fc1 d_fc0 d_k3 d_k2 
 .model trim_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 Atrim_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_done d_fwr d_fd4 d_fd3 d_fd2 d_fd1 d_fd0]
 + [b4 b3 b2 b1 b0 busy done fuse_wr fd4 fd3 fd2 fd1 fd0] trim_d2a
-
-.options klu
