@@ -90,10 +90,11 @@ destroy all
 * ns, 20 ns after the reset ends, and the fused code loads there and is held to 150 ns. The
 * band for the channel is set at 145 ns, the 150 ns rise sees it, and the correction decides
 * from the 250 ns rise on, one LSB a clock, while the fused code alone is read just before.
+* Five rises, to 650 ns, leave room for four steps and the decision that ends them.
 * Each tran makes a new plot, so what must outlive it is a shell variable or a vector made
 * before the first analysis.
 let hold_correct = 0
-let hold_stop = 250n + 300n*hold_correct
+let hold_stop = 250n + 500n*hold_correct
 foreach sv 1.7 1.9
   if $sv lt 1.8
     set st = -40
@@ -172,19 +173,19 @@ foreach sv 1.7 1.9
 
   * CHANNEL CORRECTION
   if hold_correct = 1
-    meas tran cdone find v(done) at=549n
-    trim_code 549n 0.9 b4 b3 b2 b1 b0
+    meas tran cdone find v(done) at=749n
+    trim_code 749n 0.9 b4 b3 b2 b1 b0
     let ccode = trim_code_value
     if cdone lt vh | ccode lt 0
-      echo "Error: the channel correction did not end by 549 ns at $sv V, $st C"
+      echo "Error: the channel correction did not end by 749 ns at $sv V, $st C"
       let failures = failures + 1
     end
-    osc_settled vd 500n 525n 525n 550n 0.1 0.02
+    osc_settled vd 700n 725n 725n 750n 0.1 0.02
     if osc_settled = 0
       echo "Error: the corrected code did not settle at $sv V, $st C"
       let failures = failures + 1
     end
-    osc_freq vd 500n 100
+    osc_freq vd 700n 100
     let fc_ghz = osc_hz/1e9
     let channel_mv = osc_amp_last * 1000
     echo "channel_code = $&ccode"

@@ -274,7 +274,8 @@ core written before that section are schematic figures of the first cut.
   the freq bench; drift 1% or less.
 - **Kick steps doubled the run time.** Symptom: 0.53 CPU-s per simulated ns with the kick's
   10 ps steps, 0.28 without. Fix: the tune bench's kick steps every 100 ps with its sigma
-  scaled by sqrt(10), the same density.
+  scaled by sqrt(10), the same density. Every other bench kept the 10 ps kick until the
+  CI-time work below.
 - **First band pick one or two bands off.** Symptom: the band nearest 2.45 GHz by .ac at
   0.85 V was band 5 at tt, the running tank's band 7. Cause: the .ac resonance at the balanced
   operating point lies 1.0 to 1.4% below the running frequency (ff / ss). Fix: a first guess
@@ -415,10 +416,11 @@ less margin on the trip's 3 sigma (see Attempts).
 ### Trip under mismatch
 
 benches/trip.sp drives the detector from the tank's impedance and runs a successive
-approximation on the drive (508.5 mV, steps 64 mV down to 0.5 mV, one per clock period, the
+approximation on the drive (515 mV, steps 16 mV down to 0.5 mV, one per clock period, the
 decision read 50 ns after each step as in the trim); benches/lib/det_trip takes the middle of
-the closest tank peaks judged either side. The tables below were made on the drive at a 10 ps
-step, about 9.5 mV above the loaded peak at 5 ps (trim bench section, trip in place). The row
+the closest tank peaks judged either side. The tables below were made with the earlier
+search (508.5 mV, steps from 64 mV) on the drive at a 10 ps step, about 9.5 mV above the
+loaded peak at 5 ps (trim bench section, trip in place). The row
 trip holds every sample to 481.5 to 535.5 mV: the target 508.5 mV within the +-50 mV budget less the quantisation (10.5 mV) and the model
 error at the picked code (12.5 mV), which the trip does not see.
 
@@ -622,16 +624,94 @@ about 27 s (8 CPU-minutes) and three short .noise runs; det_const reads the dete
 typical that det_err already makes. The detector bench itself grew from about 60 to 70 to 120 s
 a run when three simulations share the machine.
 
+The trip and comparator benches were then shortened in simulated time, and every figure
+stayed the same (table below).
+
+- **trip, 960 to 720 ns.** The search makes seven decisions from 515 mV (steps 16 mV down to
+  0.5 mV) instead of nine from 508.5 mV (64 mV down to 0.5 mV). It reaches 483.5 to
+  546.5 mV of drive, about 477 to 539 mV of loaded peak, so the row's window has about 4 mV
+  to spare at each end. The lowest and highest trips of the 30-sample run in the Mismatch
+  document (section Trip) are ss_1v7_m40 sample 17 and ff_1v9_105 sample 10. Run with the new
+  bench (`--samples 17` and `--samples 10`), they give 482.79 and 528.67 mV, 5.7 and
+  10.6 mV inside the range. A trip beyond the range is never bracketed, so det_trip prints
+  an error and no trip_mv is printed. We checked this with the start moved to 560 and to
+  470 mV (ngspice on signoff's run deck, tt_1v8_25 nominal).
+- **trip, first decision at 110 ns instead of 150 ns.** The clock's first fall is at 10 ns
+  instead of 50 ns, and det starts from thr's operating point (.ic). The first evaluation
+  is still not judged. Until the comparator has kicked det once, det sits away from its
+  clocked level, and an .ic cannot stand in for that kick (table below). A first decision
+  at 50 ns would be judged 1.7 to 2.7 mV off at the tank, with or without the .ic.
+- **comparator, 2 x (12 x 60 ns + 200 ns) to 2 x (12 x 20 ns + 120 ns).** The clock's first
+  fall is at 10 ns instead of 50 ns, so each bisection run reads cmp at 18 ns. The
+  decision-time run ends at 120 ns, with inn's step at 70 ns in the reset phase. Every run
+  starts in reset from its operating point, so the 40 ns of reset that were cut changed
+  nothing. The bisection keeps its 12 halvings of +-10 mV (5 uV).
+
+det - thr at each start against its level at the fifth evaluation, with the drive held at
+515 mV, sample 1 of each corner, read 0.1 ns before the evaluation (mV at det):
+
+| first decision | tt_1v8_25 | ss_1v7_m40 |
+|---|---|---|
+| 50 ns, with no evaluation before it | +0.577 | +0.914 |
+| 50 ns, det from thr's operating point | -0.611 | -0.616 |
+| 150 ns (before) | +0.004 | +0.009 |
+| 110 ns, det from its own operating point | +0.034 | +0.070 |
+| 110 ns, det from thr's operating point (now) | -0.003 | -0.013 |
+
+thr and rep were within 0.08 mV of their clocked levels at every start.
+
+Figures before and after come from `signoff sim signoff/cuelc.toml trip --corner C` (the
+six samples), the same with `--samples 0` (nominal), and `signoff sim signoff/cuelc.toml
+comparator --corner C` (nominal and six samples), at C = tt_1v8_25 and ss_1v7_m40. The old
+bench's nominal trip run and comparator runs at ss_1v7_m40 were made with ngspice on the
+run decks that signoff wrote, with the old bench's lines put back. trip_mv and offset_mv
+(mV) are the same before and after, except two trips at typical that moved by 0.001 mV
+(505.022 to 505.023 and 509.499 to 509.498). tdec_ns is the same to six digits.
+
+| run | trip_mv, tt_1v8_25 | trip_mv, ss_1v7_m40 | offset_mv, tt_1v8_25 | offset_mv, ss_1v7_m40 |
+|---|---|---|---|---|
+| nominal | 508.004 | 493.693 | -0.002 | -0.002 |
+| 1 | 505.023 | 490.712 | 0.271 | 0.242 |
+| 2 | 504.041 | 490.225 | -1.409 | -1.409 |
+| 3 | 507.514 | 493.203 | -1.677 | -1.702 |
+| 4 | 509.012 | 495.197 | -0.774 | -0.730 |
+| 5 | 510.491 | 496.181 | 0.569 | 0.593 |
+| 6 | 509.498 | 495.189 | 0.349 | 0.339 |
+
+At ff_1v9_105 the trips of samples 1 to 6 (517.76 to 524.22 mV) and the comparator's
+figures of the nominal run and the six samples were also the same before and after, with
+the old bench run in the same way.
+
+Seconds of one run. Wall time runs from deck to log. CPU time is the user time of the
+signoff command divided by its runs.
+
+| run | before | after |
+|---|---|---|
+| trip, tt_1v8_25 nominal, both decks side by side, wall | 58.5 | 44.8 |
+| comparator, tt_1v8_25 nominal, both decks side by side, wall | 22.7 | 12.5 |
+| trip, tt_1v8_25 six samples, CPU | 62.6 | 47.8 and 43.7 (two runs) |
+| trip, tt_1v8_25 six samples, wall | 77 to 87 | 46 to 51 and 70 to 78 (busier) |
+| trip, ss_1v7_m40 six samples, CPU | 58.6 | 44.8 |
+| comparator, tt_1v8_25 nominal and six samples, CPU | 23.3 | 11.5 |
+| comparator, ss_1v7_m40 nominal and six samples, wall | 23 to 27 | 11 to 12 |
+
+A trip run costs about 0.75 of its former time, as its simulated time does. A comparator
+run costs about 0.55 against 0.39 of its simulated time, because its 26 set-ups and
+operating points do not shrink. Scaled from the
+band-bank run in CI time (section Run with the band bank and varactor: trip 1710 s,
+comparator 635 s), that is about 430 s and 290 s less, about 12 CPU-minutes. This is an
+estimate, because no whole run was made.
+
 ### Measurement code and its tests
 
 | script | what it makes | cases |
 |---|---|---|
-| benches/lib/det_trip | trip_mv from the drives and decisions of a search | a search above and one below the start, the same decisions reversed; a decision neither 0 nor 1, unequal lengths, a missing vector, one side only, crossed decisions |
+| benches/lib/det_trip | trip_mv from the drives and decisions of a search | a search above and one below the start, the same decisions reversed, the trip bench's seven-decision search just inside and just beyond each end of its range; a decision neither 0 nor 1, unequal lengths, a missing vector, one side only, crossed decisions |
 | benches/lib/det_fit | gain, off_mv, each reading error, err_mv, const_drift_mv | the worst error at the top, inside (negative) and at the bottom of the range; constants that fit; unequal lengths, a missing vector, an unmeasured level, no spread, zero gain |
 | benches/lib/det_load | load_ff, load_kohm | 30 fF beside 40 kohm; a flat voltage; a missing current |
 
 `make det-test` (mk/det-test.mk) runs tests/cases/det_measures.sp, which must print
-"det_measures: PASS" after all 36 checks, then applies each deliberate test bug
+"det_measures: PASS" after all 42 checks, then applies each deliberate test bug
 tests/cases/det_*.patch to a copy under build/det-test/, where the deck must print FAIL: a halved
 gain, the offset's sign, a signed worst, the drift at one end only, a doubled error scale,
 unequal lengths accepted, a trip without its half, inverted decisions, the last drive in place
@@ -930,9 +1010,9 @@ fails on any miss.
   20 kohm x 0.18 pF = 3.6 ns, so the swing is read over the last 4 ns of 30 ns. ibuf_ma is
   the buffer's vdd pin plus its reference.
 - **comparator.** cuelc_cmp is clocked as in the top, by the 10 MHz system clock through
-  50 ohm and the kit inverter (clkb), so it evaluates at 50 and 150 ns. Each input comes
-  from a bench source through 1 kohm onto 1.35 pF, the detector's hold capacitor, and cmp
-  carries 5 fF for the logic's input. The common mode is 0.7 V and then 1.2 V, the ends of
+  50 ohm and the kit inverter (clkb), with its first fall at 10 ns, so it evaluates at 10
+  and 110 ns. Each input comes from a bench source through 1 kohm onto 1.35 pF, the
+  detector's hold capacitor, and cmp carries 5 fF for the logic's input. The common mode is 0.7 V and then 1.2 V, the ends of
   the range that det and thr must stay in at every corner (review R10). At each level inp is
   fixed and inn is bisected over +-10 mV in 12 steps (5 uV), one evaluation a step, and
   the offset is inp - inn at the trip. offset_mv is the larger in magnitude of the two
@@ -1009,8 +1089,10 @@ with the same figures.
   input a current across tp-tn, gives 12.4 pA/rtHz at 2.45 GHz (6.6 pA/rtHz with the pair
   off, sqrt(4kT/370 ohm), the coil's loss alone). A held Gaussian sequence of step TS and
   deviation sigma has a one-sided density of 2 sigma^2 TS below 1/TS, so sigma =
-  12.4p/sqrt(2 x 10p) = 2.78 uA with TS = 10 ps. trrandom draws from the seeded generator;
-  trnoise cannot be seeded.
+  12.4p/sqrt(2 x 100p) = 0.877 uA with TS = 100 ps (the held sequence's sinc^2 leaves 0.82 of
+  the density at 2.45 GHz). trrandom draws from the seeded generator; trnoise
+  cannot be seeded. Each step is a breakpoint, after which ngspice cuts its time step and
+  restarts its integration, so the step is 100 ps and not the 10 ps of the first cut (below).
 - **clk10m.** The system clock starts high, so the comparator, clocked by its inverse, is
   in reset at the operating point.
 - **cuelc_mixer_in.** Per side, two nfet_01v8 of 10/0.15 um with gate on the LO line, drain
@@ -1078,6 +1160,81 @@ with the same figures.
   within 0.86 MHz, and the varactor's span within 1 MHz except at band 0, 1.116 MHz (66.93
   MHz on transistors). The varactor keeps its .ac span, while the running pair's shortfall
   also moves with vtune; model_span stays in signoff/pending.
+- **Attempt 3, the varactor at both ends of the bank.** Symptom: before the change,
+  `signoff sim signoff/cuelc.toml model_check --corner tt_1v8_25` (extracted core, the
+  netlist as it then stood) gave model_span 1.218 MHz at band 0 and 0.02 to 0.69 MHz at
+  the other bands. At band 0 the model was 0.13 MHz below transistors at 0.85 V, but 0.54 MHz
+  below at 0.4 V and 1.76 MHz below at 1.3 V.
+
+  Cause. Split in halves, the model's span from 0.4 to 0.85 V was about 0.8 MHz too narrow
+  at bands 5 to 15 (0.4 MHz at band 0), and its span from 0.85 to 1.3 V was 1.62 MHz too wide
+  at band 0, falling to 0.09 MHz at band 15. We ran a tail-off .ac grid on the same netlist
+  (bands 0, 1, 2, 4, 5, 7, 8, 10 and 15 at the seven varactor points) and set it against the
+  bench's running frequencies. The running shortfall at 1.3 V exceeds the one at 0.85 V by
+  2.3 fF at band 0 and by 0.45 fF at band 15. At 0.4 V the excess is 0.5 fF at band 0 and
+  1.1 to 1.4 fF at bands 5 to 15. The .ac varactor span itself only grows from 93.5 to
+  94.1 fF over the bank. So the running varactor curve changes with the band, which one .ac
+  curve with a shortfall taken at 0.85 V cannot follow. The excess follows the amplitude at
+  code 12 (0.59 V at band 0 and 0.41 V at band 15, both at 1.3 V), which points at the swing
+  across the varactor. We did not separate the varactor from the pair and the off switches.
+
+  We worked each candidate term on that run's figures before changing a bench, with the
+  shortfalls at 0.4 and 1.3 V taken from the bench's own tuning runs:
+
+  | varactor term | worst span error |
+  |---|---|
+  | band 0's .ac (attempt 2) | 1.22 MHz |
+  | scaled as the bits are (1.36% wider) | 2.12 MHz |
+  | one more run at band 0 and 1.3 V, the same excess at every band | 1.71 MHz |
+  | the same, the excess falling to 0 at band 15 with the bank's share | 0.93 MHz |
+  | tables at bands 0 and 15 from four runs at 0.4 and 1.3 V | 0.35 MHz |
+
+  Scaling the varactor as the bits goes the wrong way. The shortfall falls as bits are
+  switched on, while the running span is narrowest with the bank off. Each one-run form
+  rests on a band dependence that band 15's own figures contradict.
+
+  Fix. The model now has two varactor tables, var_c_N with every bit off and var_c_full_N
+  with every bit on, weighted by the share of the bank's capacitance that is on (see "The
+  model's band terms"). chip_char makes both from the .ac at bands 0 and 15, seven more .ac
+  runs (about 1 CPU-s a sample) in every bench. With the variable chip_char_tuning set, it
+  also makes four 12 ns runs at code 12 at bands 0 and 15 and vtune 0.4 and 1.3 V. Each
+  table is its band's .ac less the shortfall in excess of that at 0.85 V, straight from
+  0.85 V to each end, and the full table is shifted to meet the other at 0.85 V. model_check
+  sets chip_tuning=1 before chip_search, which puts the variable in the characterisation's
+  deck, and fails when char.log lacks the four runs.
+  The trim benches do not set it. They work at 0.85 V, where the runs change nothing, and
+  they would pay for them 21 times in CI. Their files therefore carry the .ac tables, whose
+  span at band 0 stays about 1.2 MHz too wide.
+
+  Figures, `signoff sim signoff/cuelc.toml model_check --corner tt_1v8_25` (extracted core).
+  The run after the change also had the KLU solver option, since removed (section "Run time
+  of the benches"). It moved the transistor frequencies by 0.01 MHz at most and model_err by
+  0.0003%.
+
+  | row | limit | before | after |
+  |---|---|---|---|
+  | model_err | 5% | 4.4801% | 4.4804% |
+  | model_f | 0.5% | 0.067% | 0.0219% |
+  | model_step | 1 MHz | 0.841 MHz | 0.696 MHz |
+  | model_span | 1 MHz | 1.218 MHz, missed | 0.306 MHz, met |
+
+  | band | span on transistors | error before | error after |
+  |---|---|---|---|
+  | 0 | 66.77 MHz | +1.218 MHz | +0.061 MHz |
+  | 5 | 57.25 MHz | +0.019 MHz | -0.306 MHz |
+  | 7 | 53.97 MHz | -0.215 MHz | -0.277 MHz |
+  | 8 | 52.38 MHz | -0.352 MHz | -0.287 MHz |
+  | 10 | 49.51 MHz | -0.486 MHz | -0.192 MHz |
+  | 15 | 43.33 MHz | -0.688 MHz | +0.046 MHz |
+
+  The runs found an excess of 0.61 and 2.31 fF at band 0 (0.4 and 1.3 V) and 1.33 and
+  0.34 fF at band 15. The -0.28 to -0.31 MHz left at bands 5 to 8 is there because the excess
+  falls faster than the bank's share from band 0 on. model_span is met at tt_1v8_25.
+
+  The trim bench at tt (`signoff sim signoff/cuelc.toml trim --corner tt_1v8_25 --samples
+  0`) picked code 12 as before, with amp_trim 506.311 mV (506.308 mV before), model_err_pick
+  0.372 mV (0.369 mV) and the channels at 499.69 and 500.92 mV (unchanged). The model's
+  amplitude at the pick is 505.94 mV in both runs, so the 0.003 mV is on the transistor side.
 
 ### Tune bench
 
@@ -1211,7 +1368,8 @@ V_s / sqrt(2), equal detector amplitudes, and a square law whose current falls a
 |---|---|
 | amplitude_at(c), ratio_at(c), swing_at(c), kappa_at(c) | V_p, a, V_s and kappa at code c |
 | frequency() | Hz at the present band and vtune |
-| amplitude_in(c, b), ratio_in(c, b), frequency_at(b, v), capacitance_at(b, v), varactor_at(v), load_at(b) | the same at band b and vtune v, the tank's capacitance, the varactor's, and R_L |
+| amplitude_in(c, b), ratio_in(c, b), frequency_at(b, v), capacitance_at(b, v), varactor_in(b, v), load_at(b) | the same at band b and vtune v, the tank's capacitance, the varactor's, and R_L |
+| varactor_at(v) | the varactor with every bit off (var_c) |
 | tail_low_at(c), pair_triode_at(c), a_high_at(c), valid_at(c) | the flags at code c |
 | reading(v) | det - rep at amplitude v |
 | target_amplitude() | the amplitude at which cmp flips |
@@ -1219,7 +1377,7 @@ V_s / sqrt(2), equal detector amplitudes, and a square law whose current falls a
 | parameter_value(name) | a key's value |
 | set_parameter(name, value) | overrides one key and derives everything again |
 | pair_k, pair_vt, dac_k, dac_vt, dac_vdsat, det_gain, det_offset, loaded | derived values, and 1 once the file is read |
-| has_tank, has_loss | 1 when the file gives the bank and varactor keys, or the R_L of each band |
+| has_tank, has_loss, has_full | 1 when the file gives the bank and varactor keys, the R_L of each band, or the varactor with every bit on |
 
 Each set_parameter call derives everything again and checks it, so a sequence of overrides
 must stay consistent at every step (moving a fit point onto the other one's code with a
@@ -1237,12 +1395,13 @@ swapped file is law.params with every point 1 and point 2 exchanged, made by the
 and must give the same answers. small_d.params has k = 800 A/V^2, so d is near 0.01 and
 V_p must equal (2/pi) I_ss R_L within 1e-5.
 
-The bad parameter files are law.params or band.params with one line changed by the script,
-and each must end the run with a non-zero exit and the expected `$fatal` message. Each
-deliberate test bug is applied to a copy of model/, and the law or the band case must run to
-its end and print FAIL.
+The bad parameter files are law.params, band.params or the full case's file with one line
+changed by the script, or law.params with the full table appended. Each must end the run with
+a non-zero exit and the expected `$fatal` message. Each deliberate test bug is applied to a
+copy of model/, and the law, the band or the full case must run to its end and print FAIL.
 
-Figures from `make model-test` (Icarus 13.0, the model alone, no corner):
+Figures from tools/model_test.sh, with the lint and the search top that `make model-test`
+adds (Icarus 13.0, the model alone, no corner):
 
 | case | result |
 |---|---|
@@ -1250,14 +1409,17 @@ Figures from `make model-test` (Icarus 13.0, the model alone, no corner):
 | swapped | 70 checks pass |
 | small_d | 7 checks pass |
 | band | 30 checks pass, and the three range messages are printed |
+| full | 13 checks pass |
 | absent file, missing r_l, `r_l 370 ohm`, `l_tank` with no value, vdd twice, iss_32, fit amplitudes 0.44 and 0.81 V both at code 0, no plusarg | each stops with its message, exit 1 |
 | missing c_bit_2, r_l_band_9 or var_c_1, var_vtune_4 with no point 3, var_vtune_2 below var_vtune_1, var_vtune_0 at 0.5 V, c_bit_3 of 0 | each stops with its message, exit 1 |
+| missing var_c_full_1, var_c_full_3 with no point 3, var_c_full_2 of -1 fF, the full table with no c_fixed | each stops with its message, exit 1 |
 | model_swing_no_two (V_s = sqrt(I_ss / k)) | caught, 27 checks fail, first V_s at code 5 0.1591 against 0.225 V |
 | model_cubic_sign (kappa fit with + a^3/3) | caught, 33 checks fail, first the amplitude at fit code 0 0.4041 against 0.44 V |
 | model_det_swapped (offset from det_read_1 and det_amp_2) | caught, 8 checks fail, first the offset -0.12 against 0.02 V |
-| model_bank_reversed (k0 takes c_bit_3's weight and k3 c_bit_0's) | caught, 5 checks fail, first the frequency at band 5 2.3858 against 2.5323 GHz |
+| model_bank_reversed (k0 takes c_bit_3's weight and k3 c_bit_0's) | caught, 9 checks fail, first the frequency at band 5 2.3858 against 2.5323 GHz |
+| model_full_share_swapped (band 0 takes var_c_full and band 15 var_c) | caught, 10 checks fail, first the varactor at band 0, 0.55 V 0.255 against 0.275 pF |
 
-The closing line was `model-test: 26 passed, 0 failed`. The V_s slip drops the factor of 2
+The closing line was `model-test: 32 passed, 0 failed`. The V_s slip drops the factor of 2
 under the root, a factor of sqrt(2) in V_s. It does not move the fit codes (kappa absorbs
 it), so V_s, a and the codes between the fit codes catch it.
 
@@ -1587,13 +1749,20 @@ groups, and a file without them behaves as before (c_tank and r_l at every band)
 | var_vtune_0 .. var_vtune_N | V | varactor points, rising, N at most 15, spanning at least 0.4 to 1.3 V |
 | var_c_0 .. var_c_N | F | varactor capacitance at each point |
 | r_l_band_0 .. r_l_band_15 | ohm | tank parallel resistance at each band |
+| var_c_full_0 .. var_c_full_N | F | varactor capacitance at each point with every bit on, optional |
 
 - C = c_fixed + the c_bit of every bit that is on + the varactor's capacitance at vtune,
   straight between points, and f = 1 / (2 pi sqrt(l_tank C)).
-- The tank group (c_fixed, c_bit_N, var_*) and the loss group (r_l_band_N) are each all or
-  none. A key missing from a group that is given stops the model with a message naming it
-  and the first key of the group that is given. Every capacitance and resistance must be
-  positive, the points must rise, and they must span 0.4 to 1.3 V.
+- With var_c_full_N given, the varactor's capacitance at band b is (1 - s) var_c + s
+  var_c_full at vtune, where s is the sum of the bits on at b over the sum of all four
+  c_bit. Band 0 takes var_c and band 15 var_c_full. The table needs the tank group and a
+  value at every var_vtune point, and none past them. A missing value, one past the points
+  or a negative value stops the model with a message naming the key. Without the table
+  var_c applies at every band.
+- The tank group (c_fixed, c_bit_N, var_vtune_N, var_c_N) and the loss group (r_l_band_N)
+  are each all or none. A key missing from a group that is given stops the model with a
+  message naming it and the first key of the group that is given. Every capacitance and
+  resistance must be positive, the points must rise, and they must span 0.4 to 1.3 V.
 - r_l and c_tank stay required. r_l is the R_L of the tank with which the fit amplitudes
   were taken, so kappa is fitted with r_l, and the amplitude at band b uses r_l_band_b with
   that kappa. This takes the pair's current peaks (kappa) as independent of the band, which
@@ -1634,6 +1803,20 @@ model, the amplitudes with a bisection root of the cubic.
 | band 4'bx01x | tune_outside 1, amp_v 0, freq_hz 0, a message |
 | law.params at band 9 and 1.2 V | the same frequency and amplitudes as at band 0 |
 
+The full case is band.params with tests/cases/model/varactor_full.params appended (var_c_full
+of 0.27, 0.24 and 0.18 pF at 0.4, 0.7 and 1.3 V, unequal to var_c at every point), worked
+outside the model as well.
+
+| check | value |
+|---|---|
+| varactor at band 0, 0.55 V, and varactor_at(1.0) | 0.275 and 0.200 pF, var_c |
+| varactor at band 15, 0.55 and 1.0 V | 0.255 and 0.210 pF, var_c_full |
+| varactor at band 5, 1.0 V (a third of the bank on) and at band 10, 0.4 V (two thirds) | 0.20333 and 0.280 pF |
+| frequency at band 0, 0.85 V (1.725 pF) | 2.709634 GHz, as without the table |
+| frequency at band 15, 1.3 V (2.43 pF), also on freq_hz | 2.282979 GHz |
+| frequency at band 5, 1.0 V (1.95333 pF) and band 10, 0.4 V (2.28 pF) | 2.546343 and 2.356881 GHz |
+| frequency at band 15, 1.4 V (the end segment extended, 2.42 pF) | 2.287691 GHz |
+
 ### Failures met
 
 - **The logic bench did not compile** (syntax error at a task's local variable). Cause:
@@ -1653,6 +1836,10 @@ model, the amplitudes with a bisection root of the cubic.
 - **The planted logic fault and the model slips applied only with an offset and fuzz** once
   the lines had moved. Fix: each was regenerated from the current file with its first
   lines kept, so it applies cleanly with `git apply`.
+- **The trim bench stopped with "c_fixed must be positive"** after the varactor's second
+  table was added (c_fixed -3 F). Cause: ngspice's vector(4) is 0, 1, 2, 3, and the excess
+  shortfall kept those values where the varactor runs are not made. Fix: it starts as
+  0*vector(4), and so do the runs' frequencies.
 
 ## Datasheet generator
 
@@ -1780,8 +1967,8 @@ from two starts). With the gates started right, det - rep settles to 0.1 mV by 4
 that is not settled (amplitude within 1% between 38 to 43 and 43 to 48 ns, det - rep within
 0.5 mV) is run once more from where it ended; a second miss fails the bench.
 
-The kick has a step parameter: with the tank idle it is off and its 10 ps breakpoints are
-lifted, which took an idle 100 ns run from 38 s to 1 s.
+The kick steps every 100 ps in every run, as in every deck (lib/kick.spice). With 10 ps
+steps an idle 100 ns run took 38 s, against 1 s with the kick off.
 
 ### Comparator offset
 
@@ -2069,3 +2256,72 @@ harmonics), within the 0.1 that a sign or a factor of 2 breaks.
 - **Control-script traps.** wrdata rejects `i(lt)` in a list (the branch name lt#branch
   works), `.noise` wants an AC value on its input source, and a one-point .noise gives a
   scalar onoise_spectrum that cannot be indexed, so each frequency is its own one-point run.
+
+## Run time of the benches
+
+A whole sign-off run had grown to about 360 CPU-minutes (`.ci/run` on a clean clone of
+806cd42: 63:32 on 8 cores, 21,682 s of user time), against the 150 CPU-minutes and 30
+minutes on 8 cores that CI must fit (design review J4). The changes below cut it. Each
+was checked beside the old deck with `signoff sim signoff/cuelc.toml BENCH --corner
+tt_1v8_25` (extracted core; a clean clone of 806cd42 run side by side on the same machine
+for the old figures). CPU seconds are user time of one run with six to nine others
+running, with the default Sparse solver; doc/ci-time.md has the whole run.
+
+| bench, tt_1v8_25 | old figure | new figure | old CPU-s | new CPU-s |
+|---|---|---|---|---|
+| trim (nominal) | 504.212 mV, code 12 | 506.308 mV, code 12 | 371 | 165 |
+| function | 502.987 mV, code 12, band 7, 2.4495 GHz | 504.826 mV, code 12, band 7, 2.4489 GHz | 691 | 353 (132 ns probe) |
+| freq | 2.4598 to 2.4762 GHz; code 16 597.38 mV | 2.4592 to 2.4756 GHz; 599.42 mV | 352 | 156 |
+| settle | 2.427 mV | 2.190 mV | 498 | 224 |
+| hold | 498.18 to 509.24 mV (806cd42, recorded) | 499.92 to 511.77 mV | not run | 586 (300 ns held runs) |
+
+### Design failures
+
+- **The kick's steps held the time step down.** Symptom: the function bench at tt took 691
+  CPU-s for 702 simulated ns, and a 150 ns whole-circuit run 125 CPU-s against 62 s with no
+  kick (design review J4). Cause: trrandom sets a
+  breakpoint at every step, and at each breakpoint ngspice cuts its time step and restarts
+  its integration with a first-order step. A 20 ns run at tt took 4,609 time points at the
+  5 ps ceiling, where the ceiling alone gives 4,000, and the restarts' damping read the
+  amplitude low. Fix: the kick steps every 100 ps in every bench, with its deviation scaled
+  to keep its low-frequency density (lib/kick.spice). The amplitudes rise by about 2 mV
+  (table above): the trim's picked-code run gives 506.31 mV at a 5 ps step and 506.41 mV at
+  2.5 ps, against 504.21 mV with the 10 ps kick, so the new figure is the nearer one. One
+  attempt.
+- **The whole search ran twice when the band moved.** Symptom: hold at ff ran its 700 ns
+  search a second time ("the search runs again"), and so did function wherever the first
+  run's large-signal offset moved the band. Fix: benches/lib/loop_probe runs the loop deck
+  with code 12 loaded from the fuse inputs, reads 30 periods, and picks the band once before
+  the one search. First with the fuse loaded at the 100 ns rise (132 ns), then with the
+  probe's clock altered to rise first at 50 ns (82 ns, periods from 62 ns): at tt it read
+  +7.615 and +7.605 MHz and kept band 7 both times, and the search gave 504.826 mV.
+- **A probe at code 0 picks the wrong band.** Symptom: a first probe of 45 ns, before the
+  search starts (code 0), read -5.9 MHz at tt and moved the band from 7 to 6. Cause: the
+  running frequency rises with the amplitude, 2.4592 GHz at code 0 against 2.4696 GHz at
+  code 12 at tt (freq bench), so a probe far from the searched code picks a band that a PLL
+  at the fused code would not. Fix: the probe at code 12, near the searched code at every
+  corner (10 to 13). One attempt.
+- **argv lost after a nested script.** Symptom: the probe stopped with "argv[1]: no such
+  variable". Cause: a control script called from another replaces argv, and the caller's
+  is gone when it returns. Fix: the probe keeps its argument in a vector first.
+- **The held runs waited for the clock.** Symptom: each held run of the hold bench spent
+  its first 100 ns at code 0, because the fused code loads at the first clock rise after
+  the reset, at 100 ns. Fix: the held runs alter the clock to fall at 0, so it first rises
+  at 50 ns, 20 ns after the reset ends. Each held run is 250 ns instead of 300. At tt the
+  held amplitudes moved by +0.29 and +0.04 mV (cold and hot) and the fused code alone at
+  the channels by +0.20 and +0.11 mV.
+
+### Solver and faults
+
+- **KLU diverged at ff.** Symptom: with `.options klu` in the transient decks, the hold
+  bench's search at ff_1v9_105 (band 10, 1.8 V, 25 C) stopped at 144 ns with "-1034.96 out
+  of range for cosh" in the varactor model and "Timestep too small". Rerun alone, the same
+  deck stopped at the same point with KLU and ran to its end with the default Sparse
+  solver. KLU had saved 4 to 18% of CPU (function at tt: 290 against 353 CPU-s) with the
+  same figures to 0.003 mV. Fix: every deck keeps Sparse. One attempt.
+- The planted faults det_replica and bank_bit_units are judged by det_err_tt and
+  tune_overlap_tt, the same figures at typical alone: each slip fails its row at every
+  corner (patched copies at tt: det_err 296.2 mV, overlap -120.9%), and a fault run at one
+  corner costs a third.
+- The trip and comparator benches were shortened (section "CI time" of the detector and
+  comparator part).
