@@ -27,15 +27,17 @@ test: logic-lib
 	$(MAKE) --no-print-directory -j4 --output-sync=target $(UNIT_TESTS)
 	$(MAKE) --no-print-directory signoff
 
-# The short configurations run in the background beside signoff/cuelc.toml, so they fill
-# the cores that its long runs leave idle; their output is printed when all have ended.
+# The short configurations run in the background beside signoff/cuelc.toml, at the lowest
+# priority, so they fill the cores that its long runs leave idle without sharing a core
+# with them (two runs a core cost each about a third more CPU); their output is printed
+# when all have ended.
 MAIN_CONFIG := signoff/cuelc.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: logic-lib trim-model
 	@mkdir -p build; pids=""; \
 	for c in $(SIDE_CONFIGS); do \
-	  signoff run $$c > build/side-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
+	  nice -n 19 signoff run $$c > build/side-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "== signoff run $(MAIN_CONFIG)"; rc=0; signoff run $(MAIN_CONFIG) || rc=$$?; \
 	set -- $$pids; \
