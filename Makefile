@@ -28,8 +28,8 @@ test: logic-lib
 	$(MAKE) --no-print-directory signoff
 
 # The short configurations run in the background beside signoff/cuelc.toml, at the lowest
-# priority, so they fill the cores that its long runs leave idle without sharing a core
-# with them (two runs a core cost each about a third more CPU); their output is printed
+# priority, so they take the cores that its runs leave idle instead of sharing them (two
+# runs a core at one priority cost each about a third more CPU); their output is printed
 # when all have ended.
 MAIN_CONFIG := signoff/cuelc.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
