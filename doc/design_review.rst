@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed three times: before any circuit existed (R1 to R11, and S1 from a
 second reading of the plan), after the whole circuit first landed (D1 to D6), and before
-the core was drawn and the model added (E1 to E5), then the tuning plan (G1 to G5) and the
-landing that drew the core (H1 to H4). Every finding is kept below with its
+the core was drawn and the model added (E1 to E5), then the tuning plan (G1 to G5), the
+landing that drew the core (H1 to H4) and the tuning landing (J1 to J10). J4 (CI time) is
+made here; J1 to J3 and J5 to J10 belong to the redesign of the tuning cells and are not
+made yet. Every finding is kept below with its
 severity, the fix and the test or run that covers it. Figures are from the schematic
 unless the row says extracted. A run named as ``BENCH, CORNER`` is
 ``signoff sim signoff/cuelc.toml BENCH --corner CORNER``; "CI" is the last whole
@@ -246,8 +248,9 @@ would fail, and low where only the project's upkeep suffers.
        one run plus one reference; the trim bench's characterisation shortened (fits
        32 ns, comparator runs 17 ns, each checked against the longer runs at tt); the
        channel correction after the hold out of CI.
-     - doc/ci-time.md: about 650 CPU-minutes of sign-off runs in CI at 870e4af. The
-       budget of 150 CPU-minutes is not met (signoff/pending, ci_time).
+     - doc/ci-time.md: about 650 CPU-minutes of sign-off runs in CI at 870e4af; after
+       J4, ``make test`` took 27:31 (1651 s) and 181.5 CPU-minutes of user time in CI at
+       8897e83. The budget of 150 CPU-minutes is not met (signoff/pending, ci_time).
    * - G4
      - medium
      - Overlap judged on the model hides a gap of about 14 MHz or fails a good bank.
@@ -255,8 +258,10 @@ would fail, and low where only the project's upkeep suffers.
        between the checked bands and on the varactor's span, over bands 0, 5, 7, 8, 10
        and 15 at vtune 0.4, 0.85 and 1.3 V; the tune bench judges the 7 to 8 carry on
        transistors at every locked corner.
-     - Own rows model_f, model_step and model_span (tt, ``model_check, tt_1v8_25`` after the CI run at 870e4af: 0.0645%, 0.86 MHz and 1.116 MHz, the span at band 0 over its 1 MHz, signoff/pending) and tune_carry
-       (three corners, CI at 870e4af: 38.70 to 49.62% against 30).
+     - Own rows model_f, model_step and model_span (tt, CI at 8897e83: 0.0219%, 0.705
+       MHz and 0.306 MHz, met, after the model took a second varactor table with every
+       bank bit on; 1.116 MHz at band 0 before, doc/notes.md) and tune_carry (three
+       corners, CI at 8897e83: 38.70 to 49.62% against 30).
    * - G5
      - medium
      - The bank's Q, the coverage and the trimmed code were judged without the tank
@@ -275,28 +280,46 @@ would fail, and low where only the project's upkeep suffers.
        drive's peak, 1.3% above the loaded tank's. It now runs at 5 ps and judges the tank's
        peak, and vthr moves to 1.635 V to put the trip back on 508.5 mV.
      - trim against trip, at det: +0.38 / +0.12 / +1.25 mV (tt / ss / ff, ``signoff sim
-       ... trim --samples 0 --schematic`` and ``... trip --samples 0``). ff misses 1 mV
-       (signoff/pending); the split of that gap is in doc/notes.md.
+       ... trim --samples 0 --schematic`` and ``... trip --samples 0``, before the kick
+       moved to 100 ps steps; not run again since). ff misses 1 mV (signoff/pending); the
+       split of that gap is in doc/notes.md.
    * - H2
      - medium
      - The in-place bisection reached about 5 mV either side, and one mismatch sample got
        no code.
      - Six halvings over +-12 mV about det = thr, to 0.4 mV, with no more runs, and an
        error when the decision does not flip.
-     - trim, every corner and sample in CI: the decision flipped inside the window at every corner and sample in CI at 870e4af, at -4.47 to +0.45 mV at det.
+     - trim, every corner and sample in CI: the decision flipped inside the window at
+       every corner and sample in CI at 8897e83, at -4.57 to +0.21 mV at det.
    * - H3
      - medium
      - The fused code held at 1.9 V and 105 C reached 449.6 mV in a mismatch sample.
      - Not made in this change: the tail reference's slope is still +0.335%/K. The bank's
        finer step and the higher trip raise the searched amplitude.
-     - hold: voided in CI at 870e4af (the temperature was not set). Rerun with
-       ``hold, ss_1v7_m40`` and ``hold, tt_1v8_25``: 491.72 to 503.39 and 498.18 to
-       509.24 mV (drift -6.2 / +5.5 and -4.8 / +6.2 mV, against -24 to -31 / +29 to +35
-       before the bank); ff had not finished. The slope change is not made
+     - hold, three corners, CI at 8897e83: 474.77 to 519.34 mV, drift after fusing
+       -7.0 / +6.4 (ss), -4.9 / +6.9 (tt) and +2.5 / +9.3 mV (ff), hot / cold, against
+       -24 to -31 / +29 to +35 before the bank; least margin 24.8 mV (ss, 1.9 V, 105 C).
+       The hold under mismatch with the bank and the slope change are not made
        (signoff/pending, hold_drift).
    * - H4
      - medium
      - CI on a 2-core machine took 98:40 before any tuning bench.
      - As G3, and the three sign-off configurations run side by side.
-     - doc/ci-time.md: not met; a 2-core machine would not finish within 120 minutes
-       (signoff/pending, ci_time).
+     - doc/ci-time.md: CI at 8897e83, 27:31 for ``make test`` (1651 s) on 8 cores and 181.5 CPU-minutes
+       of user time; the CPU budget is not met
+       (signoff/pending, ci_time). No 2-core run was made.
+   * - J4
+     - medium
+     - ``.ci/run`` on a clean clone of 806cd42 took 63:32 on 8 cores and 21,682 s of
+       user time; the hold at ff alone about 28 minutes.
+     - The start-up kick steps every 100 ps in every bench (its low-frequency density
+       kept). The loop benches pick their band from a short probe at a fused code, so the
+       search runs once, and the held runs' clock rises first at 50 ns. The trip and
+       comparator benches were shortened, the detector and bank faults are judged at
+       typical, the unit tests run four at a time, and the side configurations run at
+       low priority. Each change was checked against the old deck at tt (doc/notes.md,
+       "Run time of the benches").
+     - ``.ci/run`` on a clean clone of 8897e83: 27:31 for ``make test`` (1651 s) and 181.5
+       CPU-minutes of user time. The longest run, hold at one
+       corner, took 561 s. The 150 CPU-minutes are not reached (signoff/pending,
+       ci_time).

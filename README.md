@@ -35,74 +35,80 @@ flow. doc/datasheet.md is generated from a whole sign-off run by `make datasheet
 
 ## Results
 
-Figures below were made by `.ci/run` on a clean clone of commit 870e4af (8 cores,
-`signoff run` on each configuration side by side, the run recorded in doc/ci-time.md) at
-tt_1v8_25, ss_1v7_m40 and ff_1v9_105 unless the row names fewer corners. Every bench that
-runs the oscillator picks its own band for 2.45 GHz at vtune 0.85 V. The view column says
-what was simulated: "extracted" where the core (pair, tank, tail DAC) comes from its merged
-extraction and the other blocks, the bank and the varactor from their schematics,
-"schematic" where no drawn block takes part. Rows marked "rerun" were run again after
-that CI run with `signoff sim signoff/cuelc.toml BENCH --corner CORNER`, because the CI
-run voided them (see doc/ci-time.md).
+Figures below were made by `.ci/run` on a clean clone of commit 8897e83 (8 cores, HOME
+empty, `signoff run` on each configuration side by side; the run is recorded in
+doc/ci-time.md) at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 unless the row names fewer
+corners. Every bench that runs the oscillator picks its own band for 2.45 GHz at vtune
+0.85 V. The view column says what was simulated: "extracted" where the core (pair, tank,
+tail DAC) comes from its merged extraction and the other blocks, the bank and the varactor
+from their schematics, "schematic" where no drawn block takes part.
 
 | row | figure | limit | result (worst first) | corners | view | state |
 |---|---|---|---|---|---|---|
-| freq | freq.f_ghz, every code 0..31 | 2.2 to 2.7 GHz | 2.4391 (ss) to 2.4780 (ff); tt 2.4598 to 2.4762 | all three | extracted | met |
-| startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 17.62 | ss_1v7_m40 | extracted | met |
-| amp_mid | freq.amp_mid_mv, code 16 (no limit) | - | 597.4 tt; 580.3 (ff) to 605.3 (ss) | all three | extracted | printed |
+| freq | freq.f_ghz, every code 0..31 | 2.2 to 2.7 GHz | 2.4385 (ss) to 2.4773 (ff); tt 2.4592 to 2.4756 | all three | extracted | met |
+| startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 18.12 | ss_1v7_m40 | extracted | met |
+| amp_mid | freq.amp_mid_mv, code 16 (no limit) | - | 599.4 tt; 582.8 (ff) to 608.2 (ss) | all three | extracted | printed |
 | det_err | detector.err_mv, 300 to 700 mV | <= 25 mV | 21.12 (ss); 17.87 (ff), 4.92 (tt) | all three | schematic | met |
-| pushing | pushing.mhz_per_v, code 11, vtune through the loop filter | <= 50 MHz/V | 9.49 | tt_1v8_25 | extracted | met |
-| power | function.power_mw, searched code | <= 16 mW | 6.754 | tt_1v8_25 | extracted | met |
-| function_typ | function.amp_mv, search on transistors, logic in the loop | 450 to 550 mV | 502.99 (code 12) | tt_1v8_25 | extracted | met |
-| function | function.amp_mv | 450 to 550 mV | 484.93 (ss, code 10); 509.18 (ff, code 13), 502.99 (tt) | all three | extracted | met |
-| amp_trim | trim.amp_mv, code picked on the model, run on transistors | 450 to 550 mV | 485.78 (ss, code 10); 509.79 (ff, code 13), 504.21 (tt, code 12) | all three | extracted | met |
-| amp_trim_mc | trim.amp_mv, six mismatch samples a corner | 450 to 550 mV | 481.22 (ss); ss 481.2 to 495.1, tt 490.9 to 510.3, ff 507.2 to 526.1 | all three | extracted | met |
-| amp_trim_tight (stretch) | trim.amp_mv, no mismatch | 470 to 530 mV | 485.78 (ss) | all three | extracted | met (printed) |
-| model_err | model_check.err_pct, every code the model marks valid (0 to 22) | <= 5 % | 4.54 (code 0) | tt_1v8_25 | model against extracted | met; rerun |
+| pushing | pushing.mhz_per_v, code 11, vtune through the loop filter | <= 50 MHz/V | 9.51 | tt_1v8_25 | extracted | met |
+| power | function.power_mw, searched code | <= 16 mW | 6.755 | tt_1v8_25 | extracted | met |
+| function_typ | function.amp_mv, search on transistors, logic in the loop | 450 to 550 mV | 504.81 (code 12) | tt_1v8_25 | extracted | met |
+| function | function.amp_mv | 450 to 550 mV | 487.27 (ss, code 10); 511.19 (ff, code 13), 504.81 (tt) | all three | extracted | met |
+| amp_trim | trim.amp_mv, code picked on the model, run on transistors | 450 to 550 mV | 488.02 (ss, code 10); 511.84 (ff, code 13), 506.31 (tt, code 12) | all three | extracted | met |
+| amp_trim_mc | trim.amp_mv, six mismatch samples a corner | 450 to 550 mV | 475.92 (ss, sample 2); ss 475.9 to 495.6, tt 492.8 to 512.4, ff 509.3 to 524.9 | all three | extracted | met |
+| amp_trim_tight (stretch) | trim.amp_mv, no mismatch | 470 to 530 mV | 488.02 (ss) | all three | extracted | met (printed) |
+| model_err | model_check.err_pct, every code the model marks valid (0 to 22) | <= 5 % | 4.48 (code 0) | tt_1v8_25 | model against extracted | met |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0 of 2024; 0 of 55 | no analog corner | RTL in Icarus | met |
 | flow_violations, flow_setup, flow_hold | flow.* | 0; >= 0 ns; >= 0 ns | 0; 2.218 ns (slow); 0.099 ns (fast) | the flow's slow and fast corners, 5% derate | routed | met |
-| tune_cover_hi, tune_cover_lo (own) | tune.cover_hi_ghz, tune.cover_lo_ghz | >= 2.495; <= 2.390 GHz | 2.6305 (ss); 2.3109 (ff) | all three | extracted | met |
+| tune_cover_hi, tune_cover_lo (own) | tune.cover_hi_ghz, tune.cover_lo_ghz | >= 2.495; <= 2.390 GHz | 2.6306 (ss); 2.3109 (ff) | all three | extracted | met |
 | tune_overlap, tune_carry (own) | tune.overlap_pct, tune.carry_overlap_pct | >= 30 % | 39.37 (ss); 38.70 (ss, bands 7 and 8 on transistors) | all three | extracted | met |
 | tune_kvco_* (own) | tune.kvco_min/max_mhz_v, kvco_ratio | 15 to 80 MHz/V; <= 3 | 35.23 to 75.65; 1.97 (ff) | all three | extracted | met |
 | q_bank (own) | tune.q_bank, code 15 with the bus estimates | >= 40 | 52.65 (ss) | all three | schematic bank | met |
-| channel (own) | trim.channel_mv, 2.402 and 2.480 GHz settings, correction on the model | 450 to 550 mV | 474.73 (ss); up to 519.83 (ff) | all three | extracted | met |
-| channel_fused (own, stretch) | trim.channel_fused_mv, searched code alone | 450 to 550 mV | 458.11 (ss, 2.402 GHz); up to 519.82 (ff) | all three | extracted | met (printed) |
+| channel (own) | trim.channel_mv, 2.402 and 2.480 GHz settings, correction on the model | 450 to 550 mV | 478.10 (ss); up to 522.39 (ff) | all three | extracted | met |
+| channel_fused (own, stretch) | trim.channel_fused_mv, searched code alone | 450 to 550 mV | 461.24 (ss, 2.402 GHz); up to 522.39 (ff) | all three | extracted | met (printed) |
 | pn_1mhz (own) | phase_noise.pn_1mhz_dbc, ISF estimate, band 7, code 11 | <= -110 dBc/Hz | -114.60 (FoM -176.0, Leeson -121.5) | tt_1v8_25 | extracted | met |
-| model_f, model_step, model_span (own) | model_check.*, bands 0, 5, 7, 8, 10, 15 at vtune 0.4, 0.85, 1.3 V | <= 0.5 %; <= 1 MHz; <= 1 MHz | 0.0645 %; 0.86 MHz; 1.116 MHz (band 0) | tt_1v8_25 | model against extracted | f and steps met, span missed (pending); rerun |
-| model_err_pick, model_err_pick_mc (own) | trim.model_err_mv at the picked code | <= 12.5 mV | 0.876 (ff, sample 2); 0.046 to 0.876 | all three, six samples each | model against extracted | met |
-| same_chip (own) | trim.same_chip_ppm | <= 10 ppm | 2.63 (ss, sample 5) | all three, six samples each | extracted | met |
-| cmp_tdec (own) | comparator.tdec_ns | <= 2 ns | 1.829 | ss_1v7_m40 | schematic | met |
+| model_f, model_step, model_span (own) | model_check.*, bands 0, 5, 7, 8, 10, 15 at vtune 0.4, 0.85, 1.3 V | <= 0.5 %; <= 1 MHz; <= 1 MHz | 0.0219 %; 0.705 MHz; 0.306 MHz | tt_1v8_25 | model against extracted | met |
+| model_err_pick, model_err_pick_mc (own) | trim.model_err_mv at the picked code | <= 12.5 mV | 0.915 (ff, sample 2); 0.061 to 0.915 | all three, six samples each | model against extracted | met |
+| same_chip (own) | trim.same_chip_ppm | <= 10 ppm | 2.71 (ss, sample 3) | all three, six samples each | extracted | met |
+| cmp_tdec (own) | comparator.tdec_ns | <= 2 ns | 1.809 | ss_1v7_m40 | schematic | met |
 | buf_swing (own) | buf.swing_mv | >= 400 mV | 576.57 (ff); 669.27 (tt), 757.29 (ss) | all three | schematic | met |
-| settle (own) | settle.settle_mv, a search near code 13 | <= 3 mV | 6.75 (ss, 16 to 8); 2.43 (tt), 2.21 (ff) | all three | extracted | missed (pending) |
-| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | 491.72 (ss, 1.9 V, 105 C) to 503.39 (ss, 1.7 V, -40 C), code 11 searched at 497.93; tt 498.18 to 509.24, code 12 at 502.99; ff not finished; the CI run voided the hold (temperature not set) | ss, tt (rerun) | extracted | met where run |
-| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | 463.00 (ss) and 466.61 (tt) at 2.402 GHz, 1.9 V, 105 C; 517.40 (ss) and 519.90 (tt) at 2.480 GHz, 1.7 V, -40 C | ss, tt (rerun) | extracted | printed |
+| settle (own) | settle.settle_mv, a search near code 13 | <= 3 mV | 6.67 (ss, 16 to 8); 2.19 (tt), 2.18 (ff) | all three | extracted | missed (pending) |
+| amp_hold (own) | hold.amp_mv, code searched at 1.8 V, 25 C, held at the band picked there | 450 to 550 mV | 474.77 (ss, 1.9 V, 105 C); ss 474.8 to 488.2 (code 10 searched at 481.8), tt 499.9 to 511.8 (code 12 at 504.8), ff 512.6 to 519.3 (code 13 at 510.0) | all three | extracted | met |
+| hold_fused_channel (own, stretch) | hold.fused_channel_mv | 450 to 550 mV | 459.88 (ss, 2.402 GHz, 1.9 V, 105 C); 468.30 (tt) and 479.27 (ff) there; 501.89 (ss), 522.25 (tt) and 537.84 (ff) at 2.480 GHz, 1.7 V, -40 C | all three | extracted | printed |
 | trip (own) | trip.trip_mv on the loaded tank's peak, six samples a corner | 481.5 to 535.5 mV | 490.23 (ss); ss 490.2 to 496.2, tt 504.0 to 510.5, ff 517.8 to 524.2 | all three | schematic | met |
 | cmp_offset (own) | comparator.offset_mv, six samples a corner | -2.5 to 2.5 mV | -1.873 to 0.608 | all three | schematic | met |
 | det_const (own) | detector.const_drift_mv | <= 2 mV | 0.0043 | tt_1v8_25 | schematic | met |
+| det_err_tt, tune_overlap_tt (own) | detector.err_mv, tune.overlap_pct at typical, for the planted faults | <= 25 mV; >= 30 % | 4.92; 51.34 | tt_1v8_25 | schematic; extracted | met |
 | cmp_noise (own, stretch) | cmp_noise.cmp_noise_mv, .noise estimate of a clocked circuit | <= 0.3 mV | 0.191 (ff); 0.155 (tt), 0.128 (ss) | all three | schematic | printed |
 | dac_law (core.toml) | dac.law_err_pct | -5 to 5 % | -1.773 (ss); -0.25 elsewhere at best | all three | extracted | met |
 | det_err_crossings (crossings.toml) | detector.err_mv | <= 25 mV | 11.44 | ss 1.7 V 105 C, res and cap high | schematic | met |
-| function_crossings (crossings.toml) | function.amp_mv | 450 to 550 mV | 501.80 (code 15) | ff 1.9 V 105 C, res and cap high | extracted | met |
+| function_crossings (crossings.toml) | function.amp_mv | 450 to 550 mV | 503.33 | ff 1.9 V 105 C, res and cap high | extracted | met |
 | tune_cover_*_crossings (crossings.toml) | tune.cover_hi_ghz, tune.cover_lo_ghz | >= 2.495; <= 2.390 GHz | 2.5024 (ff 1.9 V 105 C rc high); 2.4072 (ss 1.7 V -40 C rc low) | five crossings | extracted | lo missed (pending) |
+
+The channel correction in the loop after the hold (hold_channel, out of CI for its run
+time, `signoff sim signoff/cuelc.toml hold_channel --corner CORNER`, extracted, run with
+the KLU solver that the decks had for a while, whose figures agreed with Sparse to 0.003
+mV) holds
+486.4 / 483.7 / 502.4 mV at 2.480 GHz, 1.7 V, -40 C and 509.0 / 495.8 / 513.2 mV at 2.402
+GHz, 1.9 V, 105 C (tt / ss / ff), against 522.2 / 501.9 / 537.8 and 468.3 / 459.9 / 479.3
+mV with the fused code alone.
 
 signoff prints the rows of signoff/cuelc.toml and signoff/crossings.toml as "met on the
 schematic", because the lumped coil, the bank, the varactor and the kit's standard cells in
 those decks have no layout. The core in them is its extraction. signoff/core.toml ends
-SIGNOFF PASS with DRC, LVS and extraction of the redrawn core (tank MIM halves of 9.3 um).
+SIGNOFF PASS with DRC, LVS and extraction of the core (tank MIM halves of 9.3 um).
 
-The code-0 amplitude at the picked band is 302.9 / 315.1 / 275.9 mV (tt / ss / ff, freq
-bench), 235 mV or more below 550 mV. It was not run at the crossings.
+The code-0 amplitude at the picked band is 304.4 / 316.9 / 277.1 mV (tt / ss / ff, freq
+bench), 233 mV or more below 550 mV. It was not run at the crossings.
 
 Five planted faults ([[fault]] entries) stand in the configurations: the detector's
-replica pasted from a det follower line (det_replica, by det_err), a DAC unit wired to the
-wrong leg in the layout script (layout_dac_unit, by LVS), the comparator's sense inverted
-in the trim logic (logic_cmp_sense, by logic_bench), the output buffer fed from the tank's
-supply strap (top_buf_supply, by model_err_pick_tt: 86.4 mV at tt on a patched copy) and bank
-bit 2 wired with bit 3's units (bank_bit_units, by tune_overlap: -120.9% at tt on a patched
-copy). In the CI run at 870e4af det_replica, logic_cmp_sense, bank_bit_units and
-layout_dac_unit were caught; top_buf_supply was then judged at three corners, and its
-slip stopped the characterisation at ss and ff, which signoff counts as no value, so it
-now fails model_err_pick_tt at typical (not run again in a whole CI run).
+replica pasted from a det follower line (det_replica, by det_err_tt), a DAC unit wired to
+the wrong leg in the layout script (layout_dac_unit, by LVS), the comparator's sense
+inverted in the trim logic (logic_cmp_sense, by logic_bench), the output buffer fed from the
+tank's supply strap (top_buf_supply, by model_err_pick_tt) and bank bit 2 wired with bit 3's
+units (bank_bit_units, by tune_overlap_tt). All five were caught in the CI run at
+8897e83. det_replica and bank_bit_units are judged at typical alone: on patched copies
+at tt det_err read 296.2 mV and the least overlap -120.9%, and each slip fails its row at
+every corner.
 
 ![The drawn core: the pair between the two tank MIM halves on the left, the tail DAC's unit array and device row in the middle, the DAC reservoir on the right](doc/layout.png)
 
@@ -116,8 +122,8 @@ Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every
 that failed is on the list of open items, signoff/pending, which CI prints. With the
 band bank and varactor in, the list is not empty (see "Open items"), so signoff/cuelc.toml
 and signoff/crossings.toml end SIGNOFF OPEN, not PASS, and no release is cut. The
-datasheet, doc/datasheet.md, was generated by `make datasheet` from the CI run at commit
-4b246a5, before the band bank, and is not regenerated yet (its plots in doc/datasheet/).
+datasheet, doc/datasheet.md, and its plots in doc/datasheet/ were generated by `make
+datasheet` from the sign-off run of signoff/cuelc.toml in the CI run at 8897e83.
 
 | configuration | kind | what it judges |
 |---|---|---|
@@ -174,32 +180,34 @@ channel correction (doc/notes.md).
 
 ## Key parameters
 
-Figures from the CI run at 870e4af unless the run column says otherwise. Min and max are
+Figures from the CI run at 8897e83 unless the run column says otherwise. Min and max are
 over the three corners (tt_1v8_25, ss_1v7_m40, ff_1v9_105), at the band each bench picks
 for 2.45 GHz at vtune 0.85 V. "extracted" marks runs with the core from its extraction;
 the bank and varactor are schematics with the tank bus estimates.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| oscillation frequency, codes 0..31 | 2.4391 (ss) | 2.4598 to 2.4762 | 2.4780 (ff) | GHz | freq, all corners, extracted |
-| frequency at the searched code | 2.4495 (tt) | 2.4495 | 2.4542 (ff) | GHz | function, all corners, extracted |
-| differential peak after the search | 484.93 (ss) | 502.99 | 509.18 (ff) | mV | function, all corners, extracted |
-| differential peak at the code picked on the model | 485.78 (ss) | 504.21 | 509.79 (ff) | mV | trim, all corners, extracted |
-| same, six mismatch samples a corner | 481.22 (ss) | 490.89 to 510.26 | 526.11 (ff) | mV | trim, all corners, extracted |
+| oscillation frequency, codes 0..31 | 2.4385 (ss) | 2.4592 to 2.4756 | 2.4773 (ff) | GHz | freq, all corners, extracted |
+| frequency at the searched code | 2.4489 (tt) | 2.4489 | 2.4536 (ff) | GHz | function, all corners, extracted |
+| differential peak after the search | 487.27 (ss) | 504.81 | 511.19 (ff) | mV | function, all corners, extracted |
+| differential peak at the code picked on the model | 488.02 (ss) | 506.31 | 511.84 (ff) | mV | trim, all corners, extracted |
+| same, six mismatch samples a corner | 475.92 (ss) | 492.85 to 512.41 | 524.94 (ff) | mV | trim, all corners, extracted |
 | searched code | 10 (ss) | 12 | 13 (ff) | - | function, all corners, extracted |
 | amplitude step per code near the searched code | - | about 17.5 | - | mV | model_check, tt_1v8_25, extracted |
-| code-0 amplitude at the picked band | 275.9 (ff) | 302.9 | 315.1 (ss) | mV | freq, all corners, extracted |
-| power at the searched code (reference currents included) | 5.269 (ss) | 6.754 | 8.580 (ff) | mW | function, all corners, extracted |
-| start-up to 90%, code 0 | - | - | 17.62 (ss) | ns | startup, ss_1v7_m40, extracted |
-| frequency pushing, code 11 | - | 9.49 | - | MHz/V | pushing, tt_1v8_25, extracted |
+| code-0 amplitude at the picked band | 277.1 (ff) | 304.4 | 316.9 (ss) | mV | freq, all corners, extracted |
+| power at the searched code (reference currents included) | 5.269 (ss) | 6.755 | 8.580 (ff) | mW | function, all corners, extracted |
+| start-up to 90%, code 0 | - | - | 18.12 (ss) | ns | startup, ss_1v7_m40, extracted |
+| frequency pushing, code 11 | - | 9.51 | - | MHz/V | pushing, tt_1v8_25, extracted |
 | band picked for 2.45 GHz | 5 (ss) | 7 | 9 (ff) | - | function and tune, all corners |
-| band 0 at vtune 0.4 V | 2.6305 (ss) | 2.6692 | 2.7005 (ff) | GHz | tune, all corners, extracted |
-| band 15 at vtune 1.3 V | 2.1949 (ss) | 2.2492 | 2.3109 (ff) | GHz | tune, all corners, extracted |
+| band 0 at vtune 0.4 V | 2.6306 (ss) | 2.6692 | 2.7006 (ff) | GHz | tune, all corners, extracted |
+| band 15 at vtune 1.3 V | 2.1950 (ss) | 2.2492 | 2.3109 (ff) | GHz | tune, all corners, extracted |
 | least overlap of adjacent bands | 39.37 (ss) | 51.34 | 51.34 (tt) | % of a band's span | tune, all corners, extracted |
 | K_VCO at the picked band, vtune 0.4 to 1.3 V | 35.23 (ff) | 51.31 to 75.65 | 75.65 (tt) | MHz/V | tune, all corners, extracted |
 | bank Q at code 15, with the bus estimates | 52.65 (ss) | 58.21 | 60.75 (ff) | - | tune, all corners |
-| channel settings, with the correction | 474.73 (ss) | 496.46 to 498.17 | 519.83 (ff) | mV | trim, all corners, extracted |
-| channel settings, searched code alone | 458.11 (ss) | 479.84 to 516.26 | 519.82 (ff) | mV | trim, all corners, extracted |
+| channel settings, with the correction on the model | 478.10 (ss) | 499.69 to 500.92 | 522.39 (ff) | mV | trim, all corners, extracted |
+| channel settings, searched code alone | 461.24 (ss) | 482.84 to 518.98 | 522.39 (ff) | mV | trim, all corners, extracted |
+| channel settings, correction in the loop after the hold | 483.7 (ss, 2.480 GHz) | 486.4 to 509.0 | 513.2 (ff, 2.402 GHz) | mV | hold_channel, `signoff sim` at each corner after the CI run, extracted |
+| code held from 1.8 V, 25 C at the extremes | 474.77 (ss, 1.9 V, 105 C) | 499.93 to 511.76 | 519.34 (ff, 1.7 V, -40 C) | mV | hold, all corners, extracted |
 | phase noise at 1 MHz (ISF estimate) | - | -114.60 | - | dBc/Hz | phase_noise, tt_1v8_25, band 7, code 11, extracted |
 | figure of merit; Leeson estimate | - | -176.0; -121.5 | - | dBc/Hz | phase_noise, tt_1v8_25 |
 | detector gain G | 0.3154 (ff) | 0.3325 | 0.3451 (ss) | - | detector, all corners, schematic |
@@ -207,13 +215,14 @@ the bank and varactor are schematics with the tank bus estimates.
 | trip amplitude on the tank's peak, six samples | 490.23 (ss) | 504.04 to 510.49 | 524.22 (ff) | mV | trip, all corners, schematic |
 | comparator offset, six samples | -1.873 | - | 0.608 | mV | comparator, all corners, schematic |
 | comparator input noise (estimate from .noise, clocked circuit) | 0.128 (ss) | 0.155 | 0.191 (ff) | mV rms | cmp_noise, all corners, schematic |
-| comparator decision time | - | - | 1.829 (ss) | ns | comparator, ss_1v7_m40, schematic |
+| comparator decision time | - | - | 1.809 (ss) | ns | comparator, ss_1v7_m40, schematic |
 | buffer swing at the mixer input | 576.57 (ff) | 669.27 | 757.29 (ss) | mV | buf, all corners, schematic |
-| settling 50 ns after a code step | 2.21 (ff) | 2.43 | 6.75 (ss) | mV | settle, all corners, extracted |
-| model's error at the picked code | 0.046 | - | 0.876 (ff) | mV | trim, all corners and samples |
+| settling 50 ns after a code step | 2.18 (ff) | 2.19 | 6.67 (ss) | mV | settle, all corners, extracted |
+| model's error at the picked code | 0.061 | - | 0.915 (ff) | mV | trim, all corners and samples |
 | tail current law error | -1.773 (ss) | - | -0.25 | % | dac, core.toml, extracted |
 | trim logic: worst setup and hold slack, routed, 5% derate | 0.099 (hold, fast) | - | 2.218 (setup, slow) | ns | flow |
 | trim logic: self-checking bench and reset test | - | 0 of 2024; 0 of 55 | - | failures | logic |
+| `make test` on a clean clone, 8 cores | - | 27.5 (181.5 CPU-minutes) | - | min | `.ci/run`, doc/ci-time.md |
 
 ## Trim-error budget
 
@@ -229,14 +238,14 @@ largest code whose amplitude is below the trip.
 | comparator and follower offsets, 3 sigma | 12.6 | trip, 30 mismatch samples at each corner (`make mc`, doc/mc.md) |
 | comparator noise, 3 sigma | 1.4 | cmp_noise, tt: 0.155 mV rms at the input, an estimate from .noise (the comparator is clocked) |
 | decision error in the loop | 8 | function, all corners and crossings: decisions that disagree with det - thr by up to 2.6 mV at det (doc/crossings.md) |
-| model error at the picked code | 0.9 | trim, all corners and six samples each: 0.046 to 0.876 mV (own rows model_err_pick and model_err_pick_mc, limit 12.5) |
-| channel, after the correction | 8.9 | trim: the correction ends like the search, at the largest code below the trip; the searched code alone moves -24.4 / -27.7 / -20.1 mV at 2.402 GHz and +12.1 / +14.4 / +10.0 mV at 2.480 GHz (tt / ss / ff) |
-| drift after fusing (code searched at 1.8 V, 25 C, then held) | -31 / +35 | from the run at 4b246a5, before the band bank (the hold with the bank is in the results table): hold, all corners, extracted: tt 497.7 -> 472.1 / 528.3 mV, ss 483.6 -> 459.2 / 512.6, ff 484.8 -> 455.9 / 516.6 (1.9 V, 105 C / 1.7 V, -40 C); -24 to -31 / +29 to +35 over the mismatch samples of `make mc` |
+| model error at the picked code | 0.9 | trim, all corners and six samples each: 0.061 to 0.915 mV (own rows model_err_pick and model_err_pick_mc, limit 12.5) |
+| channel, after the correction | 8.9 | trim: the correction ends like the search, at the largest code below the trip; the searched code alone moves -23.5 / -26.8 / -19.9 mV at 2.402 GHz and +12.7 / +15.9 / +10.6 mV at 2.480 GHz (tt / ss / ff) |
+| drift after fusing (code searched at 1.8 V, 25 C, then held) | -7.0 / +9.3 | hold, all corners, extracted, with the band picked at each extreme: tt 504.8 -> 499.9 / 511.8 mV, ss 481.8 -> 474.8 / 488.2, ff 510.0 -> 512.6 / 519.3 (1.9 V, 105 C / 1.7 V, -40 C). Before the bank it was -24 to -31 / +29 to +35 mV (run at 4b246a5 and the mismatch samples of `make mc`); the hold under mismatch has not been run with the bank |
 
-The linear sum is about 90 mV and the root-sum-square about 42 mV, against +-50 mV. The
+The linear sum is about 64 mV and the root-sum-square about 26 mV, against +-50 mV. The
 rows that judge the trim (function, amp_hold, amp_trim and amp_trim_mc) are simulated,
-not taken from this table. The drift after fusing is the
-largest term, and the trip's window row (trip) holds the detector-side terms that it sees.
+not taken from this table. The trip's drift is now the largest term, and the trip's
+window row (trip) holds the detector-side terms that it sees.
 
 ## Files
 
@@ -247,7 +256,7 @@ largest term, and the trip's window row (trip) holds the detector-side terms tha
 | rtl/ | cuelc_trim.sv (the search and the channel correction), cuelc_trim_wrap.v (one-vector wrapper for d_cosim) |
 | model/ | cuelc_model.sv (the real-number model), trim_on_model.sv (the search of cuelc_trim on the model) |
 | flow/ | the stock OpenROAD flow of cuelc_trim: run.sh, config.mk, cuelc_trim.sdc, corner_slack.tcl, report.py (reads the flow's reports) |
-| benches/ | plain ngspice decks, one a bench (tune and hold_channel among them), and the command benches trim, model_check, phase_noise, logic and flow; benches/lib/ the bench-side sources, the whole-circuit netlist of the command benches (chip.spice) and the measurement scripts (band_pick, band_choose and band_offset pick each bench's band) |
+| benches/ | plain ngspice decks, one a bench (tune and hold_channel among them), and the command benches trim, model_check, phase_noise, logic and flow; benches/lib/ the bench-side sources, the whole-circuit netlist of the command benches (chip.spice) and the measurement scripts (band_pick, band_choose and band_offset pick each bench's band, and loop_probe corrects it in the loop benches) |
 | signoff/ | cuelc.toml, core.toml, crossings.toml, cuelc.limits.toml (locked copy), pending (open items) |
 | tools/ | merge_fingers.py, which merges the fingers of Magic's netlist into one device each; slip_test.sh, which runs a known-answer deck and then each of its deliberate test bugs; model_test.sh, the model's known-answer run; phase_noise.py, which turns the impulse runs into Gamma, each source's share and L(1 MHz); pn_test.sh and tune_err_test.sh, the known answers of the phase-noise tool and of model_check's tuning errors; datasheet.py, which writes doc/datasheet.md |
 | mk/ | make fragments: logic, layout, extraction, bench and detector tests, mismatch run, model, trim, reset test, flow, datasheet |
@@ -261,26 +270,27 @@ signoff/pending lists what is not met or not built, and CI prints it:
 - Tuning coverage at the cold crossing with the capacitors low: band 15 reaches 2.4072
   GHz, 17 MHz short of 2.390 GHz (doc/crossings.md). The bank and varactor span a ratio
   of about 1.37 there against 1.40.
-- Settling at slow-cold: 6.75 mV 50 ns after the search's 16 to 8 step, against 3 mV. The
+- Settling at slow-cold: 6.67 mV 50 ns after the search's 16 to 8 step, against 3 mV. The
   tail DAC's recovery after its MSB leg turns off now shows in full, because the bank's
   loss keeps code 16 out of the pair's voltage limit (doc/notes.md).
 - The channel correction in the loop after the hold (bench hold_channel, `make
-  hold-channel`) is out of CI for its run time; the trim bench's channel row, with the
+  hold-channel`) has been run to a result at the three corners (486.4 to 513.2 mV) but is
+  out of CI, at about 830 CPU-s a corner; the trim bench's channel row, with the
   correction on the model and the reached code on transistors, stands in CI.
-- CI time: the sign-off runs took about 650 CPU-minutes in the run at 870e4af, far over
-  the 150 aimed at, and a 2-core machine would not finish within 120 minutes
-  (doc/ci-time.md).
+- CI time: `make test` took 27:31 on 8 cores on a clean clone, under the 30 minutes, but
+  181.5 CPU-minutes of user time, over the 150 aimed at (doc/ci-time.md). No 2-core run
+  was made.
 - The trip in the loop is within 1 mV at det of the trip bench's at tt and ss, but 1.25 mV
-  above it at ff.
+  above it at ff (runs before the kick moved to 100 ps steps).
 - The drift after fusing is not halved by design: the tail reference keeps its PTAT slope
   of +0.335%/K (40 uA at 25 C), a requirement on the system's bias block. With the band
-  picked at each extreme the drift is -6.2 / +5.5 mV at ss and -4.8 / +6.2 mV at tt (hot /
-  cold), against -24 to -31 / +29 to +35 mV before the bank; ff was not run to its end.
-- The datasheet and its plots come from the run before the band bank.
+  picked at each extreme the drift is -7.0 to +2.5 mV hot and +6.4 to +9.3 mV cold over
+  the three corners, against -24 to -31 / +29 to +35 mV before the bank, but the hold
+  under mismatch has not been run with the bank.
 
 These findings stay open as well:
 
-- model_err is 4.54% at code 0 (limit 5%), because the valid range now runs to code 22
+- model_err is 4.48% at code 0 (limit 5%), because the valid range now runs to code 22
   and the peaking term is fitted at codes 8 and 16, near the search's target.
 - The bank and varactor are schematics beside the drawn core, with floorplan estimates of
   the tank bus; drawing them into the core is later work. The varactor's gate ladder makes

@@ -4,13 +4,86 @@ Every ngspice run is one thread (signoff's spiceinit sets num_threads = 1), and 
 runs the benches, corners and samples side by side. Seconds are each run's wall time from
 its deck to its log (build/signoff/CONFIG/spec/BENCH/CORNER/), one corner or sample.
 
+## Run at 8897e83 (kick at 100 ps, one search a loop bench)
+
+`.ci/run` on a clean clone of commit 8897e83 (8 cores, HOME empty, a copy of shared/
+beside it, nothing else running) exited 0. `make test` took 1651 s (27:31); the whole
+`.ci/run`, under `/usr/bin/time`, took 27:34 wall and 10,889 s of user time (181.5
+CPU-minutes) and 151 s of system time. The run before it, on a clean clone of 3b96960
+(the same benches, with the side configurations at normal priority), took 1718 s for
+`make test` and 11,009 s of user time. Both gave the same figure to the last digit in
+every row of signoff/cuelc.toml and signoff/crossings.toml.
+
+The cuts against the run at 806cd42 (63:32 on 8 cores, 21,682 s of user time, design
+review J4), each checked beside the old deck at tt (doc/notes.md, "Run time of the
+benches"):
+
+- the start-up kick steps every 100 ps, not 10 ps, in every bench (about half the CPU of
+  every oscillator run);
+- function and hold pick their band from an 82 ns probe at a fused code 12, so the search
+  runs once, and the hold's held runs are 250 ns instead of 300;
+- the trip bench makes seven decisions in 720 ns (960 before) and the comparator bench's
+  runs are 20 and 120 ns (60 and 200 before);
+- the detector and bank faults are judged at typical alone;
+- the unit tests run four at a time, and the side configurations at nice 19.
+
+| bench | runs | runs x simulated ns | s a run | s, all runs |
+|---|---|---|---|---|
+| trim | 21 | 30 .ac, 3 x 12 ns, .dc, .op, .ac, 2 x 32 ns, 6 x 17 ns, 1 x 48 ns; nominal runs 2 to 4 x 30 ns more at the channel settings | 129 to 215 | 3270 |
+| hold | 3 | 48 .ac, 1 x 82 ns probe, 1 x 700 ns, 2 x 250 ns | 544 to 561 | 1657 |
+| function | 3 | 16 .ac, 1 x 82 ns probe, 1 x 702 ns | 336 to 344 | 1017 |
+| trip | 18 | 1 x 720 ns at 5 ps | 44 to 53 | 864 |
+| settle | 3 | 16 .ac, 6 x 50 ns, 1 x 660 ns | 254 to 268 | 784 |
+| model_check | 1 | as trim's characterisation and 4 x 12 ns at the varactor's ends, 23 x 30 ns, 18 x 14 ns | 629 | 629 |
+| freq | 3 | 16 .ac, 32 x 20 ns | 172 to 185 | 542 |
+| comparator | 19 | 2 x (12 x 20 ns + 1 x 120 ns) | 11 to 15 | 224 |
+| detector | 3 | 5 x 252 ns + 1 x 552 ns | 67 to 75 | 211 |
+| tune | 3 | 35 .ac, 10 to 13 x 20 ns | 56 to 75 | 202 |
+| flow | 1 | the stock OpenROAD flow on 2 cores | 107 | 107 |
+| phase_noise | 1 | band pick, 3 x 16 ns, 2 x 168 ns, .noise | 89 | 89 |
+| startup, pushing, buf, cmp_noise, logic | 9 | as before | 1 to 37 | 68 |
+| faults: top_buf_supply, det_replica, bank_bit_units, logic_cmp_sense | 4 | trim, detector and tune at tt, logic | 0 to 218 | 352 |
+| crossings: function, detector, tune | 7 | as above, at their own corners | 1243 to 1496 (at nice 19) | 9027 |
+| core: dac | 3 | .op at five codes | 282 to 297 (at nice 19) | 863 |
+
+| check | wall |
+|---|---|
+| unit tests, four at a time | about 150 s |
+| signoff/cuelc.toml, spec (41 rows) | 1261 s |
+| signoff/cuelc.toml, faults | 248 s |
+| signoff/crossings.toml, spec, beside the above | 1498 s |
+| signoff/core.toml, beside the above | 355 s spec, 644 s faults |
+
+The side configurations' seconds are mostly waiting: at nice 19 their runs take the cores
+that signoff/cuelc.toml leaves idle, so a tune run that needs about 55 CPU-s ended after
+about 1,250 s. At one priority (the run at 3b96960) they shared the cores for the first
+eight minutes, and two runs a core cost each about 35% more CPU (eight and sixteen copies
+of one 48 ns picked-code run side by side: 20.2 to 22.3 s and 25.8 to 30.3 s of user time
+each, against 20.4 s alone). In CI the lower priority saved only 120 s of user time and 67 s
+of wall, because the overlap was short.
+
+The longest run is hold at one corner, 561 s, so no run is near 20 minutes. `make test`
+is under 30 minutes on 8 cores, but 181.5 CPU-minutes is over the 150 aimed at
+(signoff/pending, ci_time). The trim bench is the largest part (3270 s in 21 runs; the six comparator runs
+are about 40% of each sample's simulated time), then the loop benches
+hold and function, whose 700 ns searches are set by the 10 MHz clock. No 2-core run was
+made; from the user time, a 2-core machine would take about 95 minutes for the sign-off
+runs (an estimate).
+
+The hold_channel bench (the correction in the loop at the channels, out of CI) took 823,
+833 and 847 CPU-s at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 (`signoff sim signoff/cuelc.toml
+hold_channel --corner CORNER`, each beside two others, with the KLU solver that the decks
+then had; doc/notes.md): 82 ns probe, 700 ns search, 2 x 750 ns held runs.
+
+## Earlier runs
+
 Two runs are compared. The old one is `.ci/run` on a clean clone of commit 5273853, with the
 core simulated from its schematic (HOME empty, 8 cores, nothing else running). The new one
 is `.ci/run` on a clean clone of commit bed0a03, with the core simulated from its merged
 extraction (HOME empty, 8 cores). During the new run `make mc` ran beside it at nice 19,
 so it took only the cores that CI left idle.
 
-## Devices
+### Devices
 
 The whole-circuit deck of the function bench, flattened (MOSFETs, then capacitors of any
 kind):
@@ -27,7 +100,7 @@ the pushing bench took 100 CPU-s against 23 on the merged one, with the same fig
 the merge, the hold bench at one corner was estimated at about 2,070 s, and a whole run at
 about 280 CPU-minutes (review E1).
 
-## Benches
+### Benches
 
 | bench | corners x samples | runs a corner x simulated ns | old s a run | new s a run | new CPU-s, all runs |
 |---|---|---|---|---|---|
@@ -46,7 +119,7 @@ about 280 CPU-minutes (review E1).
 | crossings: detector, function (new) | 1 each | as detector, as function | - | 64, 461 | 525 |
 | core: dac and its layout fault (new) | 3 | .op at five codes | - | 3 | 12 |
 
-## Totals
+### Totals
 
 | | old | new |
 |---|---|---|
@@ -60,7 +133,7 @@ the new run's bench CPU time, about 6500 s, would take about 55 minutes (an esti
 these figures; no 2-core run was made), inside the 120-minute limit, and the whole run is
 inside the 150 CPU-minutes of review R11.
 
-## Run with the model, the trim and the logic (commit 4b246a5)
+### Run with the model, the trim and the logic (commit 4b246a5)
 
 `.ci/run` on a clean clone of commit 4b246a5 in a `mktemp -d` folder (HOME empty, 8 cores)
 passed in 2725 s (45:25) for `make test`. `make mc` ran beside it at nice 19 from another
@@ -95,7 +168,7 @@ figures (an estimate; no 2-core run was made), inside the 120-minute limit and o
 324 ns that each sample simulates.
 
 
-## Plan for the tuning benches (estimates made before they were written)
+### Plan for the tuning benches (estimates made before they were written)
 
 The estimates scale the 4b246a5 run by simulated time: the core, coil and tank simulate
 at about 0.28 s a ns (freq: 32 x 20 ns in 180 s), the whole circuit at about 0.5 s a ns
@@ -116,7 +189,7 @@ bank and varactor add a few devices, which we count at about 10% on every run.
 With the 10% for the bank, the whole run would stay near 9,900 CPU-s (165 CPU-minutes),
 so these cuts alone do not reach 150 CPU-minutes; what the run took is recorded below.
 
-## Run with the band bank and varactor (commit 870e4af)
+### Run with the band bank and varactor (commit 870e4af)
 
 `.ci/run` on a clean clone of commit 870e4af in a `mktemp -d` folder (HOME empty, 8 cores,
 nothing else running), with the three configurations side by side. Seconds are each

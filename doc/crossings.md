@@ -163,7 +163,9 @@ schematics. Coverage asks for band 0 at vtune 0.4 V at or above 2.495 GHz and ba
 | ff_1v9_105_rc_high | 2.5024 | 2.0944 | 54.1 | 53.6 | - | - | - |
 
 The crossings configuration holds only the two coverage rows at its corners (the picked
-band and K_VCO of the last row were not recorded). One crossing misses: at ss, 1.7 V, -40 C
+band and K_VCO of the last row were not recorded). The CI run at 8897e83 (`.ci/run` on a
+clean clone, after the start-up kick moved to 100 ps steps) gave the same coverage,
+overlap and K_VCO figures at the three locked corners and the five crossings. One crossing misses: at ss, 1.7 V, -40 C
 with the capacitors low, band 15 reaches only 2.4072 GHz, 17 MHz short of 2.390 GHz. The
 bank and varactor span a capacitance ratio of about 1.37 there against the 1.40 that the
 spread of the fixed tank asks for. Tank halves of 10 um reach 2.3812 GHz there, but by the
