@@ -2274,6 +2274,11 @@ running, with the default Sparse solver; doc/ci-time.md has the whole run.
 | freq | 2.4598 to 2.4762 GHz; code 16 597.38 mV | 2.4592 to 2.4756 GHz; 599.42 mV | 352 | 156 |
 | settle | 2.427 mV | 2.190 mV | 498 | 224 |
 | hold | 498.18 to 509.24 mV (806cd42, recorded) | 499.92 to 511.77 mV | not run | 586 (300 ns held runs) |
+| startup, ss_1v7_m40 | 17.62 ns (CI at 870e4af) | 18.12 ns (CI at 8897e83) | - | 37 (CI) |
+| pushing | 9.49 MHz/V (CI at 870e4af) | 9.51 MHz/V | - | 24 |
+
+The start-up is 0.5 ns later because the kick's density at 2.45 GHz is 0.82 of the
+tank's noise with 100 ps steps (lib/kick.spice), against about 1 with 10 ps steps.
 
 ### Design failures
 
