@@ -86,7 +86,9 @@ PARAMETERS = {
         ["690.25 (ss_1v7_m40)", "720.5", "801.75 (ff_1v9_105)", "mV", f"freq bench at {CORNERS} (extracted)"],
     "Enable to 90% of the final peak, code 0":
         ["17.25 (ss_1v7_m40)", "-", "17.25 (ss_1v7_m40)", "ns", "startup bench at ss_1v7_m40 (extracted)"],
-    "Frequency pushing": ["-", "5.5", "-", "MHz/V", "pushing bench at tt_1v8_25 (extracted)"],
+    "Frequency pushing, core on the coil with the bank and varactor, 93 fF a side in place of the detector and "
+    "buffer inputs; the whole macro's pushing was not run":
+        ["-", "5.5", "-", "MHz/V", "pushing bench at tt_1v8_25 (extracted)"],
     "Code picked by the search on the model":
         ["2 (ff_1v9_105 sample 1)", "4 to 6", "8 (ss_1v7_m40 sample 1)", "-", f"trim bench at {SAMPLED} (extracted)"],
     "Differential peak after trim, transistors at the picked code":

@@ -63,7 +63,8 @@ PARAMETERS = [
     ("Differential peak before trim, codes 0 to 31", "freq", "amp_code_mv", "mV", NOMINAL, CODES),
     ("Differential peak before trim, code 16", "freq", "amp_mid_mv", "mV", NOMINAL, 1),
     ("Enable to 90% of the final peak, code 0", "startup", "t90_ns", "ns", NOMINAL, 1),
-    ("Frequency pushing", "pushing", "mhz_per_v", "MHz/V", NOMINAL, 1),
+    ("Frequency pushing, core on the coil with the bank and varactor, 93 fF a side in place of the detector and "
+     "buffer inputs; the whole macro's pushing was not run", "pushing", "mhz_per_v", "MHz/V", NOMINAL, 1),
     ("Code picked by the search on the model", "trim", "code", "-", EVERY, 1),
     ("Differential peak after trim, transistors at the picked code", "trim", "amp_mv", "mV", EVERY, 1),
     ("Differential peak of the model at the picked code", "trim", "model_amp_mv", "mV", EVERY, 1),

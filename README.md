@@ -49,7 +49,7 @@ from their schematics, "schematic" where no drawn block takes part.
 | startup | startup.t90_ns, code 0, seeded kick | <= 100 ns | 18.12 | ss_1v7_m40 | extracted | met |
 | amp_mid | freq.amp_mid_mv, code 16 (no limit) | - | 599.4 tt; 582.8 (ff) to 608.2 (ss) | all three | extracted | printed |
 | det_err | detector.err_mv, 300 to 700 mV | <= 25 mV | 21.12 (ss); 17.87 (ff), 4.92 (tt) | all three | schematic | met |
-| pushing | pushing.mhz_per_v, code 11, vtune through the loop filter | <= 50 MHz/V | 9.51 | tt_1v8_25 | extracted | met |
+| pushing | pushing.mhz_per_v, code 11, vtune through the loop filter; core on the coil with the bank and varactor, 93 fF a side in place of the detector and buffer inputs; the whole macro's pushing was not run | <= 50 MHz/V | 9.51 | tt_1v8_25 | extracted | met |
 | power | function.power_mw, searched code | <= 16 mW | 6.755 | tt_1v8_25 | extracted | met |
 | function_typ | function.amp_mv, search on transistors, logic in the loop | 450 to 550 mV | 504.81 (code 12) | tt_1v8_25 | extracted | met |
 | function | function.amp_mv | 450 to 550 mV | 487.27 (ss, code 10); 511.19 (ff, code 13), 504.81 (tt) | all three | extracted | met |
@@ -197,7 +197,7 @@ the bank and varactor are schematics with the tank bus estimates.
 | code-0 amplitude at the picked band | 277.1 (ff) | 304.4 | 316.9 (ss) | mV | freq, all corners, extracted |
 | power at the searched code (reference currents included) | 5.269 (ss) | 6.755 | 8.580 (ff) | mW | function, all corners, extracted |
 | start-up to 90%, code 0 | - | - | 18.12 (ss) | ns | startup, ss_1v7_m40, extracted |
-| frequency pushing, code 11 | - | 9.51 | - | MHz/V | pushing, tt_1v8_25, extracted |
+| frequency pushing, code 11, core on the coil with the bank and varactor, 93 fF a side in place of the detector and buffer inputs; the whole macro's pushing was not run | - | 9.51 | - | MHz/V | pushing, tt_1v8_25, extracted |
 | band picked for 2.45 GHz | 5 (ss) | 7 | 9 (ff) | - | function and tune, all corners |
 | band 0 at vtune 0.4 V | 2.6306 (ss) | 2.6692 | 2.7006 (ff) | GHz | tune, all corners, extracted |
 | band 15 at vtune 1.3 V | 2.1950 (ss) | 2.2492 | 2.3109 (ff) | GHz | tune, all corners, extracted |

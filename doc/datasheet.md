@@ -81,7 +81,7 @@ Figures are read from the run logs as they were printed. Typical is tt_1v8_25, a
 | Differential peak before trim, codes 0 to 31 | 277.11 (ff_1v9_105, code 0) | 304.421 to 863.733 | 868.328 (ss_1v7_m40, code 31) | mV | freq bench at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 (extracted) |
 | Differential peak before trim, code 16 | 582.793 (ff_1v9_105) | 599.415 | 608.215 (ss_1v7_m40) | mV | freq bench at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 (extracted) |
 | Enable to 90% of the final peak, code 0 | 18.1164 (ss_1v7_m40) | - | 18.1164 (ss_1v7_m40) | ns | startup bench at ss_1v7_m40 (extracted) |
-| Frequency pushing | - | 9.51065 | - | MHz/V | pushing bench at tt_1v8_25 (extracted) |
+| Frequency pushing, core on the coil with the bank and varactor, 93 fF a side in place of the detector and buffer inputs; the whole macro's pushing was not run | - | 9.51065 | - | MHz/V | pushing bench at tt_1v8_25 (extracted) |
 | Code picked by the search on the model | 9 (ss_1v7_m40 sample 2) | 11 to 12 | 14 (ff_1v9_105 sample 3) | - | trim bench at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 with 6 mismatch samples at each (extracted) |
 | Differential peak after trim, transistors at the picked code | 475.922 (ss_1v7_m40 sample 2) | 492.845 to 512.406 | 524.943 (ff_1v9_105 sample 3) | mV | trim bench at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 with 6 mismatch samples at each (extracted) |
 | Differential peak of the model at the picked code | 476.242 (ss_1v7_m40 sample 2) | 492.503 to 512.062 | 524.726 (ff_1v9_105 sample 3) | mV | trim bench at tt_1v8_25, ss_1v7_m40 and ff_1v9_105 with 6 mismatch samples at each (model) |
